@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# Makefile  Build, test and sign-off of Betra and ramp
+# ---------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS     := inv_a1 tgate_w1 tgate_w20 tgate_w40 nmos_w1 pmos_w2
+LIBRARY   := $(wildcard betra/*.tcl)
+CONFIG    ?= ramp
+CORNER    ?= tt
+BENCHES_betra := inv tgate switch
+BENCHES_ramp  := amp wake off amp40 noise
+
+ifeq ($(CORNER),all)
+CORNER_FLAG :=
+else
+CORNER_FLAG := --corner $(CORNER)
+endif
+
+export PDK := ihp-sg13g2
+
+.PHONY: all layouts signoff drc lvs pex spec test lock clean
+
+# ---------------------------------------------------------------------------
+# Main job
+# ---------------------------------------------------------------------------
+
+all: layouts signoff
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.tcl cells/%.spice $(LIBRARY)
+	@mkdir -p build/gds build/log
+	rm -rf build/mag/$*
+	CELL=$* $(MAGIC) betra/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+
+signoff: layouts
+	signoff run signoff/betra.toml
+	signoff run signoff/ramp.toml
+
+# ---------------------------------------------------------------------------
+# Single checks
+# ---------------------------------------------------------------------------
+
+drc lvs: layouts
+	signoff run signoff/$(CONFIG).toml --only $@
+
+pex: layouts
+ifeq ($(CONFIG),ramp)
+	signoff extract signoff/ramp.toml ramp
+else
+	signoff extract signoff/$(CONFIG).toml
+endif
+
+spec: layouts
+	@for bench in $(BENCHES_$(CONFIG)); do \
+	    signoff sim signoff/$(CONFIG).toml $$bench $(CORNER_FLAG) || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Tests and upkeep
+# ---------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+# A developer's copy of the locked files. CI never calls it.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

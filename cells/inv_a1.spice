@@ -1,0 +1,5 @@
+* inv_a1: trial inverter for A1 at minimum length
+.subckt inv_a1 in out vdd vss
+XMN out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMP out in vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,296 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review findings of the Betra plan and their state
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The plan for Betra and its proving block ``ramp`` has been through two
+reviews. The first review, the Design review of the Betra plan, raised
+findings R1 to R14, and a second review raised cases S1 and S2. This document
+gives each with its failing case, its severity, the fix and the test or run
+that covers it. A finding is high when a binding row or a planted fault would
+fail as planned, and medium when CI or a check would go wrong. At this stage
+the library holds ``betra::inverter`` and ``betra::switch``, and their
+showcase cells sign off in ``signoff/betra.toml``. A finding whose part is not
+built yet is open, and its entry names the later part that will cover it and
+the row of ``signoff/pending`` that stands until then.
+
+
+1. Findings of the first review
+===============================
+
+The ramp rows named below are first run on the schematic in the ramp schematic
+part and are signed off on the extracted block in the ramp layout part. The
+fourteen findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, rows 1 and 2 judged at tt only
+     - The first lock gave rows 1 and 2 only as a 40-sample Monte Carlo, and a
+       row with samples runs at tt alone. The output error and ripple at ss
+       and ff were printed but gated nothing.
+     - high
+     - Rows 1 and 2 each stand twice in the locked table, once at every
+       corner (out_err, ripple) and once as the Monte Carlo at tt
+       (out_err_mc, ripple_mc). The rows are in ``signoff/ramp.limits.toml``.
+     - ``signoff run signoff/ramp.toml``, which judges all four rows. Open
+       until the ramp layout part, with rows ``ramp:spec:out_err``,
+       ``ramp:spec:out_err_mc``, ``ramp:spec:ripple`` and
+       ``ramp:spec:ripple_mc``.
+   * - R2, output devices too slow to slew
+     - At ss, 1.08 V and 85 °C with vin = +0.25 V, a minimum-width MCN or MCP
+       needs longer than the 25 ns amplify phase to carry VOUT across its
+       step. Rows 1 and 3 then miss by tens of millivolts.
+     - high
+     - Sizing step 1 sets the width of MCN and MCP from a ramp time of at
+       most 10 ns at ss, and L is then lengthened as the ring-amplifier
+       report, §3.3, describes. ``tools/rings.tcl`` prints the ramp time
+       beside the ring times.
+     - A test of ``tools/size.tcl``, and the amp bench at ss with
+       vin = -0.25 V and +0.25 V. Open until the ramp schematic part, with
+       rows ``sizing:tool``, ``ramp:spec:out_err`` and ``ramp:spec:wake``.
+   * - R3, dead-zone centre tied to VCM
+     - With C2 and C3 reset to VCM -/+ V_OS, the dead zone is centred on
+       trip2 - VCM. The trip points fall at ss and 1.08 V while VCM stays at
+       0.6 V, which alone uses most of the error allowed by row 1, and the
+       trip-point spread of a minimum-size A2 moves the edges further under
+       mismatch.
+     - high
+     - In P1 the A2-side plates of C2 and C3 are held at V_A, and +/-V_OS is
+       added at the start of P2 by switched offset capacitors, so the centre
+       sits at trip2 - trip1 and tracks across corners. A2 is not auto-zeroed,
+       because that would remove the offset that trip matching and the
+       a2p_half fault act on. The NMOS of A2 is at least 0.3 µm wide. The
+       stage must settle with V_OS - 3σ and meet row 1 with V_OS + 3σ.
+     - The trip2 - trip1 printout of ``tools/size.tcl`` at tt, ss and ff, and
+       rows out_err_mc and ripple_mc. Open until the ramp schematic part
+       (``sizing:tool``) and the ramp layout part (``ramp:spec:out_err_mc``,
+       ``ramp:spec:ripple_mc``).
+   * - R4, corner decisions made from tt devices
+     - The sizing read one operating-point file at tt, and ``tools/rings.tcl``
+       took no corner. γ and r0·td at ss and ff were therefore tt values, and
+       V_OS came out too small at the corners where tt is optimistic.
+     - high
+     - One operating-point file per corner, a ``-corner`` option of
+       ``tools/rings.tcl``, and a loop of ``tools/size.tcl`` over the three
+       corners.
+     - The comparison of ``tools/rings.tcl`` with transients of the schematic
+       at tt, ss and ff. Open until the rings.tcl part and the ramp schematic
+       part, with rows ``rings:tool`` and ``sizing:tool``.
+   * - R5, current budget set at tt
+     - Self-biased inverter currents grow by 2.1 to 2.4 times from tt to ff at
+       1.32 V and -40 °C. Allotments made at tt then exceed the 300 µA of
+       row 4 at ff before the output stage is counted.
+     - high
+     - The current budget is stated at ff (Betra architecture, section 3.5),
+       and ``tools/size.tcl`` prints each class-A current at the three
+       corners.
+     - The iavg row at ff. Open until the ramp schematic part, with rows
+       ``ramp:spec:iavg`` and ``sizing:tool``.
+   * - R6, phases kept switching in power-down
+     - EN gated only the complements of P1 and P2, so the NMOS halves of the
+       tgates went on switching while the stage was off. At vin = -0.25 V,
+       C_A then pumped several times the 1 µA of row 5 from VCM, and the off
+       bench ran at vin = 0, where that charge vanishes.
+     - high
+     - P1 and P2 are gated by EN inside the block. In power-down the VIN
+       switch is open and V_X and VOUT are held at VCM. The off bench runs at
+       vin = -0.25 V and +0.25 V.
+     - The ioff row through the off bench. Open until the ramp schematic part,
+       with row ``ramp:spec:ioff``.
+   * - R7, reset switches slow at 1.08 V
+     - At ss and 1.08 V a 1 µm tgate passing 0.6 V is several times more
+       resistive than at tt, so the time constant of the C_A plate outlasts
+       the phase. A small input step then transfers only in part.
+     - high
+     - Sizing step 2 sets switch widths from the on-resistance at 0.6 V at
+       ss, at most 2.3 kΩ for the VIN and C_A plate switches and 2.8 kΩ for
+       the VOUT reset. The V_X and auto-zero switches open on an early copy of
+       P1, and the error budget carries P1 and P2 settling. The sizing must
+       take the worse of ss at 85 °C and ss at -40 °C, because the switch is
+       slower cold (section 3).
+     - Partly shown. The binding rows tgate_w20_ron and tgate_w40_ron of
+       ``signoff/betra.toml`` hold tgate_w20 and tgate_w40 to 2.3 kΩ at every
+       locked corner and pass in ``signoff run signoff/betra.toml``. At ss and -40 °C,
+       ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
+       puts tgate_w20 over the rule. The ramp switches are open until the
+       ramp schematic part and the crossing runs, with rows ``sizing:tool``,
+       ``ramp:spec:out_err`` and ``crossings:runs``.
+   * - R8, crossing runs missing
+     - No bench was run at the crossings of the ranges that the locked
+       corners do not hold, such as slow and cold, fast and hot at low
+       supply, or passives against transistors.
+     - medium
+     - ``make crossings``, outside CI, runs the shortest bench of each block
+       at the crossings. A crossing that fails is mended and kept as a row of
+       ``signoff/ramp.toml`` or listed in ``signoff/pending``.
+     - The record of ``make crossings`` under ``doc/``. Open until the
+       hand-over part, with row ``crossings:runs``.
+   * - R9, shorting C2 alone leaves an offset
+     - C2 and C3 each carry one of the two offsets, so a fault that shorts C2
+       only halves the dead zone and moves its centre. The stage can then
+       settle with an error instead of ringing, and the ripple row that the
+       fault aims at may pass.
+     - high
+     - c2_bypass bypasses the offset capacitors on both paths. Each fault is
+       run on the schematic before its [[fault]] entry is written, and the
+       entry's comment states the result.
+     - The [[fault]] entry c2_bypass of ``signoff/ramp.toml`` with its
+       schematic run. Open until the ramp layout part, with row
+       ``fault:c2_bypass``.
+   * - R10, a2p_half neither buildable nor caught
+     - Half of a trip-matched A2 PMOS of 0.17 to 0.25 µm falls under the
+       kit's 0.15 µm minimum, so the build fails, and signoff does not count
+       a failed build as a catch. Forced into the netlist it moved the output
+       by less than 1 mV, and below 0.25 µm the trip point is not monotonic
+       in width, which defeats a bisection.
+     - high
+     - The A2 PMOS is two equal fingers of at least 0.3 µm each, found by a
+       bracketed search that first checks monotonicity. The patch removes one
+       finger in netlist and layout, and the predicted figure is stated. A
+       fault the design survives is listed in ``signoff/pending``, and the
+       design is not weakened to catch it.
+     - The [[fault]] entry a2p_half and the monotonicity test of
+       ``tools/size.tcl``. Open until the ramp schematic part
+       (``sizing:tool``) and the ramp layout part (``fault:a2p_half``).
+   * - R11, CI longer than 60 minutes
+     - Each spec fault re-ran a 200-run Monte Carlo row, close to 900 runs in
+       all, which at 30 s a run took nearly an hour on 8 cores and several
+       hours on 2. A noise run of 200 periods came close to the per-run limit
+       of signoff.
+     - high
+     - Budgets are set in core-seconds with 2 cores as the design case
+       (Betra architecture, section 12). Faults aim at the corner rows of 15
+       runs, an amp run is budgeted at 10 s and measured on the schematic,
+       wake and off hold 200 ns of power-down with each node driven, and
+       noise runs about 100 periods at tt only.
+     - The wall time that ``.ci/run`` prints with the pending list, which
+       covers betra so far. The 10 s per amp run is open until the ramp
+       schematic part, and the full CI time until the ramp layout part, while
+       the ramp rows stand, ``ramp:spec:out_err_mc`` and
+       ``ramp:spec:noise`` among them.
+   * - R12, ``make mc RUNS=400`` over budget
+     - The 2000 simulations of the target took over two hours on 8 cores at
+       the first plan's 30 s a run.
+     - medium
+     - The budget follows the measured time per run, and the target shows its
+       progress.
+     - ``doc/mc.md``, which records the run time of ``make mc RUNS=400``.
+       Open until the hand-over part, with row ``mc:runs400``.
+   * - R13, wildcard pending row hid a repeated miss
+     - The row ``ramp:*`` matched any failure of the block, so a met row such
+       as area that was later missed again left signoff OPEN with exit status
+       0 and CI passing.
+     - high
+     - A wildcard row stands only until an item under it passes. It is then
+       replaced by one row per failing item, keyed as signoff prints it, and
+       the locked list is narrowed to match at the next review.
+     - Closed. ``signoff/pending`` replaces ``ramp:*`` and ``betra:*`` by the
+       rows ``ramp:spec:out_err``, ``ramp:spec:out_err_mc``,
+       ``ramp:spec:ripple``, ``ramp:spec:ripple_mc``, ``ramp:spec:wake``,
+       ``ramp:spec:iavg``, ``ramp:spec:ioff`` and ``ramp:spec:area``, and the
+       stretch rows ``ramp:spec:noise``, ``ramp:spec:err40`` and
+       ``ramp:spec:ripple40``. betra has no row because it signs off. The
+       lock and pending items of ``signoff run`` cover the list.
+   * - R14, rings.tcl took NaN, Inf and zero
+     - Tcl's ``string is double`` accepts NaN, Inf and 1e400, and a zero t_d
+       or g_ds1 from a failed measure makes γ zero, which the tool reports as
+       settling.
+     - medium
+     - Each device value must be finite and positive, and A1 must exceed 1.
+       Any other value is an error.
+     - The tests of ``tools/rings.tcl``, one per bad value. Open until the
+       rings.tcl part, with row ``rings:tool``.
+
+
+2. Cases of the second review
+=============================
+
+The second review raised two cases of power-down, which are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1, leakage and wake not run at their worst
+     - Leakage peaks with fast devices hot, but the locked corners put ff at
+       -40 °C and 85 °C with ss, and the crossing runs were planned with the
+       amp bench alone, EN high. Wake is likewise not run at slow MOS,
+       1.08 V and -40 °C, where switches passing 0.6 V are close to
+       threshold.
+     - high
+     - ``make crossings`` also runs the off bench at fast MOS, 1.32 V and
+       85 °C against row 5, and the wake bench at slow MOS, 1.08 V and
+       -40 °C against row 3.
+     - Partly shown. At ss, 1.08 V and -40 °C,
+       ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
+       puts tgate_w20 at 3.42 kΩ, over the 2.3 kΩ rule (section 3). At ff,
+       1.32 V and 85 °C, ``tclsh tools/leakage.tcl`` measures 4.259 nA/µm of
+       PMOS off-current, so 250 µm of off PMOS draws 1.065 µA against the
+       1 µA of row 5, while the leakiest locked corner gives 75 times less
+       (doc/studies.md, section 1). The crossing runs are open until the
+       hand-over part, with row ``crossings:runs``.
+   * - S2, power-down benches start from their end state
+     - The off and wake decks start with EN low, so the operating point
+       places each undriven node at its leakage level, and the check of
+       200 ns against 2 µs compares that state with itself. A node such as
+       V_BP left floating could keep MCP on when EN falls while VOUT is
+       slewing, and neither bench would show it.
+     - high
+     - Both decks start with EN high for two periods and take EN low early
+       in P2, while VOUT slews, before the 200 ns of power-down. The off deck
+       does so for each of its two inputs.
+     - Open until the ramp schematic part, which writes the wake and off
+       benches. Rows ``ramp:spec:wake`` and ``ramp:spec:ioff`` carry the
+       rule.
+
+
+3. Measured switch resistance
+=============================
+
+The on-resistance of the showcase tgates at 0.6 V is given in kΩ in the table
+below. The three locked corners are measured by
+``signoff run signoff/betra.toml``, and the slow and cold crossing by
+``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``. The rule
+of sizing step 2 for the VIN and C_A plate switches is 2.3 kΩ, and the rows
+tgate_w20_ron and tgate_w40_ron hold it at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - tt, 1.2 V, 27 °C
+     - ss, 1.08 V, 85 °C
+     - ff, 1.32 V, -40 °C
+     - ss, 1.08 V, -40 °C
+   * - tgate_w1
+     - 7.05
+     - 21.4
+     - 2.53
+     - 74.7
+   * - tgate_w20
+     - 0.313
+     - 1.00
+     - 0.114
+     - 3.42
+   * - tgate_w40
+     - 0.156
+     - 0.502
+     - 0.0572
+     - 1.71

@@ -1,0 +1,83 @@
+# Betra
+
+Betra is a Magic Tcl library of layout primitives for the IHP SG13G2 1.2 V CMOS process.
+It draws inverters, switches, matched pairs, common-centroid MIM capacitor arrays and guard
+rings from the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), places and
+wires them on Metal1 and Metal2, and labels every port on metal in the top cell. The library
+is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
+1.5, which is signed off after extraction at three corners and under mismatch.
+
+The inverter and the switch are built so far. The pair, the capacitor array and the guard
+ring follow, and so does ramp itself, whose specification rows stand open in
+signoff/pending until then.
+
+## 1. Tools
+
+The project needs the tools below, all taken from the machine and none copied into the
+repository.
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the specification table. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending. |
+| Magic 8.3 with the kit's magicrc | Layout drawing and GDS output |
+| ngspice 45 | Benches and studies, with `PDK=ihp-sg13g2` |
+| KLayout Python (`$PYTHON_EXE`) | GDS cross-checks in tests/xcheck |
+| tclsh 8.6 with tcllib | Option parsing (cmdline), tests (tcltest), tools |
+
+Every package that the project uses is served on this machine or by Debian's packages, so
+no substitute was needed. `.ci/run` installs tcl, tcllib and make with apt-get where they
+are missing.
+
+## 2. Commands
+
+`make` is the main job. It builds every layout and netlist into build/ and runs
+`signoff run` on signoff/betra.toml and signoff/ramp.toml. `make test` runs the project's
+own tests and ends with the line `N passed, N failed`.
+
+| Command | Action |
+|---|---|
+| `make` | Build all cells, then `signoff run` on both configurations |
+| `make test` | tcltest suites in Magic and tclsh, GDS cross-checks in KLayout Python |
+| `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
+| `make lvs CONFIG=betra` | The same for LVS |
+| `make pex CONFIG=betra` | `signoff extract`, extracted netlists into build/extracted |
+| `make spec CONFIG=betra CORNER=ss` | `signoff sim` of each bench at tt, ss, ff or all |
+| `make lock` | Copy the locked limits from ../shared/lock for a developer (CI never calls it) |
+
+## 3. Using the library
+
+Magic is started with the kit's magicrc, and the library is sourced from the project root.
+
+    magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % source betra/betra.tcl
+
+The five primitives are called as below. The first and fourth are built. The generated
+device cells are saved into a folder of their own, by default under TMPDIR, which
+`betra::celldir FOLDER` changes.
+
+    betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_a1
+    betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1
+    betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring
+    betra::switch -kind tgate -w 1.0
+    betra::guardring -cell ramp_core -tap psub
+
+Each primitive draws one cell and returns `{name CELL bbox {x0 y0 x1 y1} pins {NET {layer L
+box {x0 y0 x1 y1}} ...}}` in um. The bbox includes the implants that the GDS output grows
+around taps. A bad option gives one error that names the option and the rule, and nothing
+is drawn. Every primitive refuses any tech but ihp-sg13g2. The cells, their options and
+their measured figures are described in doc/betra.md.
+
+## 4. Repository
+
+The folders hold the following.
+
+| Folder | Contents |
+|---|---|
+| betra/ | The library, and build.tcl, the batch build of one cell |
+| cells/ | One Magic Tcl script and one hand-written SPICE schematic per showcase cell |
+| benches/ | ngspice decks of the showcase cells, and study/ for studies |
+| signoff/ | betra.toml, ramp.toml, the locked limits files and pending |
+| tests/ | tcltest suites, xcheck/ (KLayout Python), cases/ |
+| tools/ | Analysis tools |
+| doc/ | The library datasheet, design_review.rst and studies.md |
+| build/ | Every generated file, never committed |
