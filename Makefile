@@ -4,10 +4,11 @@
 
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS     := inv_a1 tgate_w1 tgate_w20 tgate_w40 nmos_w1 pmos_w2
+CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp
 CORNER    ?= tt
+SWEEP     := $(shell tclsh tools/sweep.tcl names)
 BENCHES_betra := inv tgate switch
 BENCHES_ramp  := amp wake off amp40 noise
 
@@ -19,13 +20,13 @@ endif
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts signoff drc lvs pex spec test lock clean
+.PHONY: all layouts signoff sweep drc lvs pex spec test lock clean
 
 # ---------------------------------------------------------------------------
 # Main job
 # ---------------------------------------------------------------------------
 
-all: layouts signoff
+all: layouts signoff sweep
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -37,6 +38,20 @@ build/gds/%.gds: cells/%.tcl cells/%.spice $(LIBRARY)
 signoff: layouts
 	signoff run signoff/betra.toml
 	signoff run signoff/ramp.toml
+
+# ---------------------------------------------------------------------------
+# Size sweep
+# ---------------------------------------------------------------------------
+
+sweep: $(SWEEP:%=build/sweep/%.gds)
+	signoff run signoff/sweep.toml --only drc,lvs,pex
+
+build/sweep/%.gds: signoff/sweep.toml tools/sweep.tcl $(LIBRARY)
+	@mkdir -p build/sweep build/log
+	tclsh tools/sweep.tcl source $*
+	rm -rf build/mag/$*
+	CELL=$* CELL_SCRIPT=build/sweep/$*.tcl GDS_DIR=build/sweep $(MAGIC) betra/build.tcl \
+	    > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Single checks

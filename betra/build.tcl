@@ -4,9 +4,10 @@
 
 # Run from the project root as
 #   CELL=inv_a1 magic -dnull -noconsole -rcfile MAGICRC betra/build.tcl
-# It draws cells/$CELL.tcl and writes build/gds/$CELL.gds. Generated device
-# cells go to build/mag/$CELL, one folder per cell, so builds can run in
-# parallel.
+# It draws cells/$CELL.tcl, or the script that CELL_SCRIPT names, and writes
+# $CELL.gds into build/gds, or into the folder that GDS_DIR names. Generated
+# device cells go to a folder of each cell's own under build/mag, so builds
+# can run in parallel.
 
 proc build_fail {message} {
     puts stderr "build: $message"
@@ -18,6 +19,13 @@ if {![info exists ::env(CELL)] || $::env(CELL) eq ""} {
 }
 set cell $::env(CELL)
 set script [file join cells $cell.tcl]
+if {[info exists ::env(CELL_SCRIPT)]} {
+    set script $::env(CELL_SCRIPT)
+}
+set gds [file join build gds]
+if {[info exists ::env(GDS_DIR)]} {
+    set gds $::env(GDS_DIR)
+}
 if {![file exists $script]} {
     build_fail "$script does not exist"
 }
@@ -32,8 +40,8 @@ if {[catch {
     }
     load $cell
     select top cell
-    file mkdir [file join build gds]
-    gds write [file join build gds $cell.gds]
+    file mkdir $gds
+    gds write [file join $gds $cell.gds]
     save [file join build mag $cell $cell]
 } message]} {
     build_fail $message

@@ -25,12 +25,13 @@ proc betra::inverter {args} {
     set nmos [row_device sg13_lv_nmos $nfinger $length $fingers]
     set pmos [row_device sg13_lv_pmos $pfinger $length $fingers]
     lassign [row_origins $nmos $pmos] yn yp
-    set span [device_span [list $nmos $pmos]]
+    set dx [drain_offset $nmos $pmos]
+    set span [device_span [list $nmos $pmos] [list 0 $dx]]
 
     # rows
     new_cell $command $name
-    set nrow [draw_row $nmos mn $yn $span rail]
-    set prow [draw_row $pmos mp $yp $span rail]
+    set nrow [draw_row $nmos mn [list 0 $yn] $span rail]
+    set prow [draw_row $pmos mp [list $dx $yp] $span rail]
     row_well $prow
 
     # gates joined across the midline

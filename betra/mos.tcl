@@ -43,6 +43,7 @@ proc betra::row_device {type finger length fingers} {
     }
     dict set device gates [lsort -command betra::by_x $gates]
     dict set device stripes $ordered
+    dict set device gate_bar [gate_bar $device [expr {$type eq "sg13_lv_nmos"}]]
     return $device
 }
 
@@ -50,9 +51,30 @@ proc betra::by_x {a b} {
     return [expr {[lindex [dict get $a cut] 0] - [lindex [dict get $b cut] 0]}]
 }
 
-# The gate contacts' Metal1, joined.
-proc betra::gate_metal {device} {
-    return [union {*}[lmap gate [dict get $device gates] {dict get $gate metal}]]
+# The Metal1 bar that joins the gate contacts. Narrow fingers bring the
+# diffusion contacts close to the gate contacts, closer than the Metal1
+# spacing, so the bar is kept a spacing away from every stripe and meets
+# the gate contacts from the midline side.
+proc betra::gate_bar {device nmos} {
+    lassign [union {*}[lmap gate [dict get $device gates] {dict get $gate metal}]] x0 y0 x1 y1
+    set space [rule spacing metal1 metal1]
+    set height [rule width metal1]
+    set edges [lmap stripe [dict get $device stripes] {
+        lindex [dict get $stripe metal] [expr {$nmos ? 3 : 1}]
+    }]
+    if {$nmos} {
+        set low [expr {max($y0, [tcl::mathfunc::max {*}$edges] + $space)}]
+        set high [expr {max($low + $height, $y1)}]
+        set touching [expr {$low < $y1}]
+    } else {
+        set high [expr {min($y1, [tcl::mathfunc::min {*}$edges] - $space)}]
+        set low [expr {min($high - $height, $y0)}]
+        set touching [expr {$high > $y0}]
+    }
+    if {!$touching} {
+        error "betra: the gate contacts of the generated device lie too close to its diffusion contacts"
+    }
+    return [list $x0 $low $x1 $high]
 }
 
 # ---------------------------------------------------------------------------
@@ -69,8 +91,8 @@ proc betra::row_origins {nmos pmos} {
 
     set npoly [dict get $nmos geometry poly]
     set ppoly [dict get $pmos geometry poly]
-    set ngate [gate_metal $nmos]
-    set pgate [gate_metal $pmos]
+    set ngate [dict get $nmos gate_bar]
+    set pgate [dict get $pmos gate_bar]
     set ndiff [dict get $nmos geometry diffusion]
     set pwell [dict get $pmos geometry well]
 
@@ -89,7 +111,8 @@ proc betra::row_origins {nmos pmos} {
 # Row
 # ---------------------------------------------------------------------------
 
-# Draw a row. ORIGIN is its y, SPAN {x0 x1} the cell's width, SOURCE either
+# Draw a row. ORIGIN {x y} places the device, SPAN {x0 x1} is the cell's
+# width, SOURCE is either
 # "rail" (sources into the tap rail) or "bar" (a Metal1 source bar of its
 # own between the drain bar and the rail), and BAR_END the x to which a
 # source bar must reach. ALONE marks a drain bar that no trunk joins, which
@@ -109,14 +132,15 @@ proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}}
     lassign [dict get $via m2] near2 far2
     set metal_space [rule spacing metal1 metal1]
 
-    place_nm [dict get $device cell] $instance 0 $origin
-    set diff [shift [dict get $device geometry diffusion] 0 $origin]
-    set poly [shift [dict get $device geometry poly] 0 $origin]
+    lassign $origin dx dy
+    place_nm [dict get $device cell] $instance $dx $dy
+    set diff [shift [dict get $device geometry diffusion] $dx $dy]
+    set poly [shift [dict get $device geometry poly] $dx $dy]
     set edge [expr {$nmos ? [lindex $diff 1] : [lindex $diff 3]}]
     set poly_edge [expr {$nmos ? [lindex $poly 1] : [lindex $poly 3]}]
 
     # gate bar
-    set gate_bar [fill_area metal1 [shift [gate_metal $device] 0 $origin] x]
+    set gate_bar [fill_area metal1 [shift [dict get $device gate_bar] $dx $dy] x]
     paint_nm metal1 $gate_bar
 
     # drains onto the Metal2 bar
@@ -125,7 +149,7 @@ proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}}
     set drain_x {}
     set source_stripes {}
     foreach stripe [dict get $device stripes] {
-        set metal [shift [dict get $stripe metal] 0 $origin]
+        set metal [shift [dict get $stripe metal] $dx $dy]
         lassign $metal mx0 my0 mx1 my1
         set inner [expr {$nmos ? $my0 : $my1}]
         if {[dict get $stripe role] eq "D"} {
@@ -179,28 +203,45 @@ proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}}
 
     return [dict create gate_bar $gate_bar drain_bar $drain_bar drain_x $drain_x \
                 via_y $via_y source_bar $source_bar rail $rail diffusion $diff \
-                well [expr {$nmos ? "" : [shift [dict get $device geometry well] 0 $origin]}]]
+                well [expr {$nmos ? "" : [shift [dict get $device geometry well] $dx $dy]}]]
 }
 
 # ---------------------------------------------------------------------------
 # Width of a pair of rows
 # ---------------------------------------------------------------------------
 
-# The x span that covers every device of the list, wells included.
-proc betra::device_span {devices} {
+# The x span that covers every device of the list, wells included, each
+# shifted by its entry of OFFSETS.
+proc betra::device_span {devices {offsets {}}} {
     set rects {}
-    foreach device $devices {
+    foreach device $devices offset $offsets {
+        if {$device eq ""} {
+            break
+        }
+        set dx [expr {$offset eq "" ? 0 : $offset}]
         foreach kind {diffusion poly well} {
             if {[dict exists $device geometry $kind]} {
-                lappend rects [dict get $device geometry $kind]
+                lappend rects [shift [dict get $device geometry $kind] $dx 0]
             }
         }
         foreach contact [dict get $device geometry contacts] {
-            lappend rects [dict get $contact metal]
+            lappend rects [shift [dict get $contact metal] $dx 0]
         }
     }
     lassign [union {*}$rects] x0 y0 x1 y1
     return [list $x0 $x1]
+}
+
+# The x offset of PMOS that puts its first drain stripe over that of NMOS,
+# so one straight trunk joins the drains. Narrow fingers get wider
+# diffusion at their contacts, so the two finger pitches can differ.
+proc betra::drain_offset {nmos pmos} {
+    set centres {}
+    foreach device [list $nmos $pmos] {
+        lassign [dict get [lindex [dict get $device stripes] 0] metal] x0 y0 x1 y1
+        lappend centres [expr {($x0 + $x1) / 2}]
+    }
+    return [expr {[lindex $centres 0] - [lindex $centres 1]}]
 }
 
 # Cover the PMOS row and its rail with one n-well.

@@ -52,7 +52,7 @@ proc betra::single {name type finger length fingers} {
     set origin [expr {$nmos ? -[lindex $poly 3] : -[lindex $poly 1]}]
 
     new_cell betra::switch $name
-    set row [draw_row $device m1 $origin [device_span [list $device]] bar "" 1]
+    set row [draw_row $device m1 [list 0 $origin] [device_span [list $device]] bar "" 1]
     if {!$nmos} {
         row_well $row
     }
@@ -72,6 +72,7 @@ proc betra::tgate {name finger length fingers} {
     set nmos [row_device sg13_lv_nmos $finger $length $fingers]
     set pmos [row_device sg13_lv_pmos $finger $length $fingers]
     lassign [row_origins $nmos $pmos] yn yp
+    set dx [drain_offset $nmos $pmos]
 
     # b trunk to the right of both drain bars, clear in Metal2
     set via [contact_rule v1]
@@ -80,11 +81,11 @@ proc betra::tgate {name finger length fingers} {
     lassign [dict get $via m1] near1 far1
     lassign [dict get $via m2] near2 far2
     set reach 0
-    foreach device [list $nmos $pmos] {
+    foreach device [list $nmos $pmos] offset [list 0 $dx] {
         foreach stripe [dict get $device stripes] {
             if {[dict get $stripe role] eq "D"} {
                 lassign [dict get $stripe metal] mx0 my0 mx1 my1
-                set reach [expr {max($reach, ($mx0 + $mx1) / 2 + $half + $far2)}]
+                set reach [expr {max($reach, ($mx0 + $mx1) / 2 + $offset + $half + $far2)}]
             }
         }
     }
@@ -92,13 +93,13 @@ proc betra::tgate {name finger length fingers} {
     set xb [expr {$reach + [rule spacing metal2 metal2] + $half + $far2}]
     set xb [expr {int(ceil($xb / double($grid))) * $grid}]
     set bar_end [expr {$xb + $half + $far1}]
-    lassign [device_span [list $nmos $pmos]] xl xr
+    lassign [device_span [list $nmos $pmos] [list 0 $dx]] xl xr
     set span [list $xl [expr {max($xr, $bar_end, $xb + $half + $far2)}]]
 
     # rows
     new_cell betra::switch $name
-    set nrow [draw_row $nmos mn $yn $span bar $bar_end]
-    set prow [draw_row $pmos mp $yp $span bar $bar_end]
+    set nrow [draw_row $nmos mn [list 0 $yn] $span bar $bar_end]
+    set prow [draw_row $pmos mp [list $dx $yp] $span bar $bar_end]
     row_well $prow
 
     # a: drains joined over the first stripe

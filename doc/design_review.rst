@@ -199,7 +199,9 @@ fourteen findings of the first review are listed in the table below.
        ``ramp:spec:ripple``, ``ramp:spec:ripple_mc``, ``ramp:spec:wake``,
        ``ramp:spec:iavg``, ``ramp:spec:ioff`` and ``ramp:spec:area``, and the
        stretch rows ``ramp:spec:noise``, ``ramp:spec:err40`` and
-       ``ramp:spec:ripple40``. betra has no row because it signs off. The
+       ``ramp:spec:ripple40``, with ``ramp:spec:ioff_ff_hot`` and
+       ``ramp:spec:wake_ss_cold`` of the second review (section 2). betra
+       has no row because it signs off. The
        lock and pending items of ``signoff run`` cover the list.
    * - R14, rings.tcl took NaN, Inf and zero
      - Tcl's ``string is double`` accepts NaN, Inf and 1e400, and a zero t_d
@@ -234,17 +236,20 @@ table below.
        1.08 V and -40 °C, where switches passing 0.6 V are close to
        threshold.
      - high
-     - ``make crossings`` also runs the off bench at fast MOS, 1.32 V and
-       85 °C against row 5, and the wake bench at slow MOS, 1.08 V and
-       -40 °C against row 3.
+     - Rows 5 and 3 are repeated in ``signoff/ramp.toml`` where no locked
+       corner reaches: ioff_ff_hot runs the off bench at the ff corner with
+       the temperature at 85 °C, and wake_ss_cold runs the wake bench at the
+       ss corner at -40 °C. Both gate CI once the block is built, which is
+       more than the suggested ``make crossings`` outside CI.
      - Partly shown. At ss, 1.08 V and -40 °C,
        ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
        puts tgate_w20 at 3.42 kΩ, over the 2.3 kΩ rule (section 3). At ff,
        1.32 V and 85 °C, ``tclsh tools/leakage.tcl`` measures 4.259 nA/µm of
        PMOS off-current, so 250 µm of off PMOS draws 1.065 µA against the
        1 µA of row 5, while the leakiest locked corner gives 75 times less
-       (doc/studies.md, section 1). The crossing runs are open until the
-       hand-over part, with row ``crossings:runs``.
+       (doc/studies.md, section 1). The rows are open until the ramp
+       schematic part, as ``ramp:spec:ioff_ff_hot`` and
+       ``ramp:spec:wake_ss_cold``.
    * - S2, power-down benches start from their end state
      - The off and wake decks start with EN low, so the operating point
        places each undriven node at its leakage level, and the check of

@@ -12,6 +12,7 @@ namespace eval testrun {
         tests/betra_test.tcl  magic
         tests/nokit_test.tcl  nokit
         tests/runner.test     tclsh
+        tests/sweep.test      tclsh
         tests/leakage.test    tclsh
         tests/xcheck/pins.py  python
     }

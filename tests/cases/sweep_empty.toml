@@ -1,0 +1,3 @@
+# Sweep case: empty cells array
+[library]
+cells = []

@@ -1,0 +1,3 @@
+# Sweep case: no cells array
+[library]
+layout = "x"

@@ -31,12 +31,14 @@ are missing.
 ## 2. Commands
 
 `make` is the main job. It builds every layout and netlist into build/ and runs
-`signoff run` on signoff/betra.toml and signoff/ramp.toml. `make test` runs the project's
-own tests and ends with the line `N passed, N failed`.
+`signoff run` on signoff/betra.toml and signoff/ramp.toml, then DRC, LVS and extraction of
+the size sweep. `make test` runs the project's own tests and ends with the line
+`N passed, N failed`.
 
 | Command | Action |
 |---|---|
-| `make` | Build all cells, then `signoff run` on both configurations |
+| `make` | Build all cells, then `signoff run` on both configurations and the sweep |
+| `make sweep` | Build the 48 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
 | `make test` | tcltest suites in Magic and tclsh, GDS cross-checks in KLayout Python |
 | `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
 | `make lvs CONFIG=betra` | The same for LVS |
@@ -76,7 +78,7 @@ The folders hold the following.
 | betra/ | The library, and build.tcl, the batch build of one cell |
 | cells/ | One Magic Tcl script and one hand-written SPICE schematic per showcase cell |
 | benches/ | ngspice decks of the showcase cells, and study/ for studies |
-| signoff/ | betra.toml, ramp.toml, the locked limits files and pending |
+| signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
 | tests/ | tcltest suites, xcheck/ (KLayout Python), cases/ |
 | tools/ | Analysis tools |
 | doc/ | The library datasheet, design_review.rst and studies.md |

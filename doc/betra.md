@@ -74,11 +74,22 @@ by that run.
 | Cell | Command | Area (um2) |
 |---|---|---|
 | inv_a1 | `betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_a1` | 9.053 |
+| inv_l05 | `betra::inverter -wn 0.45 -wp 1.8 -l 0.5 -nf 3 -name inv_l05` | 14.04 |
+| inv_min | `betra::inverter -wn 0.15 -wp 0.15 -l 0.13 -name inv_min` | 6.383 |
 | tgate_w1 | `betra::switch -kind tgate -w 1.0` | 10.35 |
 | tgate_w20 | `betra::switch -kind tgate -w 20 -nf 10` | 49.60 |
 | tgate_w40 | `betra::switch -kind tgate -w 40 -nf 20` | 87.45 |
+| tgate_min | `betra::switch -kind tgate -w 0.15 -name tgate_min` | 7.919 |
 | nmos_w1 | `betra::switch -kind nmos -w 1.0` | 2.729 |
 | pmos_w2 | `betra::switch -kind pmos -w 2 -nf 2` | 6.595 |
+
+The size sweep of signoff/sweep.toml draws each primitive at twelve sets of sizes, 48
+cells in all, from the kit's minimum width to L = 1 um and four fingers. tools/sweep.tcl
+writes each cell's script and schematic from its name, and `make sweep` builds them and runs
+`signoff run signoff/sweep.toml --only drc,lvs,pex`, in which all 48 passed DRC, LVS and
+extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
+diffusion contacts within the Metal1 spacing of its gate contacts, which is why the gate
+bar meets the gate contacts from the midline side.
 
 ## 4. Measured figures
 
@@ -92,13 +103,19 @@ dVout/dVin. On-resistance is measured with 10 mV across the closed switch, centr
 |---|---|---|---|---|
 | inv_a1 trip_v | 0.6448 | 0.5748 | 0.7158 | V |
 | inv_a1 gain | 17.35 | 18.02 | 16.76 | |
+| inv_l05 trip_v | 0.5639 | 0.5198 | 0.6125 | V |
+| inv_l05 gain | 36.38 | 42.17 | 31.53 | |
+| inv_min trip_v | 0.5717 | 0.5185 | 0.6270 | V |
+| tgate_min ron | 28.01 | 137.4 | 8.119 | kΩ |
 | tgate_w1 ron | 7.048 | 21.36 | 2.527 | kΩ |
 | tgate_w20 ron | 0.3129 | 1.005 | 0.1145 | kΩ |
 | tgate_w40 ron | 0.1565 | 0.5024 | 0.05724 | kΩ |
 | nmos_w1 ron | 11.17 | 162.3 | 3.011 | kΩ |
 | pmos_w2 ron | 9.555 | 12.30 | 7.866 | kΩ |
 
-Only the on-resistance of the two wide tgates is bound, to the 2.3 kΩ that the plan's sizing
+The peak gains of inv_a1 and inv_l05 at tt, 17 and 36, agree with the figures of the plan's
+error budget for L = 0.13 um and 0.5 um (Betra architecture, section 3.4). Only the
+on-resistance of the two wide tgates is bound, to the 2.3 kΩ that the plan's sizing
 step 2 sets for the VIN and C_A plate switches of ramp (Betra architecture, section 3.3).
 The other rows are printed and gate nothing. The 40 um gate measures half the 20 um gate at
 every corner to four digits, as its doubled width predicts.
