@@ -13,13 +13,15 @@ namespace eval betra {
 # Kit check
 # ---------------------------------------------------------------------------
 
-# Every primitive calls this before it validates or draws anything.
+# Every primitive calls this before it validates or draws anything. Betra
+# gives Magic its coordinates in um, so the units are set here too.
 proc betra::kit_check {command} {
     variable kit
     set tech [tech name]
     if {$tech ne $kit} {
         error "$command: tech $tech is not supported, Betra draws only in $kit"
     }
+    units microns
     foreach generator {sg13_lv_nmos sg13_lv_pmos} {
         if {[info commands ::sg13g2::${generator}_draw] eq ""} {
             error "$command: the kit's generator sg13g2::$generator is not loaded\

@@ -13,13 +13,14 @@ namespace eval betra {
 # Magic process under TMPDIR. A build sets it to its own folder first.
 proc betra::celldir {{folder ""}} {
     variable cells
-    if {$folder ne ""} {
-        set cells [file normalize $folder]
+    if {$folder eq "" && $cells ne ""} {
+        return $cells
     }
-    if {$cells eq ""} {
+    if {$folder eq ""} {
         set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-        set cells [file join $base betra-[pid]]
+        set folder [file join $base betra-[pid]]
     }
+    set cells [file normalize $folder]
     file mkdir $cells
     addpath $cells
     return $cells

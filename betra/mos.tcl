@@ -111,13 +111,12 @@ proc betra::row_origins {nmos pmos} {
 # Row
 # ---------------------------------------------------------------------------
 
-# Draw a row. ORIGIN {x y} places the device, SPAN {x0 x1} is the cell's
-# width, SOURCE is either
-# "rail" (sources into the tap rail) or "bar" (a Metal1 source bar of its
-# own between the drain bar and the rail), and BAR_END the x to which a
-# source bar must reach. ALONE marks a drain bar that no trunk joins, which
-# must then meet the Metal2 area rule by itself. Returns the rectangles that
-# the caller wires up.
+# Draw a row. ORIGIN {x y} places the device and SPAN {x0 x1} is the cell's
+# width. SOURCE is "rail" (sources into the tap rail) or "bar" (a Metal1
+# source bar of its own between the drain bar and the rail), and BAR_END is
+# the x to which a source bar must reach. ALONE marks a drain bar that no
+# trunk joins, which must then meet the Metal2 area rule by itself. Returns
+# the rectangles that the caller wires up.
 proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}} {
     set nmos [expr {[string match *nmos* [dict get $device cell]]}]
     set dir [expr {$nmos ? -1 : 1}]

@@ -97,6 +97,14 @@ proc pin_faults {made nets} {
 
 set good {-wn 0.5 -wp 1.6 -l 0.13}
 
+tcltest::test inverter-units-lambda {a user's units of lambda change nothing drawn} -body {
+    set first [dict get [betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_um] bbox]
+    units lambda
+    set second [dict get [betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_lambda] bbox]
+    units microns
+    expr {$first eq $second ? "same" : "$first against $second"}
+} -result same
+
 tcltest::test inverter-at-minimum {the kit's minimum width and length are legal} -body {
     dict get [betra::inverter -wn 0.15 -wp 0.15 -l 0.13 -name inv_min] name
 } -result inv_min
