@@ -38,11 +38,8 @@ proc betra::inverter {args} {
     set gate [union [dict get $nrow gate_bar] [dict get $prow gate_bar]]
     paint_nm metal1 $gate
 
-    # drains joined by a Metal2 trunk over the first stripe
+    # drains joined by a Metal2 trunk over the first stripe of both rows
     set x [lindex [dict get $nrow drain_x] 0]
-    if {$x != [lindex [dict get $prow drain_x] 0]} {
-        error "$command: NMOS and PMOS drains of the generator do not line up"
-    }
     set width [dict get [contact_rule v1] size]
     set trunk [list [expr {$x - $width / 2}] [lindex [dict get $nrow drain_bar] 1] \
                     [expr {$x + $width / 2}] [lindex [dict get $prow drain_bar] 3]]

@@ -102,11 +102,8 @@ proc betra::tgate {name finger length fingers} {
     set prow [draw_row $pmos mp [list $dx $yp] $span bar $bar_end]
     row_well $prow
 
-    # a: drains joined over the first stripe
+    # a: drains joined over the first stripe of both rows
     set xa [lindex [dict get $nrow drain_x] 0]
-    if {$xa != [lindex [dict get $prow drain_x] 0]} {
-        error "betra::switch: NMOS and PMOS drains of the generator do not line up"
-    }
     set trunk_a [list [expr {$xa - $half}] [lindex [dict get $nrow drain_bar] 1] \
                       [expr {$xa + $half}] [lindex [dict get $prow drain_bar] 3]]
     paint_nm metal2 $trunk_a

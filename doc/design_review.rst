@@ -201,8 +201,8 @@ fourteen findings of the first review are listed in the table below.
        stretch rows ``ramp:spec:noise``, ``ramp:spec:err40`` and
        ``ramp:spec:ripple40``, with ``ramp:spec:ioff_ff_hot`` and
        ``ramp:spec:wake_ss_cold`` of the second review (section 2). betra
-       has no row because it signs off. The
-       lock and pending items of ``signoff run`` cover the list.
+       has no row because it signs off. The lock and pending items of
+       ``signoff run`` cover the list.
    * - R14, rings.tcl took NaN, Inf and zero
      - Tcl's ``string is double`` accepts NaN, Inf and 1e400, and a zero t_d
        or g_ds1 from a failed measure makes γ zero, which the tool reports as
