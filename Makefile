@@ -10,7 +10,8 @@ CONFIG    ?= ramp
 CORNER    ?= tt
 SWEEP     := $(shell tclsh tools/sweep.tcl names)
 BENCHES_betra := inv tgate switch
-BENCHES_ramp  := amp wake off amp40 noise
+# The wake, off, amp40 and noise decks join with the power-down part.
+BENCHES_ramp  := amp
 
 ifeq ($(CORNER),all)
 CORNER_FLAG :=

@@ -6,16 +6,21 @@
 Design review
 =============
 
-The plan for Betra and its proving block ``ramp`` has been through two
+The plan for Betra and its proving block ``ramp`` has been through three
 reviews. The first review, the Design review of the Betra plan, raised
-findings R1 to R14, and a second review raised cases S1 and S2. This document
-gives each with its failing case, its severity, the fix and the test or run
-that covers it. A finding is high when a binding row or a planted fault would
-fail as planned, and medium when CI or a check would go wrong. At this stage
-the library holds ``betra::inverter`` and ``betra::switch``, and their
-showcase cells sign off in ``signoff/betra.toml``. A finding whose part is not
-built yet is open, and its entry names the later part that will cover it and
-the row of ``signoff/pending`` that stands until then.
+findings R1 to R14, and a second review raised cases S1 and S2. The review of
+the revised plan raised V1 to V5, and the second and third probe rounds of the
+ramp loop added P1 and P2. This document gives each with its failing case, its
+severity, the fix and the test or run that covers it, and the findings of the
+reading of the ramp schematic against the specification. A finding is high
+when a binding row or a planted fault would fail as planned, and medium when
+CI or a check would go wrong. At this stage the library holds
+``betra::inverter`` and ``betra::switch``, whose showcase cells sign off in
+``signoff/betra.toml``, and ramp exists as the schematic
+``design/ramp/ramp.spice``, which ``signoff run signoff/ramp.toml`` holds to
+every row as ROW/schematic. A finding whose part is not built yet is open,
+and its entry names the later part that will cover it and the row of
+``signoff/pending`` that stands until then.
 
 
 1. Findings of the first review
@@ -56,8 +61,11 @@ fourteen findings of the first review are listed in the table below.
        report, §3.3, describes. ``tools/rings.tcl`` prints the ramp time
        beside the ring times.
      - A test of ``tools/size.tcl``, and the amp bench at ss with
-       vin = -0.25 V and +0.25 V. Open until the ramp schematic part, with
-       rows ``sizing:tool``, ``ramp:spec:out_err`` and ``ramp:spec:wake``.
+       vin = -0.25 V and +0.25 V. On the schematic MCN is 0.5/0.3 µm and MCP
+       2/0.3 µm, and out_err is met at ss (worst 2.80 mV). The size.tcl test
+       is open with ``sizing:tool``, and the rows stand as
+       ``ramp:spec:out_err`` and ``ramp:spec:wake`` until the layout and the
+       power-down part.
    * - R3, dead-zone centre tied to VCM
      - With C2 and C3 reset to VCM -/+ V_OS, the dead zone is centred on
        trip2 - VCM. The trip points fall at ss and 1.08 V while VCM stays at
@@ -72,9 +80,10 @@ fourteen findings of the first review are listed in the table below.
        a2p_half fault act on. The NMOS of A2 is at least 0.3 µm wide. The
        stage must settle with V_OS - 3σ and meet row 1 with V_OS + 3σ.
      - The trip2 - trip1 printout of ``tools/size.tcl`` at tt, ss and ff, and
-       rows out_err_mc and ripple_mc. Open until the ramp schematic part
-       (``sizing:tool``) and the ramp layout part (``ramp:spec:out_err_mc``,
-       ``ramp:spec:ripple_mc``).
+       rows out_err_mc and ripple_mc. Both rows are met on the schematic and
+       ``ramp_study.tcl trips`` prints trip2 - trip1 at the four conditions.
+       Open with ``sizing:tool`` and until the ramp layout part
+       (``ramp:spec:out_err_mc``, ``ramp:spec:ripple_mc``).
    * - R4, corner decisions made from tt devices
      - The sizing read one operating-point file at tt, and ``tools/rings.tcl``
        took no corner. γ and r0·td at ss and ff were therefore tt values, and
@@ -94,8 +103,9 @@ fourteen findings of the first review are listed in the table below.
      - The current budget is stated at ff (Betra architecture, section 3.5),
        and ``tools/size.tcl`` prints each class-A current at the three
        corners.
-     - The iavg row at ff. Open until the ramp schematic part, with rows
-       ``ramp:spec:iavg`` and ``sizing:tool``.
+     - The iavg row at ff, met on the schematic at 175.3 µA. Open with
+       ``sizing:tool`` and until the ramp layout part
+       (``ramp:spec:iavg``).
    * - R6, phases kept switching in power-down
      - EN gated only the complements of P1 and P2, so the NMOS halves of the
        tgates went on switching while the stage was off. At vin = -0.25 V,
@@ -105,8 +115,9 @@ fourteen findings of the first review are listed in the table below.
      - P1 and P2 are gated by EN inside the block. In power-down the VIN
        switch is open and V_X and VOUT are held at VCM. The off bench runs at
        vin = -0.25 V and +0.25 V.
-     - The ioff row through the off bench. Open until the ramp schematic part,
-       with row ``ramp:spec:ioff``.
+     - The ioff row through the off bench. P1 and P2 are gated by EN inside
+       the schematic. Open until the ramp power-down part, with row
+       ``ramp:spec:ioff``.
    * - R7, reset switches slow at 1.08 V
      - At ss and 1.08 V a 1 µm tgate passing 0.6 V is several times more
        resistive than at tt, so the time constant of the C_A plate outlasts
@@ -117,7 +128,7 @@ fourteen findings of the first review are listed in the table below.
        the VOUT reset. The V_X and auto-zero switches open on an early copy of
        P1, and the error budget carries P1 and P2 settling. The sizing must
        take the worse of ss at 85 °C and ss at -40 °C, because the switch is
-       slower cold (section 3).
+       slower cold (section 5).
      - Partly shown. The binding rows tgate_w20_ron and tgate_w40_ron of
        ``signoff/betra.toml`` hold tgate_w20 and tgate_w40 to 2.3 kΩ at every
        locked corner and pass in ``signoff run signoff/betra.toml``. At ss and -40 °C,
@@ -173,11 +184,11 @@ fourteen findings of the first review are listed in the table below.
        runs, an amp run is budgeted at 10 s and measured on the schematic,
        wake and off hold 200 ns of power-down with each node driven, and
        noise runs about 100 periods at tt only.
-     - The wall time that ``.ci/run`` prints with the pending list, which
-       covers betra so far. The 10 s per amp run is open until the ramp
-       schematic part, and the full CI time until the ramp layout part, while
-       the ramp rows stand, ``ramp:spec:out_err_mc`` and
-       ``ramp:spec:noise`` among them.
+     - The wall time that ``.ci/run`` prints with the pending list. An amp
+       run on the schematic takes 6 s to 13 s (``doc/studies.md``, section
+       2.8). The full CI time is open until the ramp layout part, while the
+       ramp rows stand, ``ramp:spec:out_err_mc`` and ``ramp:spec:noise``
+       among them.
    * - R12, ``make mc RUNS=400`` over budget
      - The 2000 simulations of the target took over two hours on 8 cores at
        the first plan's 30 s a run.
@@ -243,7 +254,7 @@ table below.
        more than the suggested ``make crossings`` outside CI.
      - Partly shown. At ss, 1.08 V and -40 °C,
        ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
-       puts tgate_w20 at 3.42 kΩ, over the 2.3 kΩ rule (section 3). At ff,
+       puts tgate_w20 at 3.42 kΩ, over the 2.3 kΩ rule (section 5). At ff,
        1.32 V and 85 °C, ``tclsh tools/leakage.tcl`` measures 4.259 nA/µm of
        PMOS off-current, so 250 µm of off PMOS draws 1.065 µA against the
        1 µA of row 5, while the leakiest locked corner gives 75 times less
@@ -260,12 +271,198 @@ table below.
      - Both decks start with EN high for two periods and take EN low early
        in P2, while VOUT slews, before the 200 ns of power-down. The off deck
        does so for each of its two inputs.
-     - Open until the ramp schematic part, which writes the wake and off
+     - Open until the ramp power-down part, which writes the wake and off
        benches. Rows ``ramp:spec:wake`` and ``ramp:spec:ioff`` carry the
        rule.
 
 
-3. Measured switch resistance
+3. Review of the revised plan and the probe
+============================================
+
+The findings on the revised plan and on the probe rounds of the ramp loop are
+given in the table below. The figures of the schematic were printed by
+``signoff run signoff/ramp.toml`` and by ``tools/ramp_study.tcl``, whose runs
+``doc/studies.md``, section 2, lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1, a wake leaves part of the sample behind
+     - After power-down C_A holds no charge, so the first P1 moves C_A·vin
+       through the VIN switch and the V_X reset in series. With 2.3 kΩ and
+       2.8 kΩ at ss, 1.08 V and -40 °C, 12.5 % remains after 23 ns.
+     - high
+     - The V_X and VOUT resets are bootstrapped NMOS switches of P1 (4 µm
+       and 2 µm) and the VIN switch is a 40 µm tgate, so the series time
+       constant at the crossing is about 3.2 ns.
+     - Open until the ramp power-down part, which writes the wake bench and
+       runs wake and wake_ss_cold on the schematic, with rows
+       ``ramp:spec:wake`` and ``ramp:spec:wake_ss_cold``.
+   * - V2, the offset window shut by A2's mismatch
+     - With σ of A2's trip near 10 mV and an output error of V_OS/7, no V_OS
+       both settles at the crossing and meets row 1.
+     - high
+     - A1 and A2 at L = 0.2 µm track each other's trip across corners, A2 is
+       0.9/3 µm, and the dead zone is set by two minimum offset units in
+       series. σ of trip2 - trip1 is 5.6 mV at tt.
+     - Met on the schematic in 40 mismatch samples at tt (out_err_mc and
+       ripple_mc) and at the crossing (``ramp_study.tcl mc ss_cold 40``). The
+       window against the offset scan is in ``doc/studies.md``, section 2.5.
+       The rows stand in ``signoff/pending`` until the layout.
+   * - V3, an offset made from VDD
+     - Offset capacitors switched between VSS and VDD give an offset that
+       drops 10 % at 1.08 V.
+     - high
+     - The offset capacitors switch between VSS and VCM, so V_OS is a ratio
+       of capacitors times VCM.
+     - The schematic (``XOTN`` to ``XOBP``) and the offset scan of
+       ``ramp_study.tcl offset``. The V_OS printout per corner is open with
+       ``sizing:tool``.
+   * - V4, VCM and A2's hold left out of the current budget
+     - Row 4 counts the magnitude of mean I(VCM), about 16.5 µA at
+       vin = 0.25 V, and A2 held at its trip in P1 fights the clamps.
+     - medium
+     - A2's series devices conduct only from the fall of the earliest copy of
+       P1 to the end of P2. A1 is degenerated with 1 kΩ per side, which caps
+       its current at ff.
+     - Met on the schematic, iavg 175.3 µA at ff against 300 µA, with a hand
+       check of the terms at tt in ``doc/studies.md``, section 2.6. The row
+       stands in ``signoff/pending`` until the layout.
+   * - V5, no room in CI for slow runs at -40 °C
+     - Probe runs at -40 °C took up to 109 s where their neighbours took
+       1.3 s, and the ff corner is at -40 °C.
+     - medium
+     - Every bench sets a shunt and a nodeset and starts the operating point
+       with gmin stepping. Runs at -40 °C are budgeted at the slowest time
+       measured.
+     - The run times of the schematic and the CI wall time in
+       ``doc/studies.md``, section 2.8. The time with the extracted block is
+       open until the ramp layout part.
+   * - P1, the C_A branch rule one-sided
+     - The loop was unstable with too little resistance in the C_A-to-VCM
+       branch as well as with too much.
+     - high
+     - The branch is a bootstrapped 3 µm NMOS alone. A resistor sweep of the
+       branch at the four conditions places it inside the stable band with a
+       factor of at least 1.5 to both edges, the least being 1.53 at the
+       crossing.
+     - ``ramp_study.tcl band`` (``doc/studies.md``, section 2.4) and the rows
+       out_err_ss_cold and ripple_ss_cold of ``signoff/ramp.toml``.
+   * - P2, little margin on row 1 at the probe's sizing
+     - The probe's best sizing reached 5.18 mV at ff and 5.46 mV in 40
+       samples at tt, with ideal auto-zero, offset and bootstrap switches.
+     - high
+     - The V_X reset opens first, the auto-zero switch, with half-size
+       dummies, second, the C2 and C3 holds third and the VIN and VOUT
+       switches last, each on its own copy of P1.
+     - With every device real, the worst nominal error is 3.32 mV (crossing)
+       and 2.80 mV (locked corners), the worst of 40 samples 5.27 mV at tt
+       and 6.59 mV at the crossing. Rows out_err, out_err_mc and
+       out_err_ss_cold stand in ``signoff/pending`` until the layout.
+
+
+4. Reading of the ramp schematic
+================================
+
+The schematic departs from Betra architecture, section 3.2, in that A1 is
+degenerated by a kit resistor on each side, A1 and A2 are at L = 0.2 µm, the
+C2 and C3 holds open on a copy of P1 of their own, A2's series devices
+conduct from the fall of the earliest copy of P1, and the C_A branch has no
+series resistor. One reviewer who had no part in the change read the
+schematic against the specification and worked failing cases through it with
+ngspice runs of their own, at most two at a time. Those runs were made in a
+scratch folder and are not kept in the project, so their figures are quoted
+as the reviewer reported them. The findings are given in the table below,
+each with the state it is left in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1, V_X reset charge not held
+     - The schematic has no dummy half switch at V_X. Doubling the V_X
+       switch moved the error by 0.9 mV to 2.0 mV, always positive, against
+       the 1 mV injection line of the error budget. A 2 µm dummy on p1xb cut
+       the worst of six points from 2.20 mV to 1.42 mV, and moved ff by
+       -0.7 mV.
+     - medium
+     - A dummy half switch at V_X, sized with the P1 switches against the
+       wake at the crossing.
+     - Open until the ramp power-down part, which sizes the P1 switches
+       together (V1) and adds the dummy.
+   * - F2, A2 not matched to A1
+     - trip2 - trip1 is +6.3 mV and -9.6 mV at tt and +11.5 mV and -13.3 mV
+       at ff, against 1 mV, because A2's series devices move its trip. With
+       both edges moved out by 3σ the error reached 7.6 mV at the crossing
+       and 7.3 mV at ff. No row judges ff or ss under mismatch.
+     - medium
+     - Sizing step 4 with the series devices in place, and the budget line
+       restated with the measured error per mV of edge shift.
+     - Open with ``sizing:tool``. 40 mismatch samples at ff and at the
+       crossing meet rows 1 and 2 (``doc/studies.md``, section 2.5).
+   * - F3, run time near the budget
+     - An amp run takes 6 s to 13 s on the schematic, and the plan budgets
+       10 s on the extracted netlist, which will be slower.
+     - medium
+     - The budget of architecture section 12 is recomputed with the slowest
+       run (``doc/studies.md``, section 2.8).
+     - Open until the ramp layout part measures the extracted block.
+   * - F4, A2 over its current line
+     - Row 4 is met at ff, 175.3 µA, but A2 draws 47.6 µA against its
+       40 µA line and VCM 0.3 µA over its line.
+     - low
+     - None now. The margin of row 4 at ff is 124.7 µA.
+     - The iavg row at ff, and the printout of ``tools/size.tcl`` with
+       ``sizing:tool``.
+   * - F5, internal non-overlap of 1.0 ns to 2.35 ns
+     - The amplify phase inside the block is shortest at ss and 85 °C, at
+       22.9 ns, and the 40 MS/s rows lose up to 2 ns of their 12.5 ns phase.
+     - low
+     - None now. The amp40 bench shows whether the delay chain must shrink.
+     - Open until the ramp power-down part, which writes amp40.
+   * - F6, oxide voltage in the bootstraps
+     - Every oxide holds at most VDD apart from spikes of an edge's length,
+       the longest 1.53 V for 0.22 ns on the VOUT reset at ff.
+     - low
+     - None.
+     - The reviewer's transient at the four conditions.
+   * - F7, offset capacitor midpoints without a DC path
+     - Only the bench's shunt gives the midpoints of the series offset
+       capacitors an operating point, and a stray capacitance there lowers
+       V_OS by about a fifth per fF.
+     - low
+     - The layout keeps the midpoints short. The offset scan shows rows 1
+       and 2 met from -8.4 mV to 24.5 mV of V_OS.
+     - ``ramp_study.tcl offset`` and the ramp layout part.
+   * - F8, power-down leaves nodes floating
+     - With EN low the V_X and VOUT resets, the C_A switch and the holds
+       are open, so V_X, VOUT, the C_A plate and A2's inputs float.
+     - low
+     - The power-down of architecture section 3.1, with every internal node
+       driven.
+     - Open until the ramp power-down part, with rows ``ramp:spec:ioff`` and
+       ``ramp:spec:wake``.
+   * - F9, VCM's source impedance
+     - The bench drives VCM ideally. Its source impedance adds to the C_A
+       branch, and about 140 Ω at the crossing uses up the factor of 1.5 to
+       the lower band edge.
+     - low
+     - The datasheet states the impedance that VCM must be driven from.
+     - Open until the hand-over part, with row ``handover:datasheet``.
+
+
+5. Measured switch resistance
 =============================
 
 The on-resistance of the showcase tgates at 0.6 V is given in kΩ in the table

@@ -14,6 +14,7 @@ namespace eval testrun {
         tests/runner.test     tclsh
         tests/sweep.test      tclsh
         tests/leakage.test    tclsh
+        tests/ramp_study.test tclsh
         tests/xcheck/pins.py  python
     }
 }

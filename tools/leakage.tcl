@@ -3,6 +3,8 @@
 # leakage.tcl  Off-current of lv MOS at corners and crossings
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+
 namespace eval leakage {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable deck  benches/study/leakage.sp
@@ -31,37 +33,11 @@ namespace eval leakage {
 # ---------------------------------------------------------------------------
 
 proc leakage::number {name text} {
-    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $pattern $text] || abs(double($text)) >= "Inf"} {
-        error "$name = $text is not a finite number"
-    }
-    return $text
+    spicerun::number $name $text
 }
 
-# Values are returned as printed, so tables repeat ngspice's own digits.
 proc leakage::parse {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $found $name]} {
-            error "$name is printed twice"
-        }
-        dict set found $name $value
-    }
-
-    set values [dict create]
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no value for $name"
-        }
-        dict set values $name [number $name [dict get $found $name]]
-    }
-    return $values
+    spicerun::parse $text $names
 }
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,158 @@
+* ---------------------------------------------------------------------------
+* ramp.spice  Ring-amplifier switched-capacitor gain stage, transistor level
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Phase logic cells
+* ---------------------------------------------------------------------------
+
+.subckt ramp_inv in out vdd vss
+XMN out in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends
+
+.subckt ramp_drv in out vdd vss
+XMN out in vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMP out in vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=2
+.ends
+
+* Long-channel inverter, a delay step between the copies of P1
+.subckt ramp_dly in out vdd vss
+XMN out in vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1
+XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ng=1
+.ends
+
+.subckt ramp_nand3 a b c out vdd vss
+XMPA out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPB out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPC out c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNA out a n1  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNB n1  b n2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNC n2  c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends
+
+.subckt ramp_nor2 a b out vdd vss
+XMPA n1  a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPB out b n1  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMNA out a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNB out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends
+
+* ---------------------------------------------------------------------------
+* Bootstrap
+* ---------------------------------------------------------------------------
+
+* While on is high, g sits at vcm plus the charge of cb, about VCM + VDD.
+* The n-wells of MT1, MTG are tied to the boosted plate t. MG2 keeps the
+* pull-down MG1 below VDD while g is boosted.
+.subckt ramp_boot on onb g vcm vdd vss
+XMB1 b   onb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMB2 b   g   vcm vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMT1 t   g   vdd t   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMTG g   h   t   t   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMH1 h   on  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMH2 h   on  b   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMG2 g   vdd mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMG1 mid onb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XCB  t   b   cap_cmim w=5.72u l=5.72u m=2
+.ends
+
+* ---------------------------------------------------------------------------
+* Gain stage
+* ---------------------------------------------------------------------------
+
+.subckt ramp VDD VSS EN P1 P2 VIN VCM VOUT
+
+* Phases. P2 inside waits for the last copy of P1 to fall, and P1 inside
+* for P2 to fall. The copies of P1 fall in order: p1x (V_X reset), p1a
+* (auto-zero), p1h (C2 and C3 holds), p1v (VIN and VOUT).
+XENB  EN   enb        VDD VSS ramp_inv
+XP2N  P2   EN   p1vb p2ib VDD VSS ramp_nand3
+XP2I  p2ib p2i        VDD VSS ramp_drv
+XP2B  p2i  p2b        VDD VSS ramp_drv
+XP1N  P1   EN   p2ib p1xb VDD VSS ramp_nand3
+XP1X  p1xb p1x        VDD VSS ramp_drv
+XD1   p1x  d1         VDD VSS ramp_dly
+XD2   d1   p1a        VDD VSS ramp_dly
+XP1AB p1a  p1ab       VDD VSS ramp_drv
+XD3   p1a  d3         VDD VSS ramp_dly
+XD4   d3   p1h        VDD VSS ramp_dly
+XP1HB p1h  p1hb       VDD VSS ramp_drv
+XD5   p1h  d5         VDD VSS ramp_dly
+XD6   d5   p1v        VDD VSS ramp_dly
+XP1VB p1v  p1vb       VDD VSS ramp_drv
+XP1VD p1vb p1vd       VDD VSS ramp_drv
+XSER  p1x  enb  ser   VDD VSS ramp_nor2
+XSERB ser  serb       VDD VSS ramp_drv
+
+* VIN switch
+XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XSIP ca_l p1vb VIN VDD sg13_lv_pmos w=40u l=0.13u ng=20
+
+* C_A plate to VCM in P2, bootstrapped
+XBCA p2i p2b gca VCM VDD VSS ramp_boot
+XSCA ca_l gca VCM VSS sg13_lv_nmos w=3u l=0.13u ng=1
+
+* V_X and VOUT resets, bootstrapped
+XBX  p1x p1xb gx VCM VDD VSS ramp_boot
+XSX  vx   gx  VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBO  p1vd p1vb go VCM VDD VSS ramp_boot
+XSO  VOUT go  VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Sampling and feedback capacitors, 50 fF units
+XCA  ca_l vx cap_cmim w=5.72u l=5.72u m=30
+XCB  VOUT vx cap_cmim w=5.72u l=5.72u m=20
+XC1  a1in vx cap_cmim w=5.72u l=5.72u m=6
+
+* A1, degenerated, with its auto-zero switch and half-size dummies
+XA1N va   a1in a1ns VSS sg13_lv_nmos w=3u  l=0.2u ng=2
+XA1P va   a1in a1ps VDD sg13_lv_pmos w=12u l=0.2u ng=4
+XRA1N a1ns VSS VSS rppd w=0.5u l=1.7u b=0 m=1
+XRA1P VDD a1ps VSS rppd w=0.5u l=1.7u b=0 m=1
+XAZN a1in p1a  va   VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XAZP a1in p1ab va   VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XAZDN a1in p1ab a1in VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XAZDP a1in p1a  a1in VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* C2 and C3 with their holds to V_A
+XC2  va a2t cap_cmim w=5.72u l=5.72u
+XC3  va a2b cap_cmim w=5.72u l=5.72u
+XHTN a2t p1h  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XHTP a2t p1hb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHBN a2b p1h  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XHBP a2b p1hb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* Offset capacitors, each two minimum units in series, switched between
+* VCM and VSS at the start of P2
+XOST1 a2t  ostm cap_cmim w=1.14u l=1.14u
+XOST2 ostm ost  cap_cmim w=1.14u l=1.14u
+XOSB1 a2b  osbm cap_cmim w=1.14u l=1.14u
+XOSB2 osbm osb  cap_cmim w=1.14u l=1.14u
+XOTN  ost p2i VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOTM  ost p2b VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOTP  ost p2i VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XOBN  osb p2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOBM  osb p2i VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOBP  osb p2b VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* A2T drives V_BP and A2B drives V_BN. The series devices conduct from the
+* fall of p1x, so neither stage fights a clamp in P1.
+XA2TP vbp a2t VDD  VDD sg13_lv_pmos w=3u   l=0.2u  ng=2
+XA2TN vbp a2t a2ts VSS sg13_lv_nmos w=0.9u l=0.2u  ng=1
+XA2TS a2ts ser VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XA2BN vbn a2b VSS  VSS sg13_lv_nmos w=0.9u l=0.2u  ng=1
+XA2BP vbn a2b a2bs VDD sg13_lv_pmos w=3u   l=0.2u  ng=2
+XA2BS a2bs serb VDD VDD sg13_lv_pmos w=4u  l=0.13u ng=2
+
+* Clamps hold MCP and MCN off outside P2
+XKP vbp p2i VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XKN vbn p2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Output devices
+XMCP VOUT vbp VDD VDD sg13_lv_pmos w=2u   l=0.3u ng=2
+XMCN VOUT vbn VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+
+* Power-down: A1's input is parked at VSS, so A1 draws no current
+XPDA a1in enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+.ends

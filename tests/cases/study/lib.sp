@@ -1,0 +1,3 @@
+* a bench that brings its own models, which the runner refuses
+.lib /models/cornerMOSlv.lib mos_tt
+.end

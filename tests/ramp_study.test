@@ -1,0 +1,257 @@
+# ---------------------------------------------------------------------------
+# ramp_study.test  Runner and reductions of the ramp sizing studies
+# ---------------------------------------------------------------------------
+
+package require tcltest
+tcltest::configure -verbose {pass fail skip error}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tools ramp_study.tcl]
+set cases [file join $here cases study]
+
+proc log_folder {name} {
+    set folder [file join [tcltest::temporaryDirectory] log_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $name.log] [file join $folder run.log]
+    return $folder
+}
+
+# ---------------------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------------------
+
+tcltest::test study-figures-good {figures are read from a run's log} -body {
+    spicerun::figures [log_folder good] {err_mv ripple_mv iavg_ua}
+} -result {err_mv 1.145600e+00 ripple_mv 1.374000e-01 iavg_ua 1.087200e+02}
+
+tcltest::test study-figures-garbled {a garbled figure fails and names the run} -body {
+    spicerun::figures [log_folder garbled] {err_mv ripple_mv iavg_ua}
+} -returnCodes error -result {log_garbled: err_mv = 1.1456x is not a finite number}
+
+tcltest::test study-figures-failed {a run whose measures failed prints no figure, which fails} -body {
+    spicerun::figures [log_folder failed] {err_mv ripple_mv iavg_ua}
+} -returnCodes error -result {log_failed: no value for err_mv}
+
+tcltest::test study-figures-no-log {a run that left no log fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] log_none]
+    file delete -force $folder
+    file mkdir $folder
+    spicerun::figures $folder err_mv
+} -returnCodes error -match glob -result {*log_none has no run.log}
+
+tcltest::test study-parse-nan {a NaN fails} -body {
+    spicerun::parse "err_mv = nan" err_mv
+} -returnCodes error -result {err_mv = nan is not a finite number}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+tcltest::test study-header-nokit {an unknown process fails} -body {
+    spicerun::header nokit 1.2 27
+} -returnCodes error -result {unknown process nokit}
+
+tcltest::test study-header-mismatch {a seed selects the mismatch section} -body {
+    set lines [spicerun::header ss 1.08 -40 7]
+    list [string match *mos_ss_mismatch [lindex $lines 0]] \
+         [string match *res_wcs [lindex $lines 2]] [lindex $lines end]
+} -result {1 1 {.option seed=7}}
+
+tcltest::test study-condition-unknown {an unknown condition fails} -body {
+    spicerun::condition ff_hot
+} -returnCodes error -result {unknown condition ff_hot}
+
+tcltest::test study-deck-own-lib {a bench with its own models is refused} -body {
+    spicerun::deck [file join $cases lib.sp] {} {} ramp.spice
+} -returnCodes error -match glob -result {*lib.sp carries its own .lib or .temp line}
+
+tcltest::test study-substitute-twice {an instance on two lines fails} -body {
+    spicerun::substitute [ramp_study::read_file [file join $cases two_switches.spice]] \
+        {XSCA {RBR ca_l VCM 300}}
+} -returnCodes error -result {instance XSCA is on 2 lines of the netlist}
+
+tcltest::test study-substitute-missing {an instance on no line fails} -body {
+    spicerun::substitute "XSIN a b c d sg13_lv_nmos" {XSCA {RBR ca_l VCM 300}}
+} -returnCodes error -result {instance XSCA is on 0 lines of the netlist}
+
+tcltest::test study-trip-deck-missing {a netlist without A2 gives no trip deck} -body {
+    set saved $ramp_study::netlist
+    set ramp_study::root /
+    set ramp_study::netlist [file join $cases no_a2.spice]
+    set failed [catch {ramp_study::trip_deck} message]
+    set ramp_study::netlist $saved
+    set ramp_study::root $spicerun::root
+    list $failed [string match "no XA2TP in *" $message]
+} -result {1 1}
+
+tcltest::test study-trip-deck-nets {A1 is tied input to output on its own supply} -body {
+    set lines [split [ramp_study::trip_deck] \n]
+    lrange $lines 0 1
+} -result {{XA1N t1 t1 a1ns VSS sg13_lv_nmos w=3u l=0.2u ng=2} {XA1P t1 t1 a1ps vdd1 sg13_lv_pmos w=12u l=0.2u ng=4}}
+
+# ---------------------------------------------------------------------------
+# Reductions
+# ---------------------------------------------------------------------------
+
+set results [dict create a {err_mv 3.0} b {err_mv 5.0}]
+
+tcltest::test study-worst-ascending {the larger value wins, smaller first} -body {
+    ramp_study::worst $results {a b} err_mv
+} -result 5.0
+
+tcltest::test study-worst-descending {the larger value wins, larger first} -body {
+    ramp_study::worst $results {b a} err_mv
+} -result 5.0
+
+tcltest::test study-worst-none {no runs fail} -body {
+    ramp_study::worst $results {} err_mv
+} -returnCodes error -result {no runs to compare}
+
+set sweep {100 150 200 300 450 600 900 1350 2000}
+
+tcltest::test study-band-inner {a band with both edges inside the sweep} -body {
+    ramp_study::band $sweep {0 0 1 1 1 1 1 0 0} 579
+} -result {200 900 0 0}
+
+tcltest::test study-band-open {a band that reaches both ends of the sweep} -body {
+    ramp_study::band $sweep {1 1 1 1 1 1 1 1 1} 277
+} -result {100 2000 1 1}
+
+tcltest::test study-band-unstable {a branch between unstable samples has no band} -body {
+    ramp_study::band $sweep {1 1 1 0 0 1 1 1 1} 372
+} -result {}
+
+tcltest::test study-band-neighbour {a branch with one unstable neighbour has no band} -body {
+    ramp_study::band $sweep {1 1 1 1 1 0 0 0 0} 500
+} -result {}
+
+tcltest::test study-band-outside {a branch beyond the sweep fails} -body {
+    ramp_study::band $sweep {1 1 1 1 1 1 1 1 1} 2500
+} -returnCodes error -result {branch 2500 lies outside the sweep}
+
+tcltest::test study-band-falling {samples that do not rise fail} -body {
+    ramp_study::band {300 200 400} {1 1 1} 250
+} -returnCodes error -result {samples must rise}
+
+tcltest::test study-band-garbled {a garbled sample fails} -body {
+    ramp_study::band {100 2o0 400} {1 1 1} 250
+} -returnCodes error -result {sample 2o0 is not a positive resistance}
+
+tcltest::test study-band-flags {a flag missing for one sample fails} -body {
+    ramp_study::band {100 200 400} {1 1} 250
+} -returnCodes error -result {a band needs at least two samples, each with a flag}
+
+tcltest::test study-margins {factors are taken at the stable samples} -body {
+    ramp_study::margins {200 900 0 0} 450
+} -result {2.25 2.0}
+
+tcltest::test study-margins-none {no band gives no margins} -body {
+    ramp_study::margins {} 450
+} -returnCodes error -result {no stable band holds the branch}
+
+tcltest::test study-inside-at-limit {a factor of exactly 1.5 to both edges is inside} -body {
+    ramp_study::inside [ramp_study::margins {200 900 0 0} 300] 1.5
+} -result 1
+
+tcltest::test study-inside-past-low {a branch just too near the lower edge is outside} -body {
+    ramp_study::inside [ramp_study::margins {200 900 0 0} 299] 1.5
+} -result 0
+
+tcltest::test study-inside-past-high {a branch just too near the upper edge is outside} -body {
+    ramp_study::inside [ramp_study::margins {200 900 0 0} 601] 1.5
+} -result 0
+
+tcltest::test study-window-open {a window with both ends inside the scan holds} -body {
+    ramp_study::window 20 3 10 30
+} -result {11.0 29.0 1}
+
+tcltest::test study-window-past-low {V_OS - 3 sigma just under the lowest met offset shuts it} -body {
+    lindex [ramp_study::window 20 3.34 10 30] 2
+} -result 0
+
+tcltest::test study-window-past-high {V_OS + 3 sigma just over the highest met offset shuts it} -body {
+    lindex [ramp_study::window 20 3.34 0 30] 2
+} -result 0
+
+tcltest::test study-window-garbled {a garbled sigma fails} -body {
+    ramp_study::window 20 3x 10 30
+} -returnCodes error -result {sigma = 3x is not a non-negative number}
+
+tcltest::test study-window-negative {a reversed offset may bound the scan from below} -body {
+    ramp_study::window 12 5 -9 30
+} -result {-3.0 27.0 1}
+
+tcltest::test study-window-crossed {a scan whose ends cross fails} -body {
+    ramp_study::window 12 5 25 -9
+} -returnCodes error -result {the lowest offset met, 25, lies above the highest, -9}
+
+tcltest::test study-deviation {the sample standard deviation} -body {
+    format %.6f [ramp_study::standard_deviation {2 4 4 4 5 5 7 9}]
+} -result 2.138090
+
+tcltest::test study-deviation-one {one value has no spread} -body {
+    ramp_study::standard_deviation {2}
+} -returnCodes error -result {a spread needs at least two values}
+
+tcltest::test study-cap-constants {the kit's area and perimeter capacitance} -body {
+    lassign [ramp_study::cap_constants] area perimeter
+    format "%.3g %.3g" $area $perimeter
+} -result {1.5e-15 4e-17}
+
+# ---------------------------------------------------------------------------
+# Run times
+# ---------------------------------------------------------------------------
+
+proc time_run {folder name seconds} {
+    set run [file join $folder $name]
+    file mkdir $run
+    close [open [file join $run run.sp] w]
+    close [open [file join $run run.log] w]
+    file mtime [file join $run run.sp] 1000000
+    file mtime [file join $run run.log] [expr {1000000 + $seconds}]
+}
+
+tcltest::test study-times-groups {runs are grouped by condition, samples with theirs} -body {
+    set folder [file join [tcltest::temporaryDirectory] times_good]
+    file delete -force $folder
+    time_run $folder ff_vin_0.1 12
+    time_run $folder ff_vin_-0.1 9
+    time_run $folder tt_vin_0.1_sample_3 7
+    set groups [ramp_study::run_times $folder]
+    file delete -force $folder
+    list [lsort [dict get $groups ff]] [dict get $groups tt]
+} -result {{{12 ff_vin_0.1} {9 ff_vin_-0.1}} {{7 tt_vin_0.1_sample_3}}}
+
+tcltest::test study-times-empty {a folder without runs fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] times_empty]
+    file delete -force $folder
+    file mkdir $folder
+    set failed [catch {ramp_study::run_times $folder} message]
+    file delete -force $folder
+    list $failed [string match "*times_empty holds no runs" $message]
+} -result {1 1}
+
+tcltest::test study-times-no-log {a run without its log fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] times_partial]
+    file delete -force $folder
+    time_run $folder tt_vin_0.1 7
+    file delete [file join $folder tt_vin_0.1 run.log]
+    set failed [catch {ramp_study::run_times $folder} message]
+    file delete -force $folder
+    list $failed $message
+} -result {1 {tt_vin_0.1 has no run.sp and run.log}}
+
+tcltest::test study-times-garbled-name {a run named without its input fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] times_named]
+    file delete -force $folder
+    time_run $folder tt_point 7
+    set failed [catch {ramp_study::run_times $folder} message]
+    file delete -force $folder
+    list $failed $message
+} -result {1 {tt_point is not named CONDITION_vin_VALUE}}
+
+foreach name {good garbled failed none} {
+    file delete -force [file join [tcltest::temporaryDirectory] log_$name]
+}
+tcltest::cleanupTests

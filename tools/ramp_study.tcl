@@ -1,0 +1,892 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# ramp_study.tcl  Sizing studies of the ramp schematic
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+
+namespace eval ramp_study {
+    variable root    $spicerun::root
+    variable netlist design/ramp/ramp.spice
+    variable bench   benches/amp.sp
+    variable build   build/study/ramp
+    variable inputs  {-0.25 -0.1 0.02 0.1 0.25}
+    variable figures {err_mv ripple_mv iavg_ua}
+
+    # Limits of rows 1 and 2, and the margin the branch must keep to both
+    # edges of its stable band
+    variable err_limit    10
+    variable ripple_limit 2
+    variable band_factor  1.5
+
+    # Branch resistances of the sweep, in ohms
+    variable sweep {100 150 200 300 450 600 900 1350 2000}
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+proc ramp_study::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ramp_study::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# A copy of the netlist with instance lines replaced, written beside the
+# runs that use it.
+proc ramp_study::variant {study replacements} {
+    variable root
+    variable netlist
+    variable build
+    set text [spicerun::substitute [read_file [file join $root $netlist]] $replacements]
+    set path [file join $root $build $study ramp.spice]
+    write_file $path $text
+    return $path
+}
+
+# Runs the amp bench for every {label condition vin parameters seed} entry
+# and returns a dict label -> figures. A run that prints no figures stops
+# the study.
+proc ramp_study::amp_runs {study net entries {bench ""} {names ""}} {
+    variable root
+    variable build
+    variable figures
+    if {$bench eq ""} {
+        set bench [file join $root $ramp_study::bench]
+    }
+    if {$names eq ""} {
+        set names $figures
+    }
+    set folders {}
+    foreach entry $entries {
+        lassign $entry label condition vin parameters seed
+        lassign [spicerun::condition $condition] process vdd temp
+        set header [spicerun::header $process $vdd $temp $seed]
+        set deck [spicerun::deck $bench $header [dict merge [list vin $vin] $parameters] $net]
+        set folder [file join $root $build $study $label]
+        spicerun::prepare $folder $deck
+        lappend folders $folder
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+
+    set results [dict create]
+    foreach entry $entries folder $folders {
+        dict set results [lindex $entry 0] [spicerun::figures $folder $names]
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------------------
+# Reductions
+# ---------------------------------------------------------------------------
+
+# Largest value of a figure over the labels given. Ties keep the first.
+proc ramp_study::worst {results labels figure} {
+    if {[llength $labels] == 0} {
+        error "no runs to compare"
+    }
+    set largest ""
+    foreach label $labels {
+        set value [dict get $results $label $figure]
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+        }
+    }
+    return $largest
+}
+
+# The stable band around the branch resistance, from sampled resistances
+# and a flag per sample. Returns {low high}: the first and last stable
+# samples of the stable run that holds the branch. An edge the sweep does
+# not reach is returned as the last sample with the flag open.
+proc ramp_study::band {samples stable branch} {
+    if {[llength $samples] != [llength $stable] || [llength $samples] < 2} {
+        error "a band needs at least two samples, each with a flag"
+    }
+    set previous ""
+    foreach value $samples {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sample $value is not a positive resistance"
+        }
+        if {$previous ne "" && $value <= $previous} {
+            error "samples must rise"
+        }
+        set previous $value
+    }
+
+    # Stable run holding the branch: the sample at or below it and the
+    # sample above it must both be stable.
+    set below -1
+    foreach value $samples {
+        if {$value <= $branch} {
+            incr below
+        }
+    }
+    if {$below < 0 || $below == [llength $samples] - 1} {
+        error "branch $branch lies outside the sweep"
+    }
+    if {![lindex $stable $below] || ![lindex $stable $below+1]} {
+        return {}
+    }
+    set low $below
+    while {$low > 0 && [lindex $stable $low-1]} {
+        incr low -1
+    }
+    set high [expr {$below + 1}]
+    while {$high < [llength $samples] - 1 && [lindex $stable $high+1]} {
+        incr high
+    }
+    return [list [lindex $samples $low] [lindex $samples $high] \
+                 [expr {$low == 0}] [expr {$high == [llength $samples] - 1}]]
+}
+
+# Factors from the branch to each edge, taken at the stable samples, so an
+# edge between samples is never credited with more than was shown.
+proc ramp_study::margins {edges branch} {
+    if {[llength $edges] != 4} {
+        error "no stable band holds the branch"
+    }
+    lassign $edges low high
+    return [list [expr {double($branch) / $low}] [expr {double($high) / $branch}]]
+}
+
+# The branch keeps the factor to both edges, or it does not
+proc ramp_study::inside {margins factor} {
+    lassign $margins to_low to_high
+    return [expr {$to_low >= $factor && $to_high >= $factor}]
+}
+
+# Window of the offset: the stage must settle with V_OS - 3 sigma and meet
+# row 1 with V_OS + 3 sigma. Returns {lower upper holds}.
+proc ramp_study::window {vos sigma lowest highest} {
+    foreach {name value} [list vos $vos sigma $sigma] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "$name = $value is not a non-negative number"
+        }
+    }
+    foreach {name value} [list lowest $lowest highest $highest] {
+        if {![string is double -strict $value]} {
+            error "$name = $value is not a number"
+        }
+    }
+    if {$lowest > $highest} {
+        error "the lowest offset met, $lowest, lies above the highest, $highest"
+    }
+    set lower [expr {$vos - 3.0 * $sigma}]
+    set upper [expr {$vos + 3.0 * $sigma}]
+    return [list $lower $upper [expr {$lower >= $lowest && $upper <= $highest}]]
+}
+
+proc ramp_study::standard_deviation {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a spread needs at least two values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# ---------------------------------------------------------------------------
+# Studies
+# ---------------------------------------------------------------------------
+
+# Rows 1, 2 and 4 at the four conditions, worst of five inputs
+proc ramp_study::corners {study net {parameters {}}} {
+    variable inputs
+    set entries {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin $parameters ""]
+        }
+    }
+    set results [amp_runs $study $net $entries]
+    set rows {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        set labels [lmap vin $inputs {string cat ${condition}_$vin}]
+        lappend rows [list $condition \
+            [worst $results $labels err_mv] \
+            [worst $results $labels ripple_mv] \
+            [worst $results $labels iavg_ua]]
+    }
+    return $rows
+}
+
+proc ramp_study::print_corners {title rows} {
+    puts $title
+    puts [format "  %-8s %10s %10s %10s" condition err_mv ripple_mv iavg_ua]
+    foreach row $rows {
+        lassign $row condition err ripple iavg
+        puts [format "  %-8s %10.3f %10.3f %10.1f" $condition $err $ripple $iavg]
+    }
+}
+
+# On-resistance of the C_A branch at 0.6 V, from its bootstrap and switch
+proc ramp_study::branch_ron {} {
+    variable root
+    variable netlist
+    variable build
+    set text [read_file [file join $root $netlist]]
+    if {![regexp -line {^XSCA\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)} \
+              $text -> width length]} {
+        error "no XSCA switch in $netlist"
+    }
+    set folders {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        set deck [spicerun::deck [file join $root benches study ca_switch.sp] \
+            [spicerun::header $process $vdd $temp] \
+            [list wsw $width lsw $length] [file join $root $netlist]]
+        set folder [file join $root $build band ron_$condition]
+        spicerun::prepare $folder $deck
+        lappend folders $folder
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+    set ron [dict create]
+    foreach {condition process vdd temp} $spicerun::conditions folder $folders {
+        dict set ron $condition [dict get [spicerun::figures $folder ron_ohm] ron_ohm]
+    }
+    return $ron
+}
+
+proc ramp_study::band_study {{alternative ""}} {
+    variable inputs
+    variable sweep
+    variable ripple_limit
+    variable band_factor
+
+    set ron [branch_ron]
+    set replacements [dict create]
+    if {$alternative ne ""} {
+        set known [alternatives]
+        if {![dict exists $known $alternative]} {
+            error "unknown alternative $alternative"
+        }
+        set replacements [dict get $known $alternative]
+    }
+    set replacement "RBR ca_l cabr {rbranch}\nSBR cabr VCM p2i VSS ramp_study_sw\n\
+.model ramp_study_sw sw vt=0.5 vh=0.05 ron=1m roff=1e12"
+    dict set replacements XSCA $replacement
+    set net [variant band $replacements]
+
+    set entries {}
+    foreach resistance $sweep {
+        foreach {condition process vdd temp} $spicerun::conditions {
+            foreach vin $inputs {
+                lappend entries [list r${resistance}_${condition}_$vin $condition $vin \
+                    [list rbranch $resistance] ""]
+            }
+        }
+    }
+    set results [amp_runs band $net $entries]
+
+    puts "C_A branch resistor sweep: worst ripple_mv (err_mv) of five inputs"
+    puts -nonewline [format "  %-8s" ohm]
+    foreach {condition process vdd temp} $spicerun::conditions {
+        puts -nonewline [format " %18s" $condition]
+    }
+    puts ""
+    set flags [dict create]
+    foreach resistance $sweep {
+        puts -nonewline [format "  %-8s" $resistance]
+        foreach {condition process vdd temp} $spicerun::conditions {
+            set labels [lmap vin $inputs {string cat r${resistance}_${condition}_$vin}]
+            set ripple [worst $results $labels ripple_mv]
+            set err    [worst $results $labels err_mv]
+            dict lappend flags $condition [expr {$ripple <= $ripple_limit}]
+            puts -nonewline [format " %9.3f (%6.2f)" $ripple $err]
+        }
+        puts ""
+    }
+
+    puts ""
+    puts "Band against the bootstrapped switch, factor $band_factor to both edges"
+    puts [format "  %-8s %8s %8s %8s %8s %8s  %s" condition ron_ohm low high to_low to_high verdict]
+    set holds 1
+    foreach {condition process vdd temp} $spicerun::conditions {
+        set branch [dict get $ron $condition]
+        set edges [band $sweep [dict get $flags $condition] $branch]
+        if {[llength $edges] == 0} {
+            puts [format "  %-8s %8.1f  no stable band holds the branch" $condition $branch]
+            set holds 0
+            continue
+        }
+        lassign $edges low high low_open high_open
+        lassign [margins $edges $branch] to_low to_high
+        set verdict [expr {[inside [list $to_low $to_high] $band_factor] ? "inside" : "outside"}]
+        if {$verdict eq "outside"} {
+            set holds 0
+        }
+        puts [format "  %-8s %8.1f %7s%s %7s%s %8.2f %8.2f  %s" $condition $branch \
+            $low [expr {$low_open ? "-" : " "}] $high [expr {$high_open ? "+" : " "}] \
+            $to_low $to_high $verdict]
+    }
+    puts "  (- and + mark an edge beyond the sweep)"
+    return $holds
+}
+
+# Worst figures over mismatch samples at one condition
+proc ramp_study::mc_study {condition samples} {
+    variable inputs
+    variable err_limit
+    variable ripple_limit
+    variable root
+    variable netlist
+    if {![string is integer -strict $samples] || $samples < 1} {
+        error "samples = $samples is not a positive count"
+    }
+    set entries {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        foreach vin $inputs {
+            lappend entries [list s${seed}_$vin $condition $vin {} $seed]
+        }
+    }
+    set results [amp_runs mc_$condition [file join $root $netlist] $entries]
+    set labels [dict keys $results]
+    set over_err 0
+    set over_ripple 0
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set own [lmap vin $inputs {string cat s${seed}_$vin}]
+        if {[worst $results $own err_mv] > $err_limit} {
+            incr over_err
+        }
+        if {[worst $results $own ripple_mv] > $ripple_limit} {
+            incr over_ripple
+        }
+    }
+    puts [format "mismatch at %s, %d samples of five inputs: worst err_mv %.3f,\
+        worst ripple_mv %.3f, worst iavg_ua %.1f, samples over row 1: %d, over row 2: %d" \
+        $condition $samples [worst $results $labels err_mv] \
+        [worst $results $labels ripple_mv] [worst $results $labels iavg_ua] \
+        $over_err $over_ripple]
+    return [expr {$over_err == 0 && $over_ripple == 0}]
+}
+
+# Trip points of A1, A2T and A2B, each self-biased, built from the
+# netlist's own device lines. Returns a dict with trip1, trip2t, trip2b in
+# volts and the supply current of each in amperes.
+proc ramp_study::trip_deck {} {
+    variable root
+    variable netlist
+    set text [read_file [file join $root $netlist]]
+
+    # instance  renamed nets
+    set devices {
+        XA1N  {va t1 a1in t1}
+        XA1P  {va t1 a1in t1 VDD vdd1}
+        XRA1N {}
+        XRA1P {VDD vdd1}
+        XA2TP {vbp t2t a2t t2t VDD vdd2t}
+        XA2TN {vbp t2t a2t t2t}
+        XA2TS {ser VDD}
+        XA2BN {vbn t2b a2b t2b}
+        XA2BP {vbn t2b a2b t2b}
+        XA2BS {serb VSS VDD vdd2b}
+    }
+    set lines {}
+    foreach {instance nets} $devices {
+        if {![regexp -line "^$instance\\s.*\$" $text line]} {
+            error "no $instance in $netlist"
+        }
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set count [expr {[string match XR* $instance] ? 3 : 4}]
+        for {set index 1} {$index <= $count} {incr index} {
+            set net [lindex $words $index]
+            if {[dict exists $nets $net]} {
+                lset words $index [dict get $nets $net]
+            }
+        }
+        lappend lines [join $words " "]
+    }
+    return [join $lines \n]
+}
+
+proc ramp_study::trips_study {samples} {
+    variable root
+    variable build
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "samples = $samples is not a count of at least two"
+    }
+    set devices [trip_deck]
+    set net [file join $root $build trips devices.spice]
+    write_file $net $devices
+    set bench [file join $root benches study trips.sp]
+    set names {trip1_v trip2t_v trip2b_v i1_a i2t_a i2b_a}
+
+    set folders {}
+    set labels {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        lappend labels [list $condition ""]
+    }
+    foreach condition {tt ss_cold} {
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend labels [list $condition $seed]
+        }
+    }
+    foreach label $labels {
+        lassign $label condition seed
+        lassign [spicerun::condition $condition] process vdd temp
+        set deck [spicerun::deck $bench [spicerun::header $process $vdd $temp $seed] {} $net]
+        set folder [file join $root $build trips ${condition}_$seed]
+        spicerun::prepare $folder $deck
+        lappend folders $folder
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+    set results [dict create]
+    foreach label $labels folder $folders {
+        dict set results $label [spicerun::figures $folder $names]
+    }
+
+    puts "Self-biased trip points and currents, nominal"
+    puts [format "  %-8s %9s %9s %9s %11s %11s %9s %9s %9s" condition trip1_v trip2t_v trip2b_v \
+        2t-1_mv 2b-1_mv i1_ua i2t_ua i2b_ua]
+    foreach {condition process vdd temp} $spicerun::conditions {
+        set values [dict get $results [list $condition ""]]
+        dict with values {
+            puts [format "  %-8s %9.4f %9.4f %9.4f %11.2f %11.2f %9.1f %9.1f %9.1f" $condition \
+                $trip1_v $trip2t_v $trip2b_v [expr {($trip2t_v - $trip1_v) * 1000}] \
+                [expr {($trip2b_v - $trip1_v) * 1000}] [expr {$i1_a * 1e6}] \
+                [expr {$i2t_a * 1e6}] [expr {$i2b_a * 1e6}]]
+        }
+    }
+    set sigmas [dict create]
+    foreach condition {tt ss_cold} {
+        set top {}
+        set bottom {}
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            set values [dict get $results [list $condition $seed]]
+            lappend top    [expr {([dict get $values trip2t_v] - [dict get $values trip1_v]) * 1000}]
+            lappend bottom [expr {([dict get $values trip2b_v] - [dict get $values trip1_v]) * 1000}]
+        }
+        set sigma_top    [standard_deviation $top]
+        set sigma_bottom [standard_deviation $bottom]
+        dict set sigmas $condition [expr {max($sigma_top, $sigma_bottom)}]
+        puts [format "  %s, %d mismatch samples: sigma of trip2t - trip1 %.2f mV,\
+            of trip2b - trip1 %.2f mV" $condition $samples $sigma_top $sigma_bottom]
+    }
+    return $sigmas
+}
+
+# Offset capacitor constructions: each a list of unit sides in series,
+# in um. The design's is two minimum units.
+proc ramp_study::offset_study {sigma} {
+    variable root
+    variable netlist
+    variable inputs
+    variable err_limit
+    variable ripple_limit
+    set text [read_file [file join $root $netlist]]
+    if {![regexp -line {^XC2\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$} \
+              $text -> c2_width c2_length]} {
+        error "no XC2 line of one cap_cmim in $netlist"
+    }
+    if {![regexp -line {^XOST1\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u} $text -> unit]} {
+        error "no XOST1 line in $netlist"
+    }
+    lassign [cap_constants] area perimeter
+    set c2 [expr {$area * $c2_width * $c2_length + $perimeter * 2 * ($c2_width + $c2_length)}]
+
+    # label  sides  sense. A reversed construction swaps the phases of the
+    # offset switches, so A2T's input steps up and A2B's down.
+    set constructions [list \
+        reversed [list $unit $unit $unit] -1 \
+        none     {}                       1 \
+        three    [list $unit $unit $unit]  1 \
+        two      [list $unit $unit]        1 \
+        one      [list $unit]              1 \
+        one13    [list 1.3]                1 \
+        one16    [list 1.6]                1 \
+        one20    [list 2.0]                1]
+
+    set rows {}
+    foreach {label sides sense} $constructions {
+        set replacements [dict create]
+        foreach {side plate} {T t B b} {
+            set lines {}
+            set previous a2$plate
+            set index 0
+            foreach width $sides {
+                incr index
+                set next [expr {$index == [llength $sides] ? "os$plate" : "os${plate}m$index"}]
+                lappend lines "XOS$side$index $previous $next cap_cmim w=${width}u l=${width}u"
+                set previous $next
+            }
+            dict set replacements XOS${side}1 [join $lines \n]
+            dict set replacements XOS${side}2 ""
+        }
+        if {$sense < 0} {
+            foreach instance {XOTN XOTM XOTP XOBN XOBM XOBP} {
+                if {![regexp -line "^$instance\\s.*\$" $text line]} {
+                    error "no $instance in $netlist"
+                }
+                dict set replacements $instance [string map {p2i p2b p2b p2i} $line]
+            }
+        }
+        set cos 0.0
+        if {[llength $sides] > 0} {
+            set inverse 0.0
+            foreach width $sides {
+                set inverse [expr {$inverse + 1.0 / ($area * $width * $width + $perimeter * 4 * $width)}]
+            }
+            set cos [expr {1.0 / $inverse}]
+        }
+        set vos [expr {$sense * 600.0 * $cos / ($cos + $c2)}]
+        set net [variant offset_$label $replacements]
+        set result [corners offset_$label $net]
+        set meets 1
+        foreach row $result {
+            if {[lindex $row 1] > $err_limit || [lindex $row 2] > $ripple_limit} {
+                set meets 0
+            }
+        }
+        lappend rows [list $label $cos $vos $meets $result]
+    }
+
+    puts "Offset capacitor scan: worst err_mv and ripple_mv of five inputs"
+    puts [format "  %-8s %8s %8s  %s" label cos_fF vos_mV "tt / ss / ff / ss_cold (err, ripple)  rows 1 and 2"]
+    set met {}
+    foreach row $rows {
+        lassign $row label cos vos meets result
+        set cells [join [lmap entry $result {format "%.2f %.3f" [lindex $entry 1] [lindex $entry 2]}] " / "]
+        puts [format "  %-8s %8.3f %8.2f  %s  %s" $label [expr {$cos * 1e15}] $vos $cells \
+            [expr {$meets ? "met" : "missed"}]]
+        if {$meets} {
+            lappend met $vos
+        }
+    }
+    set design [lindex [lsearch -index 0 -inline $rows two] 2]
+    if {[llength $met] == 0} {
+        puts "  no construction meets rows 1 and 2 at every condition"
+        return 0
+    }
+    set lowest  [tcl::mathfunc::min {*}$met]
+    set highest [tcl::mathfunc::max {*}$met]
+    lassign [window $design $sigma $lowest $highest] lower upper holds
+    puts [format "  V_OS %.2f mV, 3 sigma %.2f mV: window %.2f to %.2f mV against the\
+        scanned %.2f to %.2f mV, %s" $design [expr {3 * $sigma}] $lower $upper $lowest $highest \
+        [expr {$holds ? "open" : "shut"}]]
+    return $holds
+}
+
+# Area and perimeter capacitance of cap_cmim at tt, read from the kit
+proc ramp_study::cap_constants {} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set corner [read_file [file join $models cornerCAP.lib]]
+    set model  [read_file [file join $models capacitors_mod.lib]]
+    if {![regexp {\.LIB cap_typ\s+\.param cap_carea\s*=\s*(\S+)} $corner -> area]
+            || ![regexp {cmim_core C \([^)]*CJSW=(\S+)\)} $model -> perimeter]} {
+        error "the kit's cap_cmim constants could not be read"
+    }
+    # Farads per um2 and per um, as the model takes sizes in um
+    return [list [expr {double($area)}] [expr {double($perimeter)}]]
+}
+
+# Second reading of err_mv at one point, and the current terms of iavg
+proc ramp_study::check_study {vin} {
+    variable root
+    variable netlist
+    variable bench
+    set extra {
+meas tran m_th when v(xdut.p1h)=0.6 fall=3
+meas tran m_vx_r find v(xdut.vx) at=$&m_th
+meas tran m_v1_r find v(xdut.a1in) at=$&m_th
+meas tran m_vl_r find v(xdut.ca_l) at=$&m_th
+meas tran m_vo_r find v(vout) at=$&m_th
+meas tran m_vx_e find v(xdut.vx) at=149.95n
+meas tran m_v1_e find v(xdut.a1in) at=149.95n
+meas tran m_vl_e find v(xdut.ca_l) at=149.95n
+meas tran m_icm_p1 avg i(vcm) from=100n to=125n
+meas tran m_icm_p2 avg i(vcm) from=125n to=150n
+let vx_r = m_vx_r
+let v1_r = m_v1_r
+let vl_r = m_vl_r
+let vo_r = m_vo_r
+let vx_e = m_vx_e
+let v1_e = m_v1_e
+let vl_e = m_vl_e
+let ivcm_p1 = m_icm_p1
+let ivcm_p2 = m_icm_p2
+print vx_r v1_r vl_r vo_r vx_e v1_e vl_e ivcm_p1 ivcm_p2
+}
+    set text [read_file [file join $root $bench]]
+    set at [string last ".endc" $text]
+    if {$at < 0} {
+        error "$bench has no .endc"
+    }
+    set text [string replace $text $at $at+4 "$extra.endc"]
+    set path [file join $root build study ramp check amp_check.sp]
+    write_file $path $text
+    set names {err_mv iavg_ua vx_r v1_r vl_r vo_r vx_e v1_e vl_e ivcm_p1 ivcm_p2}
+    set results [amp_runs check [file join $root $netlist] [list [list point tt $vin {} ""]] $path $names]
+    set values [dict get $results point]
+
+    lassign [cap_constants] area perimeter
+    set unit [expr {$area * 5.72 * 5.72 + $perimeter * 4 * 5.72}]
+    set ca [expr {30 * $unit}]
+    set cb [expr {20 * $unit}]
+    set c1 [expr {6 * $unit}]
+    dict with values {
+        set dvx [expr {$vx_e - $vx_r}]
+        set dv1 [expr {$v1_e - $v1_r}]
+        set dvl [expr {$vl_e - $vl_r}]
+        set vout_pred [expr {$vo_r + ($ca * ($dvx - $dvl) + $cb * $dvx + $c1 * ($dvx - $dv1)) / $cb}]
+        set err2 [expr {abs($vout_pred - 0.6 - 1.5 * $vin) * 1000}]
+        puts [format "err_mv at tt, vin %s: bench %s, from the charge at V_X %.4f" $vin $err_mv $err2]
+        puts [format "  V_X %.5f -> %.5f V, A1 input %.5f -> %.5f V, C_A plate %.5f -> %.5f V,\
+            VOUT at the reference %.5f V" $vx_r $vx_e $v1_r $v1_e $vl_r $vl_e $vo_r]
+        puts [format "  C_A %.4f pF, C_B %.4f pF, C1 %.4f pF" [expr {$ca * 1e12}] \
+            [expr {$cb * 1e12}] [expr {$c1 * 1e12}]]
+        puts [format "iavg_ua at tt, vin %s: bench %s, mean I(VCM) in P1 %.2f uA and in P2 %.2f uA" \
+            $vin $iavg_ua [expr {$ivcm_p1 * 1e6}] [expr {$ivcm_p2 * 1e6}]]
+    }
+    return $values
+}
+
+# Two warm-up periods against five, at every condition and input
+proc ramp_study::warmup_study {} {
+    variable root
+    variable netlist
+    variable bench
+    variable inputs
+    set text [read_file [file join $root $bench]]
+    set moves {
+        at=149.95n               at=299.95n
+        from=144.95n             from=294.95n
+        to=149.95n               to=299.95n
+        "from=100n to=150n"      "from=250n to=300n"
+        ".tran 10p 150n 0 50p"   ".tran 10p 300n 0 50p"
+    }
+    set mapped $text
+    foreach {from to} $moves {
+        if {[string first $from $mapped] < 0} {
+            error "$bench has no '$from' for this study to move"
+        }
+        set mapped [string map [list $from $to] $mapped]
+    }
+    set path [file join $root build study ramp warmup amp_five.sp]
+    write_file $path $mapped
+    set short {}
+    set long {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        foreach vin $inputs {
+            lappend short [list ${condition}_$vin $condition $vin {} ""]
+            lappend long  [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+    set two  [amp_runs warmup_two  [file join $root $netlist] $short]
+    set five [amp_runs warmup_five [file join $root $netlist] $long $path]
+    puts "Two warm-up periods against five: err_mv, ripple_mv, iavg_ua"
+    set largest [dict create err_mv 0 ripple_mv 0 iavg_ua 0]
+    foreach label [dict keys $two] {
+        set line [format "  %-14s" $label]
+        foreach figure {err_mv ripple_mv iavg_ua} {
+            set a [dict get $two $label $figure]
+            set b [dict get $five $label $figure]
+            append line [format " %10.4f %10.4f" $a $b]
+            set difference [expr {abs($a - $b)}]
+            if {$difference > [dict get $largest $figure]} {
+                dict set largest $figure $difference
+            }
+        }
+        puts $line
+    }
+    puts [format "  largest difference: err_mv %.4f, ripple_mv %.4f, iavg_ua %.3f" \
+        [dict get $largest err_mv] [dict get $largest ripple_mv] [dict get $largest iavg_ua]]
+}
+
+# Sizing alternatives, each a set of netlist lines replaced
+proc ramp_study::alternatives {} {
+    return [dict create \
+        a1_plain {
+            XRA1N {RA1N a1ns VSS 1m}
+            XRA1P {RA1P VDD a1ps 1m}
+        } \
+        a1_narrow {
+            XA1N {XA1N va a1in a1ns VSS sg13_lv_nmos w=2u l=0.2u ng=2}
+            XA1P {XA1P va a1in a1ps VDD sg13_lv_pmos w=8u l=0.2u ng=4}
+        } \
+        a2_small {
+            XA2TP {XA2TP vbp a2t VDD VDD sg13_lv_pmos w=2u l=0.2u ng=2}
+            XA2TN {XA2TN vbp a2t a2ts VSS sg13_lv_nmos w=0.6u l=0.2u ng=1}
+            XA2BN {XA2BN vbn a2b VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1}
+            XA2BP {XA2BP vbn a2b a2bs VDD sg13_lv_pmos w=2u l=0.2u ng=2}
+        } \
+        out_weak {
+            XMCP {XMCP VOUT vbp VDD VDD sg13_lv_pmos w=1.2u l=0.3u ng=2}
+            XMCN {XMCN VOUT vbn VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1}
+        } \
+        out_probe {
+            XMCP {XMCP VOUT vbp VDD VDD sg13_lv_pmos w=3.2u l=0.3u ng=2}
+            XMCN {XMCN VOUT vbn VSS VSS sg13_lv_nmos w=0.8u l=0.3u ng=1}
+        } \
+        holds_with_az {
+            XHTN {XHTN a2t p1a  va VSS sg13_lv_nmos w=1u l=0.13u ng=1}
+            XHTP {XHTP a2t p1ab va VDD sg13_lv_pmos w=1u l=0.13u ng=1}
+            XHBN {XHBN a2b p1a  va VSS sg13_lv_nmos w=1u l=0.13u ng=1}
+            XHBP {XHBP a2b p1ab va VDD sg13_lv_pmos w=1u l=0.13u ng=1}
+        } \
+        no_az_dummy {
+            XAZDN {}
+            XAZDP {}
+        } \
+        offset_one_unit {
+            XOST1 {XOST1 a2t ost cap_cmim w=1.14u l=1.14u}
+            XOST2 {}
+            XOSB1 {XOSB1 a2b osb cap_cmim w=1.14u l=1.14u}
+            XOSB2 {}
+        }]
+}
+
+# The alternatives at the four conditions beside the design
+proc ramp_study::variants_study {} {
+    variable root
+    set variants [alternatives]
+    set rows [dict create design [corners variant_design [file join $root $ramp_study::netlist]]]
+    dict for {name replacements} $variants {
+        dict set rows $name [corners variant_$name [variant variant_$name $replacements]]
+    }
+    puts "Sizing alternatives: worst err_mv / ripple_mv / iavg_ua of five inputs"
+    puts [format "  %-16s %24s %24s %24s %24s" variant tt ss ff ss_cold]
+    dict for {name result} $rows {
+        set line [format "  %-16s" $name]
+        foreach entry $result {
+            append line [format " %8.2f %7.3f %7.1f" [lindex $entry 1] [lindex $entry 2] [lindex $entry 3]]
+        }
+        puts $line
+    }
+}
+
+# Wall time of each run of a signoff spec folder, from the times its deck
+# and its log were last written. Runs are grouped by the part of their
+# name before _vin, and samples count with their group.
+proc ramp_study::run_times {folder} {
+    set runs [lsort [glob -nocomplain -type d [file join $folder *]]]
+    if {[llength $runs] == 0} {
+        error "$folder holds no runs"
+    }
+    set groups [dict create]
+    foreach run $runs {
+        set deck [file join $run run.sp]
+        set log  [file join $run run.log]
+        if {![file exists $deck] || ![file exists $log]} {
+            error "[file tail $run] has no run.sp and run.log"
+        }
+        set seconds [expr {[file mtime $log] - [file mtime $deck]}]
+        if {![regexp {^(.*?)_vin_} [file tail $run] -> group]} {
+            error "[file tail $run] is not named CONDITION_vin_VALUE"
+        }
+        dict lappend groups $group [list $seconds [file tail $run]]
+    }
+    return $groups
+}
+
+proc ramp_study::times_study {folder} {
+    set groups [run_times $folder]
+    puts "Wall time of each run of $folder, from deck and log times, in s"
+    puts [format "  %-14s %5s %7s %7s %7s  %s" group runs least median most slowest]
+    set slowest {0 ""}
+    dict for {group runs} $groups {
+        set sorted [lsort -integer -index 0 $runs]
+        set median [lindex $sorted [expr {[llength $sorted] / 2}] 0]
+        puts [format "  %-14s %5d %7d %7d %7d  %s" $group [llength $sorted] \
+            [lindex $sorted 0 0] $median [lindex $sorted end 0] [lindex $sorted end 1]]
+        if {[lindex $sorted end 0] > [lindex $slowest 0]} {
+            set slowest [lindex $sorted end]
+        }
+    }
+    puts "  slowest run: [lindex $slowest 1], [lindex $slowest 0] s"
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc ramp_study::main {arguments} {
+    variable root
+    variable netlist
+    set usage "usage: ramp_study.tcl corners | band ?ALTERNATIVE? | mc CONDITION SAMPLES | trips SAMPLES |\
+        offset SIGMA_MV | check VIN | warmup | times FOLDER | variants"
+    set command [lindex $arguments 0]
+    switch -- $command {
+        corners {
+            print_corners "Rows 1, 2 and 4, worst of five inputs" \
+                [corners corners [file join $root $netlist]]
+            return 0
+        }
+        band {
+            if {[llength $arguments] > 2} {
+                error $usage
+            }
+            return [expr {[band_study [lindex $arguments 1]] ? 0 : 1}]
+        }
+        mc {
+            if {[llength $arguments] != 3} {
+                error $usage
+            }
+            spicerun::condition [lindex $arguments 1]
+            return [expr {[mc_study [lindex $arguments 1] [lindex $arguments 2]] ? 0 : 1}]
+        }
+        trips {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            trips_study [lindex $arguments 1]
+            return 0
+        }
+        offset {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            set sigma [lindex $arguments 1]
+            if {![string is double -strict $sigma] || $sigma < 0} {
+                error "sigma = $sigma is not a non-negative number of mV"
+            }
+            return [expr {[offset_study $sigma] ? 0 : 1}]
+        }
+        check {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            check_study [spicerun::number vin [lindex $arguments 1]]
+            return 0
+        }
+        warmup {
+            warmup_study
+            return 0
+        }
+        variants {
+            variants_study
+            return 0
+        }
+        times {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            times_study [lindex $arguments 1]
+            return 0
+        }
+        default {
+            error $usage
+        }
+    }
+}
+
+if {[info exists ::argv0]
+        && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {ramp_study::main $::argv} status]} {
+        puts stderr "ramp_study: $status"
+        exit 1
+    }
+    exit $status
+}

@@ -7,9 +7,10 @@ wires them on Metal1 and Metal2, and labels every port on metal in the top cell.
 is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
 1.5, which is signed off after extraction at three corners and under mismatch.
 
-The inverter and the switch are built so far. The pair, the capacitor array and the guard
-ring follow, and so does ramp itself, whose specification rows stand open in
-signoff/pending until then.
+The inverter and the switch are built so far, and ramp exists as a transistor-level
+schematic, design/ramp/ramp.spice, which signoff holds to every row of the specification as
+ROW/schematic. The pair, the capacitor array, the guard ring and the ramp layout follow, and
+every row of ramp stands open in signoff/pending until the extracted block meets it.
 
 ## 1. Tools
 
@@ -45,6 +46,8 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | `make pex CONFIG=betra` | `signoff extract`, extracted netlists into build/extracted |
 | `make spec CONFIG=betra CORNER=ss` | `signoff sim` of each bench at tt, ss, ff or all |
 | `make lock` | Copy the locked limits from ../shared/lock for a developer (CI never calls it) |
+| `make spec CONFIG=ramp CORNER=all` | The ramp benches on the schematic, at every corner and at the crossing rows |
+| `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, described in doc/studies.md |
 
 ## 3. Using the library
 
@@ -77,7 +80,8 @@ The folders hold the following.
 |---|---|
 | betra/ | The library, and build.tcl, the batch build of one cell |
 | cells/ | One Magic Tcl script and one hand-written SPICE schematic per showcase cell |
-| benches/ | ngspice decks of the showcase cells, and study/ for studies |
+| design/ramp/ | The hand-written ramp schematic |
+| benches/ | ngspice decks of the showcase cells and of ramp, and study/ for studies |
 | signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
 | tests/ | tcltest suites, xcheck/ (KLayout Python), cases/ |
 | tools/ | Analysis tools |
