@@ -13,7 +13,7 @@ proc log_folder {name} {
     set folder [file join [tcltest::temporaryDirectory] log_$name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $::cases $name.log] [file join $folder run.log]
+    file copy [file join $::cases ${name}_run.txt] [file join $folder run.log]
     return $folder
 }
 
