@@ -133,9 +133,12 @@ fourteen findings of the first review are listed in the table below.
        ``signoff/betra.toml`` hold tgate_w20 and tgate_w40 to 2.3 kΩ at every
        locked corner and pass in ``signoff run signoff/betra.toml``. At ss and -40 °C,
        ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
-       puts tgate_w20 over the rule. The ramp switches are open until the
-       ramp schematic part and the crossing runs, with rows ``sizing:tool``,
-       ``ramp:spec:out_err`` and ``crossings:runs``.
+       puts tgate_w20 over the rule. On the schematic the VIN switch is a
+       40 µm tgate, 1.71 kΩ at the crossing, and the C_A plate switch and the
+       V_X and VOUT resets are bootstrapped NMOS devices, and the amp bench
+       meets rows 1 and 2 at ss and at the crossing. The printout of
+       on-resistances is open with ``sizing:tool``, and the other crossings
+       with ``crossings:runs``.
    * - R8, crossing runs missing
      - No bench was run at the crossings of the ranges that the locked
        corners do not hold, such as slow and cold, fast and hot at low

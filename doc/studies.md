@@ -67,7 +67,7 @@ V_BN, the gate of MCN. Outside P2 a clamp holds each output device off.
 
 P1 and P2 are gated by EN inside the block. The phase logic makes four copies of P1, which fall
 in the order p1x (V_X reset), p1a (auto-zero), p1h (C2 and C3 holds) and p1v (VIN switch and
-VOUT reset), each about 0.3 ns after the last at tt. P2 inside waits for p1v to fall, and P1
+VOUT reset), each about 0.4 ns after the last at tt. P2 inside waits for p1v to fall, and P1
 inside waits for P2 to fall. The C_A plate switch and the V_X and VOUT resets are NMOS devices
 whose gates are bootstrapped to about VCM + VDD by the cell ramp_boot. Its pull-down device is
 protected by a series NMOS with its gate at VDD, and the PMOS devices on the boosted plate sit in
