@@ -103,10 +103,10 @@ the nominal models, so none of its figures is quoted here. Each choice below is 
 `tclsh tools/ramp_study.tcl variants`, which runs the amp bench at nominal on the design and on
 one alternative at a time, and by the resistor sweep of section 2.4. The steps were these.
 
-1. The probe's sizing, with every switch, bootstrap and capacitor made real, failed row 2 at
-   all four conditions. A first bootstrap cell, whose gate-lift device was driven from the
-   boosted gate, stuck at ss and -40 C, and the cell was redrawn with that device driven from
-   the phase.
+1. In the scratch runs the probe's sizing, with every switch, bootstrap and capacitor made
+   real, limit-cycled at tt with 300 ohm in series with the C_A switch and at ss and -40 C
+   without it. A first bootstrap cell, whose gate-lift device was driven from the boosted gate,
+   stuck at ss and -40 C, and the cell was redrawn with that device driven from the phase.
 2. The resistor sweep showed the loop stable in a narrow band at each condition, with no band
    common to all four. The band grew upward when the output devices were made weaker, and
    downward at slow MOS when A1 and A2 were made faster. A1 and A2 went to the same length,
@@ -115,8 +115,9 @@ one alternative at a time, and by the resistor sweep of section 2.4. The steps w
 3. A1 at 3/12 um drew too much current at ff. Degeneration by a kit resistor of about 1 kohm
    on each side halves A1's current at ff while it changes A1 little at slow MOS, where the
    drop across the resistor is small.
-4. MCN and MCP at 0.3/1.2 um took about 12 ns to slew 0.56 V at ss, against the 10 ns of
-   sizing step 1, and left a slow tail in the last 5 ns of P2. They went to 0.5/2 um.
+4. In the scratch runs MCN and MCP at 0.3/1.2 um took about 12 ns to slew 0.56 V at ss,
+   against the 10 ns of sizing step 1, and left a slow tail in the last 5 ns of P2 (out_weak
+   below). They went to 0.5/2 um.
 5. The C2 and C3 holds open on their own copy of P1 after the auto-zero switch, so the
    auto-zero's charge moves V_A and the holds follow it, and the auto-zero switch got
    half-size dummies.
@@ -136,11 +137,12 @@ of the five inputs as err_mv / ripple_mv / iavg_ua.
 | no_az_dummy | no auto-zero dummies | 4.15 / 0.142 / 108.7 | 5.09 / 0.182 / 68.9 | 4.04 / 0.155 / 175.3 | 5.66 / 0.007 / 50.5 |
 | offset_one_unit | one 2.13 fF offset unit | 3.52 / 0.197 / 107.6 | 5.18 / 0.236 / 68.4 | 5.74 / 0.169 / 173.2 | 6.17 / 0.006 / 50.2 |
 
-Every alternative meets rows 1, 2 and 4 at nominal except a1_plain, which draws 297.6 uA at ff
-against 300 uA. a2_small is better at nominal in error and in current, by 14.6 uA at ff. Its
-resistor sweep (`tclsh tools/ramp_study.tcl band a2_small`) keeps the factor of 1.5, but its
-upper band edges are lower (600 ohm at ff against 900 ohm), and its trip spread is larger
-because its devices are smaller, so the wider A2 was kept.
+Every alternative meets rows 1, 2 and 4 at nominal, a1_plain by only 2.4 uA at ff. a2_small
+has a smaller error at tt, ss and ff, a larger one at the crossing, and draws 14.6 uA less at
+ff. Its resistor sweep (`tclsh tools/ramp_study.tcl band a2_small`) keeps the factor of 1.5, but
+its upper band edges are lower (600 ohm at ff against 900 ohm), and its devices have two thirds
+of the area, so the kit's mismatch law gives a trip spread about 1.2 times larger. The wider A2
+was kept.
 
 ### 2.3 Rows on the schematic
 
@@ -164,7 +166,8 @@ switches and capacitors were ideal.
 
 The worst nominal error, 3.32 mV at the crossing, and the worst of 40 samples, 5.27 mV, are
 both under the probe's 5.18 mV and 5.46 mV, and the current at ff is under the probe's 186 uA.
-The worst ripple is larger than the probe's, at under a tenth of row 2. The same figures are
+At ss and 85 C alone the error is 0.16 mV above the probe's. The worst ripple is larger than
+the probe's, at under a tenth of row 2. The same figures are
 printed by `make spec CONFIG=ramp CORNER=all`, which runs `signoff sim` of the amp bench.
 
 ### 2.4 Stable band of the C_A branch
@@ -314,4 +317,17 @@ The slowest run was ff at vin = 0.1 V, 13 s. No run fell back to a transient ope
 because the bench sets a shunt and a nodeset and starts with gmin stepping. The whole run took
 253 s of wall time and 32.9 core-minutes, 9.0 s of CPU per amp run.
 
-CI_TIMES_PENDING
+`.ci/run` on a clean clone took 231 s of wall time on eight cores, of which 202 s was
+`signoff run signoff/ramp.toml` (commit 93c740b, whose test step failed on a fixture that
+.gitignore had hidden, mended in the next commit). Under `taskset -c 0,1` it took 894 s, of which
+829 s was the ramp run (commit 883a2a2). Both runs ended in SIGNOFF OPEN for ramp with every
+failing row listed in signoff/pending.
+
+The budget of Betra architecture, section 12, counts about 330 amp-equivalent runs for the
+locked table and the three spec faults, about 20 runs of the own crossing rows, about 7
+core-minutes of noise and about 5 core-minutes of DRC, LVS and extraction. Taken at the slowest
+schematic run, 13 s at ff and -40 C, the runs need 75.8 core-minutes and the whole 87.8
+core-minutes, or 44 minutes on 2 cores, inside the 50 minutes that section 12 allows for CI.
+The extracted block is not built yet, and its runs will be slower. CI fits 60 minutes on 2
+cores only while an extracted amp run takes at most about 18 s, 1.4 times the slowest schematic
+run, so the budget must be measured again in the ramp layout part.
