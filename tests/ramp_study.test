@@ -194,6 +194,28 @@ tcltest::test study-deviation-one {one value has no spread} -body {
     ramp_study::standard_deviation {2}
 } -returnCodes error -result {a spread needs at least two values}
 
+tcltest::test study-capacitance-units {thirty 50 fF units} -body {
+    set text "XCA ca_l vx cap_cmim w=5.72u l=5.72u m=30"
+    format %.4f [expr {[ramp_study::capacitance $text XCA] * 1e12}]
+} -result 1.4998
+
+tcltest::test study-capacitance-missing {a capacitor missing from the netlist fails} -body {
+    ramp_study::capacitance "XCB VOUT vx cap_cmim w=5.72u l=5.72u m=20" XCA
+} -returnCodes error -result {no XCA line of a cap_cmim in the netlist}
+
+tcltest::test study-capacitance-garbled {a garbled count fails} -body {
+    ramp_study::capacitance "XC1 a1in vx cap_cmim w=5.72u l=5.72u m=6x" XC1
+} -returnCodes error -result {XC1 has m = 6x}
+
+tcltest::test study-ramp-body {an instance name of a cell inside is not taken for ramp's} -body {
+    set text ".subckt ramp_boot on onb g vcm vdd vss\nXCB t b cap_cmim w=5.72u l=5.72u m=2\n.ends\n.subckt ramp VDD VSS\nXCB VOUT vx cap_cmim w=5.72u l=5.72u m=20\n.ends"
+    format %.4f [expr {[ramp_study::capacitance [ramp_study::ramp_body $text] XCB] * 1e12}]
+} -result 0.9999
+
+tcltest::test study-ramp-body-missing {a netlist without ramp fails} -body {
+    ramp_study::ramp_body ".subckt ramp_boot on onb g vcm vdd vss\n.ends"
+} -returnCodes error -result {the netlist has no .subckt ramp ... .ends}
+
 tcltest::test study-cap-constants {the kit's area and perimeter capacitance} -body {
     lassign [ramp_study::cap_constants] area perimeter
     format "%.3g %.3g" $area $perimeter

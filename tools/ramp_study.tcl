@@ -238,7 +238,7 @@ proc ramp_study::branch_ron {} {
     variable root
     variable netlist
     variable build
-    set text [read_file [file join $root $netlist]]
+    set text [ramp_body [read_file [file join $root $netlist]]]
     if {![regexp -line {^XSCA\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)} \
               $text -> width length]} {
         error "no XSCA switch in $netlist"
@@ -379,7 +379,7 @@ proc ramp_study::mc_study {condition samples} {
 proc ramp_study::trip_deck {} {
     variable root
     variable netlist
-    set text [read_file [file join $root $netlist]]
+    set text [ramp_body [read_file [file join $root $netlist]]]
 
     # instance  renamed nets
     set devices {
@@ -478,6 +478,35 @@ proc ramp_study::trips_study {samples} {
     return $sigmas
 }
 
+# Lines of the ramp subcircuit alone, so an instance name that a cell
+# inside also uses (XCB of ramp_boot) is not taken for ramp's own
+proc ramp_study::ramp_body {text} {
+    if {![regexp -line -indices {^\.subckt ramp\s.*$} $text start]
+            || ![regexp -line -indices -start [lindex $start 1] {^\.ends\y.*$} $text end]} {
+        error "the netlist has no .subckt ramp ... .ends"
+    }
+    return [string range $text [lindex $start 0] [lindex $end 1]]
+}
+
+# Capacitance of one cap_cmim instance line of the netlist at tt, from its
+# w, l and m and the kit's constants
+proc ramp_study::capacitance {text instance} {
+    set pattern "^$instance\\s+\\S+\\s+\\S+\\s+cap_cmim\\s+w=(\\S+)u\\s+l=(\\S+)u(\\s+m=(\\S+))?\\s*\$"
+    if {![regexp -line $pattern $text -> width length - count]} {
+        error "no $instance line of a cap_cmim in the netlist"
+    }
+    if {$count eq ""} {
+        set count 1
+    }
+    foreach {name value} [list w $width l $length m $count] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$instance has $name = $value"
+        }
+    }
+    lassign [cap_constants] area perimeter
+    return [expr {$count * ($area * $width * $length + $perimeter * 2 * ($width + $length))}]
+}
+
 # Offset capacitor constructions: each a list of unit sides in series,
 # in um. The design's is two minimum units.
 proc ramp_study::offset_study {sigma} {
@@ -486,16 +515,12 @@ proc ramp_study::offset_study {sigma} {
     variable inputs
     variable err_limit
     variable ripple_limit
-    set text [read_file [file join $root $netlist]]
-    if {![regexp -line {^XC2\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$} \
-              $text -> c2_width c2_length]} {
-        error "no XC2 line of one cap_cmim in $netlist"
-    }
+    set text [ramp_body [read_file [file join $root $netlist]]]
+    set c2 [capacitance $text XC2]
     if {![regexp -line {^XOST1\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u} $text -> unit]} {
         error "no XOST1 line in $netlist"
     }
     lassign [cap_constants] area perimeter
-    set c2 [expr {$area * $c2_width * $c2_length + $perimeter * 2 * ($c2_width + $c2_length)}]
 
     # label  sides  sense. A reversed construction swaps the phases of the
     # offset switches, so A2T's input steps up and A2B's down.
@@ -631,11 +656,10 @@ print vx_r v1_r vl_r vo_r vx_e v1_e vl_e ivcm_p1 ivcm_p2
     set results [amp_runs check [file join $root $netlist] [list [list point tt $vin {} ""]] $path $names]
     set values [dict get $results point]
 
-    lassign [cap_constants] area perimeter
-    set unit [expr {$area * 5.72 * 5.72 + $perimeter * 4 * 5.72}]
-    set ca [expr {30 * $unit}]
-    set cb [expr {20 * $unit}]
-    set c1 [expr {6 * $unit}]
+    set text [ramp_body [read_file [file join $root $netlist]]]
+    set ca [capacitance $text XCA]
+    set cb [capacitance $text XCB]
+    set c1 [capacitance $text XC1]
     dict with values {
         set dvx [expr {$vx_e - $vx_r}]
         set dv1 [expr {$v1_e - $v1_r}]

@@ -67,8 +67,8 @@ V_BN, the gate of MCN. Outside P2 a clamp holds each output device off.
 
 P1 and P2 are gated by EN inside the block. The phase logic makes four copies of P1, which fall
 in the order p1x (V_X reset), p1a (auto-zero), p1h (C2 and C3 holds) and p1v (VIN switch and
-VOUT reset), each about 0.4 ns after the last at tt. P2 inside waits for p1v to fall, and P1
-inside waits for P2 to fall. The C_A plate switch and the V_X and VOUT resets are NMOS devices
+VOUT reset), each one step of two long-channel inverters after the last. P2 inside waits for
+p1v to fall, and P1 inside waits for P2 to fall. The C_A plate switch and the V_X and VOUT resets are NMOS devices
 whose gates are bootstrapped to about VCM + VDD by the cell ramp_boot. Its pull-down device is
 protected by a series NMOS with its gate at VDD, and the PMOS devices on the boosted plate sit in
 an n-well tied to that plate. Every capacitor is the kit's cap_cmim, built from the 50 fF unit
@@ -206,8 +206,8 @@ sweep showed. At tt, ss and ff the lower edge lies under 100 ohm, the end of the
 The bootstrapped switch alone lies inside the band at every condition with a factor of at least
 1.5 to both edges, so no kit resistor is needed in series. The least factor, 1.53 at the
 crossing, is close to the rule. The bench drives VCM from an ideal source, and a source
-impedance of VCM adds to the branch, so the block needs VCM driven below about 140 ohm at slow
-MOS and -40 C to keep the factor.
+impedance of VCM adds to the branch. The reviewer of the schematic (doc/design_review.rst,
+section 4, F9) estimated that about 140 ohm of it at slow MOS and -40 C uses up the factor.
 
 ### 2.5 Offset window
 
