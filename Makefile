@@ -10,8 +10,8 @@ CONFIG    ?= ramp
 CORNER    ?= tt
 SWEEP     := $(shell tclsh tools/sweep.tcl names)
 BENCHES_betra := inv tgate switch
-# The wake, off, amp40 and noise decks join with the power-down part.
-BENCHES_ramp  := amp
+# The noise deck is not written yet.
+BENCHES_ramp  := amp wake off amp40
 
 ifeq ($(CORNER),all)
 CORNER_FLAG :=

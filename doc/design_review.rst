@@ -62,10 +62,10 @@ fourteen findings of the first review are listed in the table below.
        beside the ring times.
      - A test of ``tools/size.tcl``, and the amp bench at ss with
        vin = -0.25 V and +0.25 V. On the schematic MCN is 0.5/0.3 µm and MCP
-       2/0.3 µm, and out_err is met at ss (worst 2.80 mV). The size.tcl test
-       is open with ``sizing:tool``, and the rows stand as
-       ``ramp:spec:out_err`` and ``ramp:spec:wake`` until the layout and the
-       power-down part.
+       2/0.3 µm, and out_err and wake are met at ss (worst 2.50 mV and
+       2.90 mV). The size.tcl test is open with ``sizing:tool``, and the rows
+       stand as ``ramp:spec:out_err`` and ``ramp:spec:wake`` until the
+       layout.
    * - R3, dead-zone centre tied to VCM
      - With C2 and C3 reset to VCM -/+ V_OS, the dead zone is centred on
        trip2 - VCM. The trip points fall at ss and 1.08 V while VCM stays at
@@ -103,7 +103,7 @@ fourteen findings of the first review are listed in the table below.
      - The current budget is stated at ff (Betra architecture, section 3.5),
        and ``tools/size.tcl`` prints each class-A current at the three
        corners.
-     - The iavg row at ff, met on the schematic at 175.3 µA. Open with
+     - The iavg row at ff, met on the schematic at 177.3 µA. Open with
        ``sizing:tool`` and until the ramp layout part
        (``ramp:spec:iavg``).
    * - R6, phases kept switching in power-down
@@ -115,9 +115,12 @@ fourteen findings of the first review are listed in the table below.
      - P1 and P2 are gated by EN inside the block. In power-down the VIN
        switch is open and V_X and VOUT are held at VCM. The off bench runs at
        vin = -0.25 V and +0.25 V.
-     - The ioff row through the off bench. P1 and P2 are gated by EN inside
-       the schematic. Open until the ramp power-down part, with row
-       ``ramp:spec:ioff``.
+     - The ioff row through the off bench, which enters power-down from
+       operation and runs at vin = -0.25 V and +0.25 V. On the schematic
+       ``signoff run signoff/ramp.toml`` gives at most 0.0231 µA at the
+       locked corners and 0.172 µA at ff and 85 °C (ioff_ff_hot). Open until
+       the ramp layout part, with rows ``ramp:spec:ioff`` and
+       ``ramp:spec:ioff_ff_hot``.
    * - R7, reset switches slow at 1.08 V
      - At ss and 1.08 V a 1 µm tgate passing 0.6 V is several times more
        resistive than at tt, so the time constant of the C_A plate outlasts
@@ -187,9 +190,10 @@ fourteen findings of the first review are listed in the table below.
        runs, an amp run is budgeted at 10 s and measured on the schematic,
        wake and off hold 200 ns of power-down with each node driven, and
        noise runs about 100 periods at tt only.
-     - The wall time that ``.ci/run`` prints with the pending list. An amp
-       run on the schematic takes 6 s to 13 s (``doc/studies.md``, section
-       2.8). The full CI time is open until the ramp layout part, while the
+     - The wall time that ``.ci/run`` prints with the pending list. On the
+       schematic an amp run takes 9 s to 19 s, a wake run 25 s to 38 s and
+       an off run 36 s to 45 s (``doc/studies.md``, section 2.11). The full
+       CI time is open until the ramp layout part, while the
        ramp rows stand, ``ramp:spec:out_err_mc`` and ``ramp:spec:noise``
        among them.
    * - R12, ``make mc RUNS=400`` over budget
@@ -255,15 +259,16 @@ table below.
        the temperature at 85 °C, and wake_ss_cold runs the wake bench at the
        ss corner at -40 °C. Both gate CI once the block is built, which is
        more than the suggested ``make crossings`` outside CI.
-     - Partly shown. At ss, 1.08 V and -40 °C,
-       ``signoff sim signoff/betra.toml tgate --corner ss --at temp=-40``
-       puts tgate_w20 at 3.42 kΩ, over the 2.3 kΩ rule (section 5). At ff,
-       1.32 V and 85 °C, ``tclsh tools/leakage.tcl`` measures 4.259 nA/µm of
-       PMOS off-current, so 250 µm of off PMOS draws 1.065 µA against the
-       1 µA of row 5, while the leakiest locked corner gives 75 times less
-       (doc/studies.md, section 1). The rows are open until the ramp
-       schematic part, as ``ramp:spec:ioff_ff_hot`` and
-       ``ramp:spec:wake_ss_cold``.
+     - Met on the schematic. ``signoff run signoff/ramp.toml`` gives
+       0.172 µA for ioff_ff_hot and at most 2.81 mV for wake_ss_cold. At
+       ff, 1.32 V and 85 °C, ``tclsh tools/leakage.tcl`` measures
+       4.259 nA/µm of PMOS off-current, 75 times the leakiest locked corner,
+       and the off-state devices of the schematic add up to 130 nA to
+       154 nA by hand (doc/studies.md, sections 1 and 2.8). At ss, 1.08 V
+       and -40 °C the VIN switch is a 40 µm tgate, 1.71 kΩ (section 5), and
+       the V_X reset is bootstrapped. The rows stand as
+       ``ramp:spec:ioff_ff_hot`` and ``ramp:spec:wake_ss_cold`` until the
+       layout.
    * - S2, power-down benches start from their end state
      - The off and wake decks start with EN low, so the operating point
        places each undriven node at its leakage level, and the check of
@@ -274,9 +279,13 @@ table below.
      - Both decks start with EN high for two periods and take EN low early
        in P2, while VOUT slews, before the 200 ns of power-down. The off deck
        does so for each of its two inputs.
-     - Open until the ramp power-down part, which writes the wake and off
-       benches. Rows ``ramp:spec:wake`` and ``ramp:spec:ioff`` carry the
-       rule.
+     - benches/wake.sp and benches/off.sp, which take EN low 3 ns into the
+       third P2, while VOUT moves at every condition. ``tclsh
+       tools/ramp_study.tcl powerdown`` runs both with 2 µs of power-down
+       beside the bench's 200 ns, and the largest differences are 0.0033 mV
+       in wake and 0.00078 µA in off (doc/studies.md, sections 2.8 and 2.9).
+       The rows stand as ``ramp:spec:wake`` and ``ramp:spec:ioff`` until the
+       layout.
 
 
 3. Review of the revised plan and the probe
@@ -304,9 +313,13 @@ given in the table below. The figures of the schematic were printed by
      - The V_X and VOUT resets are bootstrapped NMOS switches of P1 (4 µm
        and 2 µm) and the VIN switch is a 40 µm tgate, so the series time
        constant at the crossing is about 3.2 ns.
-     - Open until the ramp power-down part, which writes the wake bench and
-       runs wake and wake_ss_cold on the schematic, with rows
-       ``ramp:spec:wake`` and ``ramp:spec:wake_ss_cold``.
+     - Met on the schematic. ``signoff run signoff/ramp.toml`` gives at most
+       2.90 mV for wake (ss) and 2.81 mV for wake_ss_cold. ``tclsh
+       tools/ramp_study.tcl wakesizes`` runs the wake at the crossing with
+       smaller VIN switches and a smaller V_X reset (doc/studies.md, section
+       2.9). The held-out input sequence at review was not run. The rows
+       stand as ``ramp:spec:wake`` and ``ramp:spec:wake_ss_cold`` until the
+       layout.
    * - V2, the offset window shut by A2's mismatch
      - With σ of A2's trip near 10 mV and an output error of V_OS/7, no V_OS
        both settles at the crossing and meets row 1.
@@ -334,7 +347,7 @@ given in the table below. The figures of the schematic were printed by
      - A2's series devices conduct only from the fall of the earliest copy of
        P1 to the end of P2. A1 is degenerated with 1 kΩ per side, which caps
        its current at ff.
-     - Met on the schematic, iavg 175.3 µA at ff against 300 µA, with a hand
+     - Met on the schematic, iavg 177.3 µA at ff against 300 µA, with a hand
        check of the terms at tt in ``doc/studies.md``, section 2.6. The row
        stands in ``signoff/pending`` until the layout.
    * - V5, no room in CI for slow runs at -40 °C
@@ -345,7 +358,7 @@ given in the table below. The figures of the schematic were printed by
        with gmin stepping. Runs at -40 °C are budgeted at the slowest time
        measured.
      - The run times of the schematic and the CI wall time in
-       ``doc/studies.md``, section 2.8. The time with the extracted block is
+       ``doc/studies.md``, section 2.11. The time with the extracted block is
        open until the ramp layout part.
    * - P1, the C_A branch rule one-sided
      - The loop was unstable with too little resistance in the C_A-to-VCM
@@ -364,9 +377,9 @@ given in the table below. The figures of the schematic were printed by
      - The V_X reset opens first, the auto-zero switch, with half-size
        dummies, second, the C2 and C3 holds third and the VIN and VOUT
        switches last, each on its own copy of P1.
-     - With every device real, the worst nominal error is 3.32 mV (crossing)
-       and 2.80 mV (locked corners), the worst of 40 samples 5.27 mV at tt
-       and 6.59 mV at the crossing. Rows out_err, out_err_mc and
+     - With every device real, the worst nominal error is 2.41 mV (crossing)
+       and 2.87 mV (locked corners), the worst of 40 samples 4.15 mV at tt
+       and 5.20 mV at the crossing. Rows out_err, out_err_mc and
        out_err_ss_cold stand in ``signoff/pending`` until the layout.
 
 
@@ -400,10 +413,10 @@ each with the state it is left in.
        the worst of six points from 2.20 mV to 1.42 mV, and moved ff by
        -0.7 mV.
      - medium
-     - A dummy half switch at V_X, sized with the P1 switches against the
-       wake at the crossing.
-     - Open until the ramp power-down part, which sizes the P1 switches
-       together (V1) and adds the dummy.
+     - A half-size dummy at V_X, 2 µm on the complement of the reset's
+       phase.
+     - Closed. ``tclsh tools/ramp_study.tcl variants`` runs the design
+       without the dummy and with a 4 µm one (doc/studies.md, section 2.2).
    * - F2, A2 not matched to A1
      - trip2 - trip1 is +6.3 mV and -9.6 mV at tt and +11.5 mV and -13.3 mV
        at ff, against 1 mV, because A2's series devices move its trip. With
@@ -419,21 +432,25 @@ each with the state it is left in.
        10 s on the extracted netlist, which will be slower.
      - medium
      - The budget of architecture section 12 is recomputed with the slowest
-       run (``doc/studies.md``, section 2.8).
+       run (``doc/studies.md``, section 2.11).
      - Open until the ramp layout part measures the extracted block.
    * - F4, A2 over its current line
      - Row 4 is met at ff, 175.3 µA, but A2 draws 47.6 µA against its
        40 µA line and VCM 0.3 µA over its line.
      - low
-     - None now. The margin of row 4 at ff is 124.7 µA.
+     - None now. The margin of row 4 at ff is 122.7 µA.
      - The iavg row at ff, and the printout of ``tools/size.tcl`` with
        ``sizing:tool``.
    * - F5, internal non-overlap of 1.0 ns to 2.35 ns
      - The amplify phase inside the block is shortest at ss and 85 °C, at
        22.9 ns, and the 40 MS/s rows lose up to 2 ns of their 12.5 ns phase.
      - low
-     - None now. The amp40 bench shows whether the delay chain must shrink.
-     - Open until the ramp power-down part, which writes amp40.
+     - None. The stretch rows of 40 MS/s do not gate.
+     - benches/amp40.sp. err40 is met (6.56 mV at ss) and ripple40 is
+       missed (155.2 mV at ss), because VOUT still slews in the last 5 ns.
+       ``tclsh tools/ramp_study.tcl fast`` tries a shorter delay chain and
+       larger output devices (doc/studies.md, section 2.10). The row
+       ``ramp:spec:ripple40`` stands with its figure.
    * - F6, oxide voltage in the bootstraps
      - Every oxide holds at most VDD apart from spikes of an edge's length,
        the longest 1.53 V for 0.22 ns on the VOUT reset at ff.
@@ -452,10 +469,12 @@ each with the state it is left in.
      - With EN low the V_X and VOUT resets, the C_A switch and the holds
        are open, so V_X, VOUT, the C_A plate and A2's inputs float.
      - low
-     - The power-down of architecture section 3.1, with every internal node
-       driven.
-     - Open until the ramp power-down part, with rows ``ramp:spec:ioff`` and
-       ``ramp:spec:wake``.
+     - In power-down four NAND2 gates close the V_X and VOUT resets, the C_A
+       plate switch and the C2 and C3 holds, and 1 µm tgates hold V_X, VOUT
+       and the C_A plate at VCM after the bootstraps have lost their lift.
+     - Closed. The node levels and ``tclsh tools/ramp_study.tcl hold`` are
+       in doc/studies.md, section 2.8. The rows ``ramp:spec:ioff`` and
+       ``ramp:spec:wake`` stand until the layout.
    * - F9, VCM's source impedance
      - The bench drives VCM ideally. Its source impedance adds to the C_A
        branch, and about 140 Ω at the crossing uses up the factor of 1.5 to

@@ -58,10 +58,6 @@ tcltest::test study-header-mismatch {a seed selects the mismatch section} -body 
          [string match *res_wcs [lindex $lines 2]] [lindex $lines end]
 } -result {1 1 {.option seed=7}}
 
-tcltest::test study-condition-unknown {an unknown condition fails} -body {
-    spicerun::condition ff_hot
-} -returnCodes error -result {unknown condition ff_hot}
-
 tcltest::test study-deck-own-lib {a bench with its own models is refused} -body {
     spicerun::deck [file join $cases lib.sp] {} {} ramp.spice
 } -returnCodes error -match glob -result {*lib.sp carries its own .lib or .temp line}
@@ -245,6 +241,16 @@ tcltest::test study-times-groups {runs are grouped by condition, samples with th
     list [lsort [dict get $groups ff]] [dict get $groups tt]
 } -result {{{12 ff_vin_0.1} {9 ff_vin_-0.1}} {{7 tt_vin_0.1_sample_3}}}
 
+tcltest::test study-times-no-input {a run of a bench without inputs is grouped by its corner} -body {
+    set folder [file join [tcltest::temporaryDirectory] times_off]
+    file delete -force $folder
+    time_run $folder ff_temp_85 40
+    time_run $folder tt 30
+    set groups [ramp_study::run_times $folder]
+    file delete -force $folder
+    list [dict get $groups ff_temp_85] [dict get $groups tt]
+} -result {{{40 ff_temp_85}} {{30 tt}}}
+
 tcltest::test study-times-empty {a folder without runs fails} -body {
     set folder [file join [tcltest::temporaryDirectory] times_empty]
     file delete -force $folder
@@ -273,7 +279,80 @@ tcltest::test study-times-garbled-name {a run named without its input fails} -bo
     list $failed $message
 } -result {1 {tt_point is not named CONDITION_vin_VALUE}}
 
-foreach name {good garbled failed none} {
+# ---------------------------------------------------------------------------
+# Power-down study
+# ---------------------------------------------------------------------------
+
+tcltest::test study-series-two {both values of a deck that runs twice are read in order} -body {
+    spicerun::series [spicerun::log [log_folder off]] ioff_ua 2
+} -result {1.720722e-01 1.720009e-01}
+
+tcltest::test study-series-one {a deck that printed one value of two fails} -body {
+    spicerun::series "ioff_ua = 1.720722e-01\nicm = -1.5e-08" ioff_ua 2
+} -returnCodes error -result {ioff_ua is printed 1 times, not 2}
+
+tcltest::test study-series-none {a deck that printed nothing fails} -body {
+    spicerun::series "" ioff_ua 2
+} -returnCodes error -result {ioff_ua is printed 0 times, not 2}
+
+tcltest::test study-series-garbled {a garbled value fails} -body {
+    spicerun::series "ioff_ua = 0.17x\nioff_ua = 0.17" ioff_ua 2
+} -returnCodes error -result {ioff_ua = 0.17x is not a finite number}
+
+tcltest::test study-moved {every copy of a stamp is moved} -body {
+    set path [file join [tcltest::temporaryDirectory] stamps.sp]
+    ramp_study::write_file $path "meas a at=399.95n\nmeas b at=399.95n\n.tran 10p 400n 0 50p"
+    set text [ramp_study::moved $path {at=399.95n at=2199.95n ".tran 10p 400n" ".tran 10p 2200n"}]
+    file delete $path
+    set text
+} -result "meas a at=2199.95n\nmeas b at=2199.95n\n.tran 10p 2200n 0 50p\n"
+
+tcltest::test study-moved-missing {a stamp missing from the deck fails} -body {
+    set path [file join [tcltest::temporaryDirectory] stamps.sp]
+    ramp_study::write_file $path "meas a at=399.95n"
+    set failed [catch {ramp_study::moved $path {at=400n at=2200n}} message]
+    file delete $path
+    list $failed $message
+} -result {1 {stamps.sp has no 'at=400n' for this study to move}}
+
+tcltest::test study-largest-first {the largest difference is found when it comes first} -body {
+    ramp_study::largest_difference {a 1.0 b 2.0} {a 1.5 b 2.1}
+} -result {0.5 a}
+
+tcltest::test study-largest-last {the largest difference is found when it comes last} -body {
+    ramp_study::largest_difference {b 2.0 a 1.0} {b 2.1 a 1.5}
+} -result {0.5 a}
+
+tcltest::test study-largest-sign {a fall counts as much as a rise} -body {
+    ramp_study::largest_difference {a 1.0 b 2.0} {a 1.2 b 1.7}
+} -result {0.30000000000000004 b}
+
+tcltest::test study-largest-empty {no runs fail} -body {
+    ramp_study::largest_difference {} {}
+} -returnCodes error -result {no runs to compare}
+
+tcltest::test study-substitute-cell {a line is replaced in its own cell only} -body {
+    set text ".subckt ramp_inv in out\nXMN out in vss vss nm l=0.13u\n.ends\n.subckt ramp_dly in out\nXMN out in vss vss nm l=0.5u\n.ends"
+    ramp_study::substitute_cell $text ramp_dly {XMN {XMN out in vss vss nm l=0.25u}}
+} -result ".subckt ramp_inv in out\nXMN out in vss vss nm l=0.13u\n.ends\n.subckt ramp_dly in out\nXMN out in vss vss nm l=0.25u\n.ends"
+
+tcltest::test study-substitute-cell-missing {a cell missing from the netlist fails} -body {
+    ramp_study::substitute_cell ".subckt ramp_inv in out\n.ends" ramp_dly {}
+} -returnCodes error -result {the netlist has no .subckt ramp_dly}
+
+tcltest::test study-substitute-cell-prefix {a cell whose name starts another's is not taken for it} -body {
+    ramp_study::substitute_cell ".subckt ramp_dly2 in out\nXMN a\n.ends" ramp_dly {XMN {XMN b}}
+} -returnCodes error -result {the netlist has no .subckt ramp_dly}
+
+tcltest::test study-condition-hot {the fast and hot crossing is known} -body {
+    spicerun::condition ff_hot
+} -result {ff 1.32 85}
+
+tcltest::test study-condition-nokit {an unknown condition fails} -body {
+    spicerun::condition nokit
+} -returnCodes error -result {unknown condition nokit}
+
+foreach name {good garbled failed none off} {
     file delete -force [file join [tcltest::temporaryDirectory] log_$name]
 }
 tcltest::cleanupTests

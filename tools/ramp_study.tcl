@@ -43,14 +43,30 @@ proc ramp_study::write_file {path text} {
 
 # A copy of the netlist with instance lines replaced, written beside the
 # runs that use it.
-proc ramp_study::variant {study replacements} {
+proc ramp_study::variant {study replacements {cell ""}} {
     variable root
     variable netlist
     variable build
-    set text [spicerun::substitute [read_file [file join $root $netlist]] $replacements]
+    set text [read_file [file join $root $netlist]]
+    if {$cell eq ""} {
+        set text [spicerun::substitute $text $replacements]
+    } else {
+        set text [substitute_cell $text $cell $replacements]
+    }
     set path [file join $root $build $study ramp.spice]
     write_file $path $text
     return $path
+}
+
+# Instance lines replaced inside one subcircuit only
+proc ramp_study::substitute_cell {text cell replacements} {
+    set pattern "(?w)^\\.subckt\\s+[string map {. \\.} $cell]\\s.*?^\\.ends\\M"
+    if {![regexp -indices $pattern $text span]} {
+        error "the netlist has no .subckt $cell"
+    }
+    lassign $span first last
+    set body [spicerun::substitute [string range $text $first $last] $replacements]
+    return [string replace $text $first $last $body]
 }
 
 # Runs the amp bench for every {label condition vin parameters seed} entry
@@ -683,7 +699,6 @@ proc ramp_study::warmup_study {} {
     variable netlist
     variable bench
     variable inputs
-    set text [read_file [file join $root $bench]]
     set moves {
         at=149.95n               at=299.95n
         from=144.95n             from=294.95n
@@ -691,15 +706,8 @@ proc ramp_study::warmup_study {} {
         "from=100n to=150n"      "from=250n to=300n"
         ".tran 10p 150n 0 50p"   ".tran 10p 300n 0 50p"
     }
-    set mapped $text
-    foreach {from to} $moves {
-        if {[string first $from $mapped] < 0} {
-            error "$bench has no '$from' for this study to move"
-        }
-        set mapped [string map [list $from $to] $mapped]
-    }
     set path [file join $root build study ramp warmup amp_five.sp]
-    write_file $path $mapped
+    write_file $path [moved [file join $root $bench] $moves]
     set short {}
     set long {}
     foreach {condition process vdd temp} $spicerun::conditions {
@@ -727,6 +735,127 @@ proc ramp_study::warmup_study {} {
     }
     puts [format "  largest difference: err_mv %.4f, ripple_mv %.4f, iavg_ua %.3f" \
         [dict get $largest err_mv] [dict get $largest ripple_mv] [dict get $largest iavg_ua]]
+}
+
+# A bench with its time stamps moved. Every stamp must be in the deck.
+proc ramp_study::moved {bench moves} {
+    set text [read_file $bench]
+    foreach {from to} $moves {
+        if {[string first $from $text] < 0} {
+            error "[file tail $bench] has no '$from' for this study to move"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
+# Largest difference between two runs of each label, and its label. Ties
+# keep the first.
+proc ramp_study::largest_difference {first second} {
+    set largest ""
+    set where ""
+    foreach label [dict keys $first] {
+        set difference [expr {abs([dict get $first $label] - [dict get $second $label])}]
+        if {$largest eq "" || $difference > $largest} {
+            set largest $difference
+            set where $label
+        }
+    }
+    if {$largest eq ""} {
+        error "no runs to compare"
+    }
+    return [list $largest $where]
+}
+
+# Power-down of about 200 ns against 2 us, in wake and in off
+proc ramp_study::powerdown_study {} {
+    variable root
+    variable netlist
+    variable inputs
+    set net [file join $root $netlist]
+    set wake [file join $root benches wake.sp]
+    set off  [file join $root benches off.sp]
+
+    set path [file join $root build study ramp powerdown wake_long.sp]
+    write_file $path [moved $wake {
+        "324.95n 0 325.05n {vdd}"  "2124.95n 0 2125.05n {vdd}"
+        at=399.95n                 at=2199.95n
+        ".tran 10p 400n 0 50p"     ".tran 10p 2200n 0 50p"
+    }]
+    set entries {}
+    foreach condition {tt ss ff ss_cold} {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+    set short [amp_runs powerdown/wake_short $net $entries $wake err_mv]
+    set long  [amp_runs powerdown/wake_long  $net $entries $path err_mv]
+    puts "Wake after 197 ns and 1997 ns of power-down: err_mv"
+    set first {}
+    set second {}
+    foreach label [dict keys $short] {
+        set a [dict get $short $label err_mv]
+        set b [dict get $long $label err_mv]
+        puts [format "  %-14s %10.4f %10.4f %10.4f" $label $a $b [expr {$b - $a}]]
+        dict set first $label $a
+        dict set second $label $b
+    }
+    lassign [largest_difference $first $second] largest where
+    puts [format "  largest difference: %.4f mV at %s" $largest $where]
+
+    set path [file join $root build study ramp powerdown off_long.sp]
+    write_file $path [moved $off {
+        "from=328n to=828n"        "from=2128n to=2628n"
+        ".tran 10p 828n 0 0.2n"    ".tran 10p 2628n 0 0.2n"
+    }]
+    set folders {}
+    foreach length {short long} deck [list $off $path] {
+        foreach condition {tt ss ff ff_hot} {
+            lassign [spicerun::condition $condition] process vdd temp
+            set text [spicerun::deck $deck [spicerun::header $process $vdd $temp] {} $net]
+            set folder [file join $root build study ramp powerdown off_$length $condition]
+            spicerun::prepare $folder $text
+            lappend folders $folder
+        }
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+    puts "Off-current over ten periods, 200 ns and 2000 ns after EN falls: ioff_ua"
+    set first {}
+    set second {}
+    foreach condition {tt ss ff ff_hot} {
+        set short [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_short $condition]] ioff_ua 2]
+        set long  [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_long $condition]] ioff_ua 2]
+        foreach vin {-0.25 0.25} a $short b $long {
+            puts [format "  %-14s %12.5f %12.5f %12.5f" ${condition}_$vin $a $b [expr {$b - $a}]]
+            dict set first ${condition}_$vin $a
+            dict set second ${condition}_$vin $b
+        }
+    }
+    lassign [largest_difference $first $second] largest where
+    puts [format "  largest difference: %.5f uA at %s" $largest $where]
+
+    # The bench's 10 Gohm shunts draw from every node at VDD. A hundred
+    # times larger shunts leave the operating point unsolved at ff, so the
+    # comparison is made at tt and ff_hot.
+    set path [file join $root build study ramp powerdown off_shunt.sp]
+    write_file $path [moved $off {rshunt=1e10 rshunt=1e12}]
+    set folders {}
+    foreach condition {tt ff_hot} {
+        lassign [spicerun::condition $condition] process vdd temp
+        set text [spicerun::deck $path [spicerun::header $process $vdd $temp] {} $net]
+        set folder [file join $root build study ramp powerdown off_shunt $condition]
+        spicerun::prepare $folder $text
+        lappend folders $folder
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+    puts "Off-current with 10 Gohm and 1 Tohm shunts: ioff_ua"
+    foreach condition {tt ff_hot} {
+        set bench [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_short $condition]] ioff_ua 2]
+        set large [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_shunt $condition]] ioff_ua 2]
+        foreach vin {-0.25 0.25} a $bench b $large {
+            puts [format "  %-14s %12.5f %12.5f %12.5f" ${condition}_$vin $a $b [expr {$a - $b}]]
+        }
+    }
 }
 
 # Sizing alternatives, each a set of netlist lines replaced
@@ -769,7 +898,153 @@ proc ramp_study::alternatives {} {
             XOST2 {}
             XOSB1 {XOSB1 a2b osb cap_cmim w=1.14u l=1.14u}
             XOSB2 {}
+        } \
+        no_vx_dummy {
+            XSXD {}
+        } \
+        vx_dummy_wide {
+            XSXD {XSXD vx xonb vx VSS sg13_lv_nmos w=4u l=0.13u ng=2}
         }]
+}
+
+# Power-down held for long: the lift of the bootstrapped gates over ten
+# periods at ff_hot, and the levels that a power-down settles to, with and
+# without the static holds. Also the off bench's step limit against amp's.
+proc ramp_study::hold_study {} {
+    variable root
+    variable netlist
+    set net [file join $root $netlist]
+    set path [file join $root build study ramp hold off_gate.sp]
+    write_file $path [moved [file join $root benches off.sp] {
+        "print ioff_ua"
+        "print ioff_ua\nmeas tran gate_first find v(xdut.gx) at=328n\nmeas tran gate_last find v(xdut.gx) at=828n\nmeas tran supply find v(vdd) at=328n\nlet droop_mv_us = (gate_first - gate_last) * 1000 / 0.5\nlet lift_v = gate_first - supply\nprint droop_mv_us lift_v"
+    }]
+    lassign [spicerun::condition ff_hot] process vdd temp
+    set folder [file join $root build study ramp hold droop]
+    spicerun::prepare $folder [spicerun::deck $path [spicerun::header $process $vdd $temp] {} $net]
+    set folders [list $folder]
+
+    # The bench's step limit of 0.2 ns against the 50 ps of amp
+    set path [file join $root build study ramp hold off_fine.sp]
+    write_file $path [moved [file join $root benches off.sp] {".tran 10p 828n 0 0.2n" ".tran 10p 828n 0 50p"}]
+    foreach {name deck} [list step_bench [file join $root benches off.sp] step_fine $path] {
+        set folder [file join $root build study ramp hold $name]
+        spicerun::prepare $folder [spicerun::deck $deck [spicerun::header $process $vdd $temp] {} $net]
+        lappend folders $folder
+    }
+
+    set without [variant hold/without {XPXN {} XPXP {} XPON {} XPOP {} XPCN {} XPCP {}}]
+    set names {vx_mv vout_mv ca_mv gate_v}
+    set entries {}
+    foreach condition {ff_hot ss_cold tt} {
+        foreach vin {-0.25 0.25} {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+    set bench [file join $root benches study hold.sp]
+    set with [amp_runs hold/with $net $entries $bench $names]
+    set bare [amp_runs hold/without $without $entries $bench $names]
+    spicerun::run_all $folders [spicerun::jobs]
+    set folder [lindex $folders 0]
+    set droop [spicerun::series [spicerun::log $folder] droop_mv_us 2]
+    set lift  [spicerun::series [spicerun::log $folder] lift_v 2]
+    set coarse [spicerun::series [spicerun::log [lindex $folders 1]] ioff_ua 2]
+    set fine   [spicerun::series [spicerun::log [lindex $folders 2]] ioff_ua 2]
+    puts [format "ioff_ua at ff_hot with steps under 0.2 ns and 50 ps: %.5f and %.5f, %.5f and %.5f" \
+        [lindex $coarse 0] [lindex $fine 0] [lindex $coarse 1] [lindex $fine 1]]
+
+    puts [format "V_X reset's gate at ff_hot, 328 ns after EN falls: %.3f and %.3f V over VDD" {*}$lift]
+    puts [format "Its fall from 328 ns to 828 ns: %.1f and %.1f mV/us" {*}$droop]
+    puts "Operating point with EN, P1 and P2 low, mV from VCM and the V_X reset's gate in V"
+    puts [format "  %-14s %30s %30s" "" "with the static holds" "without"]
+    foreach label [dict keys $with] {
+        set line [format "  %-14s" $label]
+        foreach result [list $with $bare] {
+            foreach name $names {
+                append line [format " %7.3f" [dict get $result $label $name]]
+            }
+        }
+        puts $line
+    }
+}
+
+# Smaller P1 switches, for the wake at the slow and cold crossing
+proc ramp_study::wake_alternatives {} {
+    return [dict create \
+        vin_20 {
+            XSIN {XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=20u l=0.13u ng=10}
+            XSIP {XSIP ca_l p1vb VIN VDD sg13_lv_pmos w=20u l=0.13u ng=10}
+        } \
+        vin_10 {
+            XSIN {XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=10u l=0.13u ng=5}
+            XSIP {XSIP ca_l p1vb VIN VDD sg13_lv_pmos w=10u l=0.13u ng=5}
+        } \
+        vx_1 {
+            XSX  {XSX  vx gx VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1}
+            XSXD {XSXD vx xonb vx VSS sg13_lv_nmos w=0.5u l=0.13u ng=1}
+        }]
+}
+
+# The 40 MS/s bench for the design and for faster output devices or a
+# shorter delay chain
+proc ramp_study::fast_study {} {
+    variable root
+    variable netlist
+    variable inputs
+    set bench [file join $root benches amp40.sp]
+    set nets [dict create \
+        design   [file join $root $netlist] \
+        out_probe [variant fast_out_probe [dict get [alternatives] out_probe]] \
+        dly_short [variant fast_dly_short {
+            XMN {XMN out in vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1}
+            XMP {XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1}
+        } ramp_dly]]
+    set entries {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+    puts "40 MS/s: worst err_mv / ripple_mv of five inputs"
+    puts [format "  %-10s %18s %18s %18s %18s" variant tt ss ff ss_cold]
+    dict for {name net} $nets {
+        set results [amp_runs fast_$name $net $entries $bench {err_mv ripple_mv}]
+        set line [format "  %-10s" $name]
+        foreach {condition process vdd temp} $spicerun::conditions {
+            set labels [lmap vin $inputs {string cat ${condition}_$vin}]
+            append line [format " %8.2f %9.3f" [worst $results $labels err_mv] [worst $results $labels ripple_mv]]
+        }
+        puts $line
+    }
+}
+
+# Wake and steady state at the slow and cold crossing, for the design and
+# each alternative of its P1 switches
+proc ramp_study::wakesizes_study {} {
+    variable root
+    variable netlist
+    variable inputs
+    set wake [file join $root benches wake.sp]
+    set entries {}
+    foreach vin $inputs {
+        lappend entries [list ss_cold_$vin ss_cold $vin {} ""]
+    }
+    set nets [dict create design [file join $root $netlist]]
+    dict for {name replacements} [wake_alternatives] {
+        dict set nets $name [variant wakesizes_$name $replacements]
+    }
+    puts "P1 switches at ss, 1.08 V, -40 C: err_mv of wake and of amp"
+    dict for {name net} $nets {
+        set first  [amp_runs wakesizes_${name}_wake $net $entries $wake err_mv]
+        set steady [amp_runs wakesizes_${name}_amp  $net $entries "" err_mv]
+        set line [format "  %-10s" $name]
+        foreach label [dict keys $first] {
+            append line [format " %6.2f %6.2f" [dict get $first $label err_mv] [dict get $steady $label err_mv]]
+        }
+        set labels [dict keys $first]
+        append line [format "   worst %6.2f %6.2f" [worst $first $labels err_mv] [worst $steady $labels err_mv]]
+        puts $line
+    }
 }
 
 # The alternatives at the four conditions beside the design
@@ -793,7 +1068,8 @@ proc ramp_study::variants_study {} {
 
 # Wall time of each run of a signoff spec folder, from the times its deck
 # and its log were last written. Runs are grouped by the part of their
-# name before _vin, and samples count with their group.
+# name before _vin, and samples count with their group. A bench without
+# inputs names its runs by the corner alone.
 proc ramp_study::run_times {folder} {
     set runs [lsort [glob -nocomplain -type d [file join $folder *]]]
     if {[llength $runs] == 0} {
@@ -807,8 +1083,11 @@ proc ramp_study::run_times {folder} {
             error "[file tail $run] has no run.sp and run.log"
         }
         set seconds [expr {[file mtime $log] - [file mtime $deck]}]
-        if {![regexp {^(.*?)_vin_} [file tail $run] -> group]} {
-            error "[file tail $run] is not named CONDITION_vin_VALUE"
+        set name [file tail $run]
+        if {[regexp {^(tt|ss|ff)(_temp_-?[0-9.]+)?$} $name]} {
+            set group $name
+        } elseif {![regexp {^(.*?)_vin_} $name -> group]} {
+            error "$name is not named CONDITION_vin_VALUE"
         }
         dict lappend groups $group [list $seconds [file tail $run]]
     }
@@ -840,7 +1119,8 @@ proc ramp_study::main {arguments} {
     variable root
     variable netlist
     set usage "usage: ramp_study.tcl corners | band ?ALTERNATIVE? | mc CONDITION SAMPLES | trips SAMPLES |\
-        offset SIGMA_MV | check VIN | warmup | times FOLDER | variants"
+        offset SIGMA_MV | check VIN | warmup | powerdown | hold | wakesizes | fast | times FOLDER |\
+        variants"
     set command [lindex $arguments 0]
     switch -- $command {
         corners {
@@ -887,6 +1167,22 @@ proc ramp_study::main {arguments} {
         }
         warmup {
             warmup_study
+            return 0
+        }
+        powerdown {
+            powerdown_study
+            return 0
+        }
+        hold {
+            hold_study
+            return 0
+        }
+        wakesizes {
+            wakesizes_study
+            return 0
+        }
+        fast {
+            fast_study
             return 0
         }
         variants {

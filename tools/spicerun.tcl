@@ -13,6 +13,11 @@ namespace eval spicerun {
         ff       ff       1.32  -40
         ss_cold  ss       1.08  -40
     }
+
+    # Fast and hot crossing, where off-current peaks
+    variable crossings {
+        ff_hot   ff       1.32   85
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -54,13 +59,30 @@ proc spicerun::parse {text names} {
     return $values
 }
 
+# Every value printed under one name, for a deck that runs more than once.
+# The count must be exact.
+proc spicerun::series {text name count} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> found value]
+                && $found eq $name} {
+            lappend values [number $name $value]
+        }
+    }
+    if {[llength $values] != $count} {
+        error "$name is printed [llength $values] times, not $count"
+    }
+    return $values
+}
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
 proc spicerun::condition {name} {
     variable conditions
-    foreach {condition process vdd temp} $conditions {
+    variable crossings
+    foreach {condition process vdd temp} [concat $conditions $crossings] {
         if {$condition eq $name} {
             return [list $process $vdd $temp]
         }
@@ -164,7 +186,7 @@ proc spicerun::run_all {folders jobs} {
     catch {exec xargs -P $jobs -I @ sh -c {cd @ && ngspice -b run.sp > run.log 2>&1} < $list}
 }
 
-proc spicerun::figures {folder names} {
+proc spicerun::log {folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "$folder has no run.log"
@@ -172,7 +194,11 @@ proc spicerun::figures {folder names} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {[catch {parse $text $names} values]} {
+    return $text
+}
+
+proc spicerun::figures {folder names} {
+    if {[catch {parse [log $folder] $names} values]} {
         error "[file tail $folder]: $values"
     }
     return $values

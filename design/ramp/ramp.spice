@@ -31,6 +31,13 @@ XMNB n1  b n2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMNC n2  c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends
 
+.subckt ramp_nand2 a b out vdd vss
+XMPA out a  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMPB out b  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMNA out a  n1  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMNB n1  b  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+.ends
+
 .subckt ramp_nor2 a b out vdd vss
 XMPA n1  a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMPB out b n1  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
@@ -85,19 +92,42 @@ XP1VD p1vb p1vd       VDD VSS ramp_drv
 XSER  p1x  enb  ser   VDD VSS ramp_nor2
 XSERB ser  serb       VDD VSS ramp_drv
 
+* Power-down. EN low closes the V_X and VOUT resets, the C_A plate switch
+* and the C2 and C3 holds, so C_A and C_B hold no charge and A2's inputs
+* follow V_A, which A1 pulls to VDD.
+XXON  p1xb EN   xon   VDD VSS ramp_nand2
+XXONB xon  xonb       VDD VSS ramp_drv
+XOON  p1vb EN   oon   VDD VSS ramp_nand2
+XOONB oon  oonb       VDD VSS ramp_drv
+XCON  p2ib EN   con   VDD VSS ramp_nand2
+XCONB con  conb       VDD VSS ramp_drv
+XHON  p1hb EN   hon   VDD VSS ramp_nand2
+XHONB hon  honb       VDD VSS ramp_drv
+
 * VIN switch
 XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=40u l=0.13u ng=20
 XSIP ca_l p1vb VIN VDD sg13_lv_pmos w=40u l=0.13u ng=20
 
 * C_A plate to VCM in P2, bootstrapped
-XBCA p2i p2b gca VCM VDD VSS ramp_boot
+XBCA con conb gca VCM VDD VSS ramp_boot
 XSCA ca_l gca VCM VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
-* V_X and VOUT resets, bootstrapped
-XBX  p1x p1xb gx VCM VDD VSS ramp_boot
+* V_X and VOUT resets, bootstrapped, with a half-size dummy at V_X
+XBX  xon xonb gx VCM VDD VSS ramp_boot
 XSX  vx   gx  VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XBO  p1vd p1vb go VCM VDD VSS ramp_boot
+XSXD vx   xonb vx VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XBO  oon oonb go VCM VDD VSS ramp_boot
 XSO  VOUT go  VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Static holds at VCM in power-down. The bootstrapped gates lose their lift
+* by leakage within about 10 us at fast MOS and 85 C, and these tgates
+* keep V_X, VOUT and the C_A plate at VCM however long EN stays low.
+XPXN vx   enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPXP vx   EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPON VOUT enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPOP VOUT EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPCN ca_l enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPCP ca_l EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Sampling and feedback capacitors, 50 fF units
 XCA  ca_l vx cap_cmim w=5.72u l=5.72u m=30
@@ -117,10 +147,10 @@ XAZDP a1in p1a  a1in VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * C2 and C3 with their holds to V_A
 XC2  va a2t cap_cmim w=5.72u l=5.72u
 XC3  va a2b cap_cmim w=5.72u l=5.72u
-XHTN a2t p1h  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XHTP a2t p1hb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XHBN a2b p1h  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XHBP a2b p1hb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHTN a2t hon  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XHTP a2t honb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHBN a2b hon  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XHBP a2b honb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Offset capacitors, each two minimum units in series, switched between
 * VCM and VSS at the start of P2

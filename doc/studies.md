@@ -72,7 +72,13 @@ p1v to fall, and P1 inside waits for P2 to fall. The C_A plate switch and the V_
 whose gates are bootstrapped to about VCM + VDD by the cell ramp_boot. Its pull-down device is
 protected by a series NMOS with its gate at VDD, and the PMOS devices on the boosted plate sit in
 an n-well tied to that plate. Every capacitor is the kit's cap_cmim, built from the 50 fF unit
-of the capacitor array where it is large and from the minimum unit where it is small.
+of the capacitor array where it is large and from the minimum unit where it is small. A
+half-size dummy on V_X, driven by the complement of the V_X reset's phase, takes up the charge
+that the reset releases when it opens.
+
+With EN low, four NAND2 gates close the V_X and VOUT resets, the C_A plate switch and the C2
+and C3 holds, and three 1 um tgates tie V_X, VOUT and the C_A plate to VCM. Section 2.8
+describes the power-down.
 
 The devices are given in the table below. Widths are totals over the fingers.
 
@@ -85,10 +91,12 @@ The devices are given in the table below. Widths are totals over the fingers.
 | Clamps | PMOS on V_BP, NMOS on V_BN | 1, 0.5 | 0.13 | |
 | C_A plate to VCM | bootstrapped NMOS | 3 | 0.13 | no series resistor |
 | V_X reset | bootstrapped NMOS | 4 | 0.13 | opens first |
+| V_X dummy | NMOS, drain and source on V_X | 2 | 0.13 | gate on the complement of the V_X reset's phase |
 | VOUT reset | bootstrapped NMOS | 2 | 0.13 | opens with the VIN switch |
 | VIN switch | tgate | 40 and 40 | 0.13 | opens last |
 | Auto-zero | tgate, half-size dummies | 2 and 2 | 0.13 | |
 | C2, C3 holds | tgates | 1 and 1 | 0.13 | |
+| Power-down holds | tgates from V_X, VOUT and the C_A plate to VCM | 1 and 1 | 0.13 | closed while EN is low |
 | C_A, C_B, C1 | cap_cmim, 50 fF units | 30, 20, 6 units | | 1.5 pF, 1 pF, 0.3 pF |
 | C2, C3 | cap_cmim | one 50 fF unit each | | |
 | Offset capacitors | cap_cmim | two 2.13 fF units in series each | | 1.07 fF |
@@ -121,28 +129,39 @@ one alternative at a time, and by the resistor sweep of section 2.4. The steps w
 5. The C2 and C3 holds open on their own copy of P1 after the auto-zero switch, so the
    auto-zero's charge moves V_A and the holds follow it, and the auto-zero switch got
    half-size dummies.
+6. With the power-down, the V_X reset got a half-size dummy (no_vx_dummy and vx_dummy_wide
+   below), and the P1 switches were run against the wake at the crossing (section 2.9).
 
 The table below was printed by `tclsh tools/ramp_study.tcl variants`. Each entry is the worst
 of the five inputs as err_mv / ripple_mv / iavg_ua.
 
 | Alternative | Change | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|---|
-| design | | 1.15 / 0.153 / 108.7 | 2.80 / 0.185 / 68.9 | 2.68 / 0.153 / 175.3 | 3.32 / 0.011 / 50.5 |
-| a1_plain | no degeneration in A1 | 4.59 / 0.222 / 154.4 | 3.62 / 0.248 / 82.7 | 6.23 / 0.230 / 297.6 | 5.75 / 0.038 / 55.3 |
-| a1_narrow | A1 at 2/8 um | 3.46 / 0.233 / 95.7 | 4.57 / 0.336 / 61.2 | 2.16 / 0.134 / 155.9 | 1.74 / 1.733 / 46.4 |
-| a2_small | A2 at 0.6/2 um | 1.56 / 0.215 / 102.0 | 1.85 / 0.220 / 66.3 | 1.67 / 0.201 / 160.7 | 3.94 / 0.236 / 49.2 |
-| out_weak | MCN, MCP at 0.3/1.2 um | 2.68 / 0.170 / 106.1 | 3.94 / 1.123 / 66.4 | 4.12 / 0.183 / 172.7 | 6.40 / 1.921 / 49.3 |
-| out_probe | MCN, MCP at 0.8/3.2 um | 2.32 / 0.236 / 110.3 | 3.16 / 0.187 / 70.4 | 3.02 / 0.223 / 177.0 | 4.97 / 0.059 / 51.3 |
-| holds_with_az | holds open with the auto-zero | 4.65 / 0.163 / 108.2 | 4.27 / 0.201 / 68.7 | 6.30 / 0.167 / 173.9 | 3.30 / 0.007 / 50.5 |
-| no_az_dummy | no auto-zero dummies | 4.15 / 0.142 / 108.7 | 5.09 / 0.182 / 68.9 | 4.04 / 0.155 / 175.3 | 5.66 / 0.007 / 50.5 |
-| offset_one_unit | one 2.13 fF offset unit | 3.52 / 0.197 / 107.6 | 5.18 / 0.236 / 68.4 | 5.74 / 0.169 / 173.2 | 6.17 / 0.006 / 50.2 |
+| design | | 0.97 / 0.131 / 110.4 | 2.50 / 0.172 / 70.2 | 2.87 / 0.153 / 177.3 | 2.41 / 0.042 / 51.7 |
+| a1_plain | no degeneration in A1 | 3.30 / 0.223 / 156.1 | 3.69 / 0.236 / 84.1 | 5.15 / 0.230 / 299.7 | 4.88 / 0.033 / 56.6 |
+| a1_narrow | A1 at 2/8 um | 2.66 / 0.251 / 97.4 | 3.98 / 0.511 / 62.6 | 1.20 / 0.199 / 157.9 | 1.69 / 1.423 / 47.7 |
+| a2_small | A2 at 0.6/2 um | 1.03 / 0.216 / 103.6 | 1.54 / 0.235 / 67.7 | 2.67 / 0.202 / 162.6 | 3.68 / 0.193 / 50.5 |
+| out_weak | MCN, MCP at 0.3/1.2 um | 3.06 / 0.192 / 107.7 | 3.53 / 1.089 / 67.8 | 4.90 / 0.171 / 174.7 | 5.16 / 2.211 / 50.6 |
+| out_probe | MCN, MCP at 0.8/3.2 um | 1.67 / 0.231 / 112.0 | 2.80 / 0.278 / 71.8 | 3.24 / 0.227 / 178.9 | 4.23 / 0.037 / 52.5 |
+| holds_with_az | holds open with the auto-zero | 4.56 / 0.143 / 109.7 | 4.03 / 0.193 / 70.1 | 6.00 / 0.170 / 175.8 | 2.36 / 0.023 / 51.7 |
+| no_az_dummy | no auto-zero dummies | 3.88 / 0.133 / 110.4 | 4.83 / 0.175 / 70.2 | 3.48 / 0.153 / 177.3 | 4.79 / 0.031 / 51.8 |
+| offset_one_unit | one 2.13 fF offset unit | 3.88 / 0.165 / 109.2 | 4.75 / 0.229 / 69.8 | 5.87 / 0.169 / 175.2 | 5.36 / 0.006 / 51.4 |
+| no_vx_dummy | no dummy at V_X | 1.54 / 0.132 / 110.3 | 3.22 / 0.173 / 70.2 | 1.43 / 0.153 / 177.2 | 3.51 / 0.028 / 51.7 |
+| vx_dummy_wide | V_X dummy at 4 um | 1.78 / 0.132 / 110.4 | 2.35 / 0.172 / 70.3 | 3.93 / 0.152 / 177.3 | 2.78 / 0.074 / 51.8 |
 
-Every alternative meets rows 1, 2 and 4 at nominal, a1_plain by only 2.4 uA at ff. a2_small
-has a smaller error at tt, ss and ff, a larger one at the crossing, and draws 14.6 uA less at
-ff. Its resistor sweep (`tclsh tools/ramp_study.tcl band a2_small`) keeps the factor of 1.5, but
-its upper band edges are lower (600 ohm at ff against 900 ohm), and its devices have two thirds
-of the area, so the kit's mismatch law gives a trip spread about 1.2 times larger. The wider A2
-was kept.
+Every alternative but out_weak meets rows 1, 2 and 4 at nominal, a1_plain row 4 by only
+0.3 uA at ff. out_weak misses row 2 at the crossing with 2.211 mV. a2_small has a smaller error
+at ss and ff, a larger one at tt and at the crossing, and draws 14.7 uA less at ff. Its
+resistor sweep (`tclsh tools/ramp_study.tcl band a2_small`) keeps the factor of 1.5, but its
+upper band edges are lower (900 ohm at tt and ss and 600 ohm at ff, against 1350, 1350 and
+900 ohm), and its devices have two thirds of the area, so the kit's mismatch law gives a trip
+spread about 1.2 times larger. The wider A2 was kept.
+
+The dummy at V_X takes up the charge of the V_X reset. Without it the worst error is 3.51 mV,
+at the crossing, and with a dummy of the reset's full width 3.93 mV, at ff, against 2.87 mV
+with the half-size dummy of the design. The half-size dummy lowers the worst error at the
+crossing from 3.51 mV to 2.41 mV and at ss from 3.22 mV to 2.50 mV, and raises it at ff from
+1.43 mV to 2.87 mV.
 
 ### 2.3 Rows on the schematic
 
@@ -153,22 +172,28 @@ switches and capacitors were ideal.
 
 | Row | Condition | Limit | Schematic | Probe, third round |
 |---|---|---|---|---|
-| out_err | tt | 10 mV | 1.15 mV | 1.44 mV |
-| out_err | ss, 1.08 V, 85 C | 10 mV | 2.80 mV | 2.64 mV |
-| out_err | ff, 1.32 V, -40 C | 10 mV | 2.68 mV | 5.18 mV |
-| out_err_ss_cold | ss, 1.08 V, -40 C | 10 mV | 3.32 mV | 3.48 mV |
-| out_err_mc | tt, 40 samples | 10 mV | 5.27 mV | 5.46 mV |
-| ripple | all three corners | 2 mV | 0.185 mV (ss) | 0.13 mV |
-| ripple_ss_cold | ss, 1.08 V, -40 C | 2 mV | 0.011 mV | |
-| ripple_mc | tt, 40 samples | 2 mV | 0.231 mV | 0.18 mV |
-| iavg | ff, 1.32 V, -40 C | 300 uA | 175.3 uA | 186 uA |
-| iavg | tt | 300 uA | 108.7 uA | |
+| out_err | tt | 10 mV | 0.97 mV | 1.44 mV |
+| out_err | ss, 1.08 V, 85 C | 10 mV | 2.50 mV | 2.64 mV |
+| out_err | ff, 1.32 V, -40 C | 10 mV | 2.87 mV | 5.18 mV |
+| out_err_ss_cold | ss, 1.08 V, -40 C | 10 mV | 2.41 mV | 3.48 mV |
+| out_err_mc | tt, 40 samples | 10 mV | 4.15 mV | 5.46 mV |
+| ripple | all three corners | 2 mV | 0.172 mV (ss) | 0.13 mV |
+| ripple_ss_cold | ss, 1.08 V, -40 C | 2 mV | 0.042 mV | |
+| ripple_mc | tt, 40 samples | 2 mV | 0.240 mV | 0.18 mV |
+| wake | all three corners | 10 mV | 2.90 mV (ss) | |
+| wake_ss_cold | ss, 1.08 V, -40 C | 10 mV | 2.81 mV | |
+| iavg | ff, 1.32 V, -40 C | 300 uA | 177.3 uA | 186 uA |
+| iavg | tt | 300 uA | 110.4 uA | |
+| ioff | all three corners | 1 uA | 0.0231 uA (ff) | |
+| ioff_ff_hot | ff, 1.32 V, 85 C | 1 uA | 0.172 uA | |
+| err40, stretch | all three corners | 10 mV | 6.56 mV (ss) | |
+| ripple40, stretch | all three corners | 2 mV | 155.2 mV (ss), missed | |
 
-The worst nominal error, 3.32 mV at the crossing, and the worst of 40 samples, 5.27 mV, are
-both under the probe's 5.18 mV and 5.46 mV, and the current at ff is under the probe's 186 uA.
-At ss and 85 C alone the error is 0.16 mV above the probe's. The worst ripple is larger than
-the probe's, at under a tenth of row 2. The same figures are
-printed by `make spec CONFIG=ramp CORNER=all`, which runs `signoff sim` of the amp bench.
+The worst nominal error, 2.87 mV at ff, and the worst of 40 samples, 4.15 mV, are both under
+the probe's 5.18 mV and 5.46 mV, and the current at ff is under the probe's 186 uA. The worst
+ripple is larger than the probe's, at under a tenth of row 2. Rows 3 and 5 are described in
+sections 2.8 and 2.9, and the 40 MS/s rows in section 2.10. The same figures are printed by
+`make spec CONFIG=ramp CORNER=all`, which runs `signoff sim` of each bench of ramp.
 
 ### 2.4 Stable band of the C_A branch
 
@@ -182,24 +207,24 @@ error in mV in parentheses.
 
 | Ohm | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
-| 100 | 0.209 (2.33) | 1.661 (4.82) | 0.237 (4.43) | 111.623 (42.05) |
-| 150 | 0.133 (3.20) | 1.580 (1.32) | 0.195 (4.99) | 37.616 (9.51) |
-| 200 | 0.224 (3.60) | 0.802 (2.74) | 0.187 (1.52) | 2.998 (2.84) |
-| 300 | 0.179 (1.10) | 0.433 (3.77) | 0.211 (4.03) | 0.070 (4.73) |
-| 450 | 0.189 (3.64) | 0.169 (2.73) | 0.223 (5.02) | 0.006 (4.30) |
-| 600 | 0.239 (3.71) | 0.360 (3.20) | 0.253 (5.10) | 0.066 (5.74) |
-| 900 | 0.330 (3.88) | 0.417 (4.00) | 0.326 (5.27) | 0.145 (5.98) |
-| 1350 | 0.588 (4.05) | 0.985 (4.56) | 175.447 (81.08) | 31.888 (6.29) |
-| 2000 | 175.316 (53.82) | 107.963 (36.86) | 230.572 (124.56) | 202.844 (66.79) |
+| 100 | 0.191 (2.69) | 2.092 (4.14) | 0.233 (5.07) | 111.781 (36.90) |
+| 150 | 0.176 (3.18) | 1.467 (1.81) | 0.191 (5.34) | 38.169 (10.93) |
+| 200 | 0.230 (3.42) | 0.766 (2.72) | 0.184 (2.17) | 3.520 (3.15) |
+| 300 | 0.172 (1.10) | 0.405 (3.17) | 0.211 (4.84) | 0.069 (3.99) |
+| 450 | 0.191 (3.44) | 0.159 (2.45) | 0.223 (5.40) | 0.006 (3.61) |
+| 600 | 0.237 (3.51) | 0.352 (2.78) | 0.253 (5.48) | 0.063 (4.62) |
+| 900 | 0.333 (3.68) | 0.422 (3.44) | 0.325 (5.65) | 0.150 (5.16) |
+| 1350 | 0.588 (3.94) | 0.995 (4.00) | 174.418 (93.16) | 121.675 (34.39) |
+| 2000 | 174.013 (82.98) | 110.374 (46.97) | 228.023 (104.93) | 202.525 (82.79) |
 
 The band of each condition and the factor from the switch to each edge are given below. An
 edge is taken at the last stable resistance, so a factor is never credited beyond what the
-sweep showed. At tt, ss and ff the lower edge lies under 100 ohm, the end of the sweep.
+sweep showed. At tt and ff the lower edge lies under 100 ohm, the end of the sweep.
 
 | Condition | Switch (ohm) | Band (ohm) | Factor to lower edge | Factor to upper edge |
 |---|---|---|---|---|
 | tt | 320.3 | 100 or less to 1350 | 3.20 or more | 4.21 |
-| ss, 1.08 V, 85 C | 477.8 | 100 or less to 1350 | 4.78 or more | 2.83 |
+| ss, 1.08 V, 85 C | 477.8 | 150 to 1350 | 3.19 | 2.83 |
 | ff, 1.32 V, -40 C | 240.1 | 100 or less to 900 | 2.40 or more | 3.75 |
 | ss, 1.08 V, -40 C | 460.3 | 300 to 900 | 1.53 | 1.96 |
 
@@ -235,11 +260,11 @@ the 200 runs of each.
 
 | Condition | Worst err_mv | Worst ripple_mv | Samples over row 1 or row 2 |
 |---|---|---|---|
-| tt | 5.27 | 0.231 | 0 |
-| ss, 1.08 V, -40 C | 6.59 | 0.457 | 0 |
-| ff, 1.32 V, -40 C | 5.21 | 0.191 | 0 |
+| tt | 4.15 | 0.240 | 0 |
+| ss, 1.08 V, -40 C | 5.20 | 0.671 | 0 |
+| ff, 1.32 V, -40 C | 5.44 | 0.209 | 0 |
 
-The worst current of the samples at ff was 180.0 uA.
+The worst current of the samples at ff was 181.0 uA.
 
 The window of architecture section 3.3, step 5, asks that the stage settle with V_OS - 3σ and
 meet row 1 with V_OS + 3σ. `tclsh tools/ramp_study.tcl offset 5.55` rebuilds the offset
@@ -250,14 +275,14 @@ The table below gives the worst error and ripple in mV of the five inputs at eac
 
 | Construction | C_os (fF) | V_OS (mV) | tt | ss | ff | ss, -40 C | Rows 1 and 2 |
 |---|---|---|---|---|---|---|---|
-| three units in series, reversed | 0.711 | -8.41 | 1.26, 0.023 | 0.97, 0.407 | 2.34, 0.007 | 2.82, 0.453 | met |
-| none | 0 | 0 | 1.39, 0.221 | 1.72, 0.334 | 2.44, 0.177 | 1.57, 0.024 | met |
-| three units in series | 0.711 | 8.41 | 0.37, 0.139 | 2.01, 0.164 | 1.72, 0.146 | 2.56, 0.225 | met |
-| two units in series, the design | 1.066 | 12.53 | 1.15, 0.153 | 2.80, 0.185 | 2.68, 0.153 | 3.32, 0.011 | met |
-| one unit | 2.132 | 24.54 | 3.52, 0.197 | 5.18, 0.236 | 5.74, 0.169 | 6.17, 0.006 | met |
-| one unit of 1.3 um | 2.743 | 31.21 | 5.17, 0.158 | 6.58, 0.297 | 7.34, 0.178 | 7.88, 0.011 | met |
-| one unit of 1.6 um | 4.096 | 45.44 | 8.75, 0.188 | 9.63, 0.486 | 10.73, 0.224 | 11.63, 0.239 | missed |
-| one unit of 2.0 um | 6.320 | 67.34 | 13.07, 0.282 | 10.49, 0.013 | 15.30, 0.239 | 14.52, 0.209 | missed |
+| three units in series, reversed | 0.711 | -8.41 | 1.11, 0.031 | 0.50, 0.490 | 2.79, 0.007 | 2.32, 0.338 | met |
+| none | 0 | 0 | 1.27, 0.221 | 1.24, 0.422 | 2.91, 0.190 | 0.82, 0.067 | met |
+| three units in series | 0.711 | 8.41 | 0.41, 0.123 | 1.69, 0.159 | 1.98, 0.145 | 1.70, 0.185 | met |
+| two units in series, the design | 1.066 | 12.53 | 0.97, 0.131 | 2.50, 0.172 | 2.87, 0.153 | 2.41, 0.042 | met |
+| one unit | 2.132 | 24.54 | 3.88, 0.165 | 4.75, 0.229 | 5.87, 0.169 | 5.36, 0.006 | met |
+| one unit of 1.3 um | 2.743 | 31.21 | 5.53, 0.194 | 6.14, 0.291 | 7.55, 0.179 | 7.14, 0.011 | met |
+| one unit of 1.6 um | 4.096 | 45.44 | 8.99, 0.181 | 9.22, 0.448 | 11.20, 0.205 | 10.48, 0.521 | missed |
+| one unit of 2.0 um | 6.320 | 67.34 | 13.42, 0.279 | 10.94, 0.017 | 16.27, 0.234 | 14.23, 0.085 | missed |
 
 With V_OS = 12.53 mV and 3σ = 16.65 mV the window runs from -4.12 mV to 29.18 mV, inside the
 -8.41 mV to 31.21 mV over which the rows are met, so the window is open at every condition. The
@@ -273,9 +298,9 @@ fault:c2_bypass, for the part that builds the faults.
 reads err_mv a second way, from the charge trapped at V_X. Between the fall of p1h in the third
 period and the end of P2 the charge at V_X is conserved, so the output follows from the moves
 of V_X, of A1's input and of the C_A plate, weighted by C_A, C_B and C1 from the kit's cap_cmim
-constants. The bench gave 1.1456 mV and the charge reading 1.1424 mV.
+constants. The bench gave 0.8189 mV and the charge reading 0.8143 mV.
 
-iavg_ua at the same point was 108.72 uA, of which 93.38 uA was mean I(VDD) and 15.34 uA the
+iavg_ua at the same point was 110.36 uA, of which 94.85 uA was mean I(VDD) and 15.51 uA the
 magnitude of mean I(VCM), printed by `signoff run signoff/ramp.toml`. The hand check below takes
 each term from a capacitor value or from the operating points of section 2.5.
 
@@ -285,49 +310,210 @@ each term from a capacitor value or from the operating points of section 2.5.
 | A2T and A2B, from the fall of p1x to the end of P2 | (25.6 + 25.8) uA x 26 ns / 50 ns | 26.7 |
 | MCP lifting C_OUT by 0.5625 V each period | 0.8 pF x 0.5625 V / 50 ns | 9.0 |
 | VIN switch gates | 2 x 0.1 pF x 1.2 V / 50 ns | 4.8 |
-| Phase logic and bootstraps | about 0.25 pF x 1.2 V / 50 ns | 6.0 |
-| VDD total | | 102.0 |
+| Phase logic, power-down gates and bootstraps | about 0.28 pF x 1.2 V / 50 ns | 6.7 |
+| VDD total | | 102.7 |
 | VCM, C_A·vin in P1 and again in P2, C_LOAD·1.5·vin in P1 | (2 x 1.5 pF x 0.25 V + 0.2 pF x 0.375 V) / 50 ns | 16.5 |
 
-The hand sum of VDD is 102.0 uA against the bench's 93.38 uA, and the VCM term 16.5 uA into VCM
-against 15.34 uA, which the bench also shows flowing into VCM at vin = 0.25 V and out of it at
+The hand sum of VDD is 102.7 uA against the bench's 94.85 uA, and the VCM term 16.5 uA into VCM
+against 15.51 uA, which the bench also shows flowing into VCM at vin = 0.25 V and out of it at
 -0.25 V. Both terms agree within 10 %. The A2 term is an upper bound, because A2 sits a few
 millivolts off its trip point in P2, and the gate capacitance takes the kit's 2.24 nm oxide.
 
 ### 2.7 Warm-up periods
 
 `tclsh tools/ramp_study.tcl warmup` runs the amp bench with five warm-up periods beside the two
-of the bench, at every condition and input. The largest difference was 0.0434 mV in err_mv,
-0.0012 mV in ripple_mv and 0.006 uA in iavg_ua, so two warm-up periods are enough.
+of the bench, at every condition and input. The largest difference was 0.0205 mV in err_mv,
+0.0067 mV in ripple_mv and 0.012 uA in iavg_ua, so two warm-up periods are enough.
 
-### 2.8 Run time and CI budget
+### 2.8 Power-down
 
-`tclsh tools/ramp_study.tcl times build/signoff/ramp/spec/amp` reads the wall time of each amp
-run of `signoff run signoff/ramp.toml` from the times its deck and its log were written, with
-eight runs at a time on eight cores. The table below gives it.
+P1 and P2 are gated by EN inside the block. With EN low the two NAND3 gates hold every copy of
+P1 and P2 low, so nothing inside toggles while the clocks run, and four NAND2 gates close the
+V_X and VOUT resets, the C_A plate switch and the C2 and C3 holds. The level of every node in
+power-down is given in the table below.
 
-| Runs | Count | Least (s) | Median (s) | Most (s) |
+| Node | Level | Driven by |
+|---|---|---|
+| V_X, VOUT, left plate of C_A | VCM | bootstrapped resets and C_A plate switch, and 1 um tgates |
+| VIN switch | open | p1vd low, p1vb high |
+| A1 input | VSS | NMOS on enb, so A1 draws no current |
+| V_A, A2T and A2B inputs | VDD | A1's PMOS, through the closed holds |
+| V_BP, V_BN | VDD, VSS | the clamps, so MCP and MCN are off |
+| A2 series devices | off | ser low, serb high |
+| Offset capacitor plates | VCM (A2T side), VSS (A2B side) | offset switches |
+| Bootstrap capacitors | charged to VDD, gate lifted | their own precharge |
+
+C_A and C_B therefore hold no charge in power-down. Only the midpoints of the series offset
+capacitors have no DC path, as in operation (doc/design_review.rst, section 4, F7).
+
+A bootstrapped gate keeps its lift only while its capacitor holds charge. `tclsh
+tools/ramp_study.tcl hold` measures the lifted gate of the V_X reset in the off bench at ff,
+1.32 V and 85 °C, where it falls by 46.6 mV/us, so its 0.40 V of lift is gone after about
+9 us. By hand, the boosted plate loses at most the off-current of the bootstrap's 1 um
+precharge PMOS, 4.26 nA, and of its 0.6 um pull-down NMOS, 1.13 nA (section 1), and 5.39 nA on
+the two 50 fF units of the capacitor and about 10 fF of gates is 49 mV/us.
+
+The same command solves the operating point with EN, P1 and P2 low, which is the state that a
+power-down of unlimited length settles to. The table below gives the offset of V_X, VOUT and
+the C_A plate from VCM in mV, at vin = -0.25 V, with and without the 1 um tgates.
+
+| Condition | Reset gate (V) | With the tgates | Without the tgates |
+|---|---|---|---|
+| ff, 1.32 V, 85 °C | 1.290 | 0.000, -0.002, 0.000 | 0.000, -0.003, 0.000 |
+| tt, 1.2 V, 27 °C | 1.075 | 0.000, -0.001, -0.001 | -0.001, -0.006, -0.003 |
+| ss, 1.08 V, -40 °C | 0.801 | -0.005, -0.009, -0.009 | -90.2, -118.9, -104.5 |
+
+At slow MOS and -40 °C the reset gate settles 0.2 V above VCM, and the nodes drift towards
+ground through the benches' 10 Gohm shunts. The tgates were added for that case, so the state
+that EN rises from does not depend on how long the block was off. In silicon the drift would
+follow the junction leakage instead of the shunts.
+
+The power-down current is measured by benches/off.sp, which enters power-down from operation
+as wake does and averages the current over the ten periods from 200 ns to 700 ns after EN
+falls, at vin = -0.25 V and +0.25 V. `signoff run signoff/ramp.toml` printed the figures
+below, in uA, the worse of the two inputs at each condition.
+
+| Condition | ioff_ua | Limit |
+|---|---|---|
+| tt, 1.2 V, 27 °C | 0.0195 | 1 |
+| ss, 1.08 V, 85 °C | 0.0194 | 1 |
+| ff, 1.32 V, -40 °C | 0.0231 | 1 |
+| ff, 1.32 V, 85 °C (ioff_ff_hot) | 0.1723 | 1 |
+
+The off deck limits its time step to 0.2 ns, because nothing inside switches in power-down.
+`tclsh tools/ramp_study.tcl hold` runs it at ff and 85 °C with the 50 ps of amp as well, and
+ioff_ua moved from 0.17226 uA to 0.17244 uA, by 0.1 %.
+
+The benches' shunts draw part of this. `tclsh tools/ramp_study.tcl powerdown` runs the off
+deck again with 1 Tohm shunts, which lowered ioff_ua by 0.0153 uA at tt and by 0.0170 uA at
+ff and 85 °C. The larger shunts leave the operating point unsolved at ff and -40 °C, so the
+bench keeps 10 Gohm and its figure errs high.
+
+The off-current at ff and 85 °C was checked by hand against the leakage of section 1. The
+off-state devices were listed by reading each instance of the schematic at its power-down
+levels. Those with the full supply across them are 19.4 um of NMOS (15.5 um in the phase
+logic, the auto-zero switch, A2T's series device and the bootstrap pull-downs, 3 um in A1 and
+0.9 um in the delay inverters) and 22.0 um of PMOS (17.2 um in the drivers, the auto-zero
+switch and the NOR gate, 3 um in A2B and 1.8 um in the delay inverters). At 1.879 nA/um and
+4.259 nA/um that is 36.5 nA plus 93.7 nA, or 130.1 nA. The devices that hold a node at VCM
+against a rail are 4.5 um of NMOS and 3.5 um of PMOS, and they add at most 23.4 nA, for
+153.5 nA. The bench printed 172.3 nA, of which 17.0 nA is the shunts, which leaves 155.2 nA
+of devices, 1.01 to 1.19 times the hand figure. Devices at L = 0.2 um and 0.5 um were counted
+at the figure of L = 0.13 um, and the NAND3 stacks see the full supply only half the time.
+
+`tclsh tools/ramp_study.tcl powerdown` also runs the off deck with EN low for 2 us before the
+ten periods are averaged, at every condition and both inputs. The largest difference from
+the bench was 0.00078 uA, at ss with vin = 0.25 V.
+
+### 2.9 Wake
+
+benches/wake.sp runs the amp clocks with EN high for two periods. EN falls 3 ns into the third
+P2, at 128 ns, and the bench prints as move_mv how far VOUT moves in the nanosecond around
+that instant, MOVE_LINE. EN rises with P2 at 325 ns, the P2 edge 197 ns later, and the
+amplify phase that starts 50 ns after that is measured as in amp. The first P2 after EN rises
+has no sample to amplify and an A1 that has not been auto-zeroed, and its output is not used.
+The following P1 resets V_X and VOUT, auto-zeroes A1 from VSS and samples VIN onto an empty
+C_A, which is the case of review finding V1.
+
+`signoff run signoff/ramp.toml` printed the figures below, worst of the five inputs, beside
+row 1 of the amp bench from the same run.
+
+| Condition | wake err_mv | Input (V) | amp err_mv | Limit |
 |---|---|---|---|---|
-| tt, nominal and 40 samples | 205 | 6 | 9 | 13 |
-| ss, 1.08 V, 85 C | 5 | 8 | 8 | 10 |
-| ff, 1.32 V, -40 C | 5 | 9 | 10 | 13 |
-| ss, 1.08 V, -40 C | 5 | 7 | 8 | 12 |
+| tt, 1.2 V, 27 °C | 1.47 | 0.02 | 0.97 | 10 |
+| ss, 1.08 V, 85 °C | 2.90 | 0.02 | 2.50 | 10 |
+| ff, 1.32 V, -40 °C | 2.09 | -0.25 | 2.87 | 10 |
+| ss, 1.08 V, -40 °C (wake_ss_cold) | 2.81 | -0.1 | 2.41 | 10 |
 
-The slowest run was ff at vin = 0.1 V, 13 s. No run fell back to a transient operating point,
-because the bench sets a shunt and a nodeset and starts with gmin stepping. The whole run took
-253 s of wall time and 32.9 core-minutes, 9.0 s of CPU per amp run.
+`tclsh tools/ramp_study.tcl powerdown` runs the wake deck with 1997 ns of power-down beside
+the 197 ns of the bench, at every condition and input. The largest difference was 0.0033 mV,
+at ss with vin = 0.02 V.
 
-`.ci/run` on a clean clone took 231 s of wall time on eight cores, of which 202 s was
-`signoff run signoff/ramp.toml` (commit 93c740b, whose test step failed on a fixture that
-.gitignore had hidden, mended in the next commit). Under `taskset -c 0,1` it took 894 s, of which
-829 s was the ramp run (commit 883a2a2). Both runs ended in SIGNOFF OPEN for ramp with every
-failing row listed in signoff/pending.
+The P1 switches were sized against the wake at the crossing. `tclsh tools/ramp_study.tcl
+wakesizes` runs wake and amp at ss, 1.08 V and -40 °C on the design and on smaller VIN
+switches or a smaller V_X reset. The table below gives the worst error of the five inputs
+in mV.
 
-The budget of Betra architecture, section 12, counts about 330 amp-equivalent runs for the
-locked table and the three spec faults, about 20 runs of the own crossing rows, about 7
-core-minutes of noise and about 5 core-minutes of DRC, LVS and extraction. Taken at the slowest
-schematic run, 13 s at ff and -40 C, the runs need 75.8 core-minutes and the whole 87.8
-core-minutes, or 44 minutes on 2 cores, inside the 50 minutes that section 12 allows for CI.
-The extracted block is not built yet, and its runs will be slower. CI fits 60 minutes on 2
-cores only while an extracted amp run takes at most about 18 s, 1.4 times the slowest schematic
-run, so the budget must be measured again in the ramp layout part.
+| Variant | Change | wake, worst | amp, worst | wake at -0.25, -0.1, 0.02, 0.1, 0.25 V |
+|---|---|---|---|---|
+| design | VIN switch 40 um tgate, V_X reset 4 um | 2.81 | 2.41 | 2.22, 2.81, 2.46, 1.33, 0.82 |
+| vin_20 | VIN switch 20 um tgate | 3.10 | 4.28 | 2.58, 3.10, 0.08, 0.29, 1.14 |
+| vin_10 | VIN switch 10 um tgate | 33.53 | 24.86 | 2.86, 1.19, 33.53, 0.41, 1.38 |
+| vx_1 | V_X reset 1 um, dummy 0.5 um | 1.99 | 3.06 | 0.43, 1.39, 1.06, 1.99, 1.05 |
+
+The sample left behind by the first P1 after power-down is not what limits the P1 switches.
+With the V_X reset at a quarter of its width the wake is still within 1.1 mV of the steady
+state. With a 10 um VIN switch the error reaches 24.9 mV in amp and 33.5 mV in wake, each at
+one input. The VIN switch is open in P2, so the change can act only through the capacitance
+of its junctions on the left plate of C_A, which lies in the C_A branch of section 2.4. The
+40 um tgate was kept, and the layout must not take capacitance off that node without a new
+sweep.
+
+### 2.10 40 MS/s
+
+benches/amp40.sp is the amp bench with a 25 ns period, P2 high for 12.5 ns and P1 for 11.5 ns
+between 50 % points, and the third amplify phase measured. Its rows err40 and ripple40 are
+stretch rows and gate nothing. `signoff run signoff/ramp.toml` printed the figures below,
+worst of the five inputs.
+
+| Condition | err_mv | ripple_mv |
+|---|---|---|
+| tt, 1.2 V, 27 °C | 1.32 | 0.587 |
+| ss, 1.08 V, 85 °C | 6.56 | 155.2 |
+| ff, 1.32 V, -40 °C | 2.78 | 0.257 |
+
+err40 is met at every corner and ripple40 is missed at ss, by 155.2 mV at vin = -0.25 V and
+103.7 mV at +0.25 V, where the step is largest, and by 11.9 mV at -0.1 V. The window of the
+last 5 ns starts 7.5 ns after P2 rises, and at ss the stage is still slewing and ringing
+there. The delay chain also takes 1 ns to 2.35 ns from the phase (doc/design_review.rst,
+section 4, F5). `tclsh tools/ramp_study.tcl fast` runs the bench
+with MCN and MCP at 0.8/3.2 um and with the delay inverters at L = 0.25 um, and the table
+below gives the worst err_mv and ripple_mv of the five inputs.
+
+| Variant | Change | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|---|
+| design | | 1.32, 0.587 | 6.56, 155.2 | 2.78, 0.257 | 4.85, 78.9 |
+| out_probe | MCN and MCP at 0.8/3.2 um | 2.62, 2.332 | 3.82, 31.4 | 3.17, 0.922 | 6.18, 71.9 |
+| dly_short | delay inverters at L = 0.25 um | 5.59, 0.390 | 5.31, 84.4 | 6.54, 0.270 | 3.08, 78.7 |
+
+The larger output devices cut the ripple at ss to a fifth and raise it at tt over 2 mV, and
+the shorter delay chain roughly halves it at ss and doubles the error at tt and ff.
+
+Neither change was taken, because both move the stable band of the C_A branch at 20 MS/s,
+where rows 1 and 2 gate, and the 40 MS/s rows are stretch rows.
+
+### 2.11 Run time and CI budget
+
+`tclsh tools/ramp_study.tcl times build/signoff/ramp/spec/BENCH` reads the wall time of each
+run of a bench of `signoff run signoff/ramp.toml` from the times its deck and its log were
+written, with eight runs at a time on eight cores. The table below gives it for the run of
+section 2.3.
+
+| Bench | Runs | Count | Least (s) | Median (s) | Most (s) |
+|---|---|---|---|---|---|
+| amp | tt, nominal and 40 samples | 205 | 9 | 14 | 19 |
+| amp | ss, 1.08 V, 85 C | 5 | 12 | 13 | 15 |
+| amp | ff, 1.32 V, -40 C | 5 | 11 | 11 | 17 |
+| amp | ss, 1.08 V, -40 C | 5 | 11 | 14 | 15 |
+| wake | tt | 5 | 29 | 31 | 38 |
+| wake | ss, 1.08 V, 85 C | 5 | 25 | 30 | 33 |
+| wake | ff, 1.32 V, -40 C | 5 | 30 | 31 | 36 |
+| wake | ss, 1.08 V, -40 C | 5 | 25 | 32 | 33 |
+| off | tt, ss, ff, ff at 85 C | 4 | 36 | 41 | 45 |
+| amp40 | tt, ss, ff | 15 | 7 | 9 | 11 |
+
+No run fell back to a transient operating point, because every bench sets a shunt and a
+nodeset and starts with gmin stepping. The whole run took 8 min 16 s of wall time and 64.4
+core-minutes. The median amp run took 9 s on the schematic before the power-down part and
+takes 14 s now, after the power-down added 31 transistors to the 102 of that schematic.
+
+CI_LINE
+
+The budget of Betra architecture, section 12, adds to this run the three spec faults (45 amp
+runs, 10.5 core-minutes at the median), about 7 core-minutes of noise and about 5
+core-minutes of DRC, LVS and extraction, 86.9 core-minutes in all, or 43 minutes on 2 cores,
+inside the 50 minutes that section 12 allows for CI. The extracted block is not built yet, and
+its runs will be slower. CI stays inside 50 minutes on 2 cores only while an extracted run
+takes at most 1.17 times as long as a schematic run, and inside the 60-minute limit at 1.44
+times, so the ramp layout part must measure the extracted runs before it relies on the
+budget.
