@@ -191,8 +191,8 @@ fourteen findings of the first review are listed in the table below.
        wake and off hold 200 ns of power-down with each node driven, and
        noise runs about 100 periods at tt only.
      - The wall time that ``.ci/run`` prints with the pending list. On the
-       schematic an amp run takes 9 s to 19 s, a wake run 25 s to 38 s and
-       an off run 36 s to 45 s (``doc/studies.md``, section 2.11). The full
+       schematic an amp run takes 9 s to 22 s, a wake run 24 s to 36 s and
+       an off run 31 s to 36 s (``doc/studies.md``, section 2.11). The full
        CI time is open until the ramp layout part, while the
        ramp rows stand, ``ramp:spec:out_err_mc`` and ``ramp:spec:noise``
        among them.

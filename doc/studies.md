@@ -409,7 +409,8 @@ the bench was 0.00078 uA, at ss with vin = 0.25 V.
 
 benches/wake.sp runs the amp clocks with EN high for two periods. EN falls 3 ns into the third
 P2, at 128 ns, and the bench prints as move_mv how far VOUT moves in the nanosecond around
-that instant, MOVE_LINE. EN rises with P2 at 325 ns, the P2 edge 197 ns later, and the
+that instant, from 7.6 mV (tt, vin = -0.1 V) to 191 mV (ff, vin = 0.25 V) in the twenty
+runs of `signoff run signoff/ramp.toml`. EN rises with P2 at 325 ns, the P2 edge 197 ns later, and the
 amplify phase that starts 50 ns after that is measured as in amp. The first P2 after EN rises
 has no sample to amplify and an A1 that has not been auto-zeroed, and its output is not used.
 The following P1 resets V_X and VOUT, auto-zeroes A1 from VSS and samples VIN onto an empty
@@ -486,33 +487,39 @@ where rows 1 and 2 gate, and the 40 MS/s rows are stretch rows.
 
 `tclsh tools/ramp_study.tcl times build/signoff/ramp/spec/BENCH` reads the wall time of each
 run of a bench of `signoff run signoff/ramp.toml` from the times its deck and its log were
-written, with eight runs at a time on eight cores. The table below gives it for the run of
-section 2.3.
+written, with eight runs at a time on eight cores. The table below gives it for the run that
+`.ci/run` made on a clean clone of commit 2655b27, whose figures equal those of section 2.3.
 
 | Bench | Runs | Count | Least (s) | Median (s) | Most (s) |
 |---|---|---|---|---|---|
-| amp | tt, nominal and 40 samples | 205 | 9 | 14 | 19 |
-| amp | ss, 1.08 V, 85 C | 5 | 12 | 13 | 15 |
-| amp | ff, 1.32 V, -40 C | 5 | 11 | 11 | 17 |
-| amp | ss, 1.08 V, -40 C | 5 | 11 | 14 | 15 |
-| wake | tt | 5 | 29 | 31 | 38 |
-| wake | ss, 1.08 V, 85 C | 5 | 25 | 30 | 33 |
-| wake | ff, 1.32 V, -40 C | 5 | 30 | 31 | 36 |
-| wake | ss, 1.08 V, -40 C | 5 | 25 | 32 | 33 |
-| off | tt, ss, ff, ff at 85 C | 4 | 36 | 41 | 45 |
+| amp | tt, nominal and 40 samples | 205 | 9 | 14 | 22 |
+| amp | ss, 1.08 V, 85 C | 5 | 10 | 15 | 17 |
+| amp | ff, 1.32 V, -40 C | 5 | 13 | 13 | 18 |
+| amp | ss, 1.08 V, -40 C | 5 | 9 | 11 | 13 |
+| wake | tt | 5 | 26 | 31 | 35 |
+| wake | ss, 1.08 V, 85 C | 5 | 27 | 30 | 33 |
+| wake | ff, 1.32 V, -40 C | 5 | 24 | 33 | 36 |
+| wake | ss, 1.08 V, -40 C | 5 | 26 | 28 | 33 |
+| off | tt, ss, ff, ff at 85 C | 4 | 31 | 34 | 36 |
 | amp40 | tt, ss, ff | 15 | 7 | 9 | 11 |
 
 No run fell back to a transient operating point, because every bench sets a shunt and a
-nodeset and starts with gmin stepping. The whole run took 8 min 16 s of wall time and 64.4
-core-minutes. The median amp run took 9 s on the schematic before the power-down part and
-takes 14 s now, after the power-down added 31 transistors to the 102 of that schematic.
+nodeset and starts with gmin stepping. The median amp run took 9 s on the schematic before
+the power-down part and takes 14 s now, after the power-down added 31 transistors to the 102
+of that schematic. The ramp run of section 2.3 took 8 min 16 s of wall time and 64.4
+core-minutes.
 
-CI_LINE
+`.ci/run` on that clean clone took 541 s of wall time on eight cores, of which 501 s was
+`signoff run signoff/ramp.toml`, which ended in SIGNOFF OPEN with every failing row listed in
+signoff/pending. Under `taskset -c 0,1` the same commit took 1506 s, of which 1435 s was the
+ramp run, while `make spec CONFIG=ramp CORNER=all` ran on the other six cores for its first
+twelve minutes.
 
-The budget of Betra architecture, section 12, adds to this run the three spec faults (45 amp
-runs, 10.5 core-minutes at the median), about 7 core-minutes of noise and about 5
+The budget of Betra architecture, section 12, adds to the ramp run the three spec faults (45
+amp runs, 10.5 core-minutes at the median), about 7 core-minutes of noise and about 5
 core-minutes of DRC, LVS and extraction, 86.9 core-minutes in all, or 43 minutes on 2 cores,
-inside the 50 minutes that section 12 allows for CI. The extracted block is not built yet, and
+inside the 50 minutes that section 12 allows for CI. The measured 2-core run took 24 minutes
+for 64.4 core-minutes, so the estimate errs long. The extracted block is not built yet, and
 its runs will be slower. CI stays inside 50 minutes on 2 cores only while an extracted run
 takes at most 1.17 times as long as a schematic run, and inside the 60-minute limit at 1.44
 times, so the ramp layout part must measure the extracted runs before it relies on the
