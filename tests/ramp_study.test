@@ -63,7 +63,7 @@ tcltest::test study-deck-own-lib {a bench with its own models is refused} -body 
 } -returnCodes error -match glob -result {*lib.sp carries its own .lib or .temp line}
 
 tcltest::test study-substitute-twice {an instance on two lines fails} -body {
-    spicerun::substitute [ramp_study::read_file [file join $cases two_switches.spice]] \
+    spicerun::substitute [spicerun::read_file [file join $cases two_switches.spice]] \
         {XSCA {RBR ca_l VCM 300}}
 } -returnCodes error -result {instance XSCA is on 2 lines of the netlist}
 
@@ -343,6 +343,18 @@ tcltest::test study-substitute-cell-missing {a cell missing from the netlist fai
 tcltest::test study-substitute-cell-prefix {a cell whose name starts another's is not taken for it} -body {
     ramp_study::substitute_cell ".subckt ramp_dly2 in out\nXMN a\n.ends" ramp_dly {XMN {XMN b}}
 } -returnCodes error -result {the netlist has no .subckt ramp_dly}
+
+tcltest::test study-by-input {the two values of a run go to their inputs in order} -body {
+    ramp_study::by_input {tt {ioff_ua {0.0194 0.0196}} ff_hot {ioff_ua {0.1723 0.1721}}} ioff_ua
+} -result {tt_-0.25 0.0194 tt_0.25 0.0196 ff_hot_-0.25 0.1723 ff_hot_0.25 0.1721}
+
+tcltest::test study-by-input-missing {a figure that a run did not print fails} -body {
+    ramp_study::by_input {tt {ioff_ua {0.0194 0.0196}}} droop_mv_us
+} -returnCodes error -match glob -result {*droop_mv_us*}
+
+tcltest::test study-comparison {each label is printed and the largest difference returned} -body {
+    ramp_study::print_comparison {a 1.0 b 2.0} {a 1.2 b 1.7} 2 mV
+} -output "  a                      1.00         1.20         0.20\n  b                      2.00         1.70        -0.30\n  largest difference: 0.30 mV at b\n" -result {0.30000000000000004 b}
 
 tcltest::test study-condition-hot {the fast and hot crossing is known} -body {
     spicerun::condition ff_hot

@@ -27,13 +27,6 @@ namespace eval ramp_study {
 # Runs
 # ---------------------------------------------------------------------------
 
-proc ramp_study::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ramp_study::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -47,7 +40,7 @@ proc ramp_study::variant {study replacements {cell ""}} {
     variable root
     variable netlist
     variable build
-    set text [read_file [file join $root $netlist]]
+    set text [spicerun::read_file [file join $root $netlist]]
     if {$cell eq ""} {
         set text [spicerun::substitute $text $replacements]
     } else {
@@ -69,6 +62,37 @@ proc ramp_study::substitute_cell {text cell replacements} {
     return [string replace $text $first $last $body]
 }
 
+# A run folder with a bench at one condition, ready for run_all
+proc ramp_study::prepare_run {folder bench condition net {parameters {}} {seed ""}} {
+    lassign [spicerun::condition $condition] process vdd temp
+    set header [spicerun::header $process $vdd $temp $seed]
+    spicerun::prepare $folder [spicerun::deck $bench $header $parameters $net]
+    return $folder
+}
+
+# Runs a bench that sets its own inputs and prints each name once per
+# input, at every condition given. Returns a dict condition -> name -> the
+# values in the order printed.
+proc ramp_study::series_runs {study bench conditions net names count} {
+    variable root
+    variable build
+    set folders [lmap condition $conditions {
+        prepare_run [file join $root $build $study $condition] $bench $condition $net
+    }]
+    spicerun::run_all $folders [spicerun::jobs]
+    set results [dict create]
+    foreach condition $conditions folder $folders {
+        set text [spicerun::log $folder]
+        foreach name $names {
+            if {[catch {spicerun::series $text $name $count} values]} {
+                error "[file tail $folder]: $values"
+            }
+            dict set results $condition $name $values
+        }
+    }
+    return $results
+}
+
 # Runs the amp bench for every {label condition vin parameters seed} entry
 # and returns a dict label -> figures. A run that prints no figures stops
 # the study.
@@ -85,12 +109,8 @@ proc ramp_study::amp_runs {study net entries {bench ""} {names ""}} {
     set folders {}
     foreach entry $entries {
         lassign $entry label condition vin parameters seed
-        lassign [spicerun::condition $condition] process vdd temp
-        set header [spicerun::header $process $vdd $temp $seed]
-        set deck [spicerun::deck $bench $header [dict merge [list vin $vin] $parameters] $net]
-        set folder [file join $root $build $study $label]
-        spicerun::prepare $folder $deck
-        lappend folders $folder
+        lappend folders [prepare_run [file join $root $build $study $label] $bench $condition \
+            $net [dict merge [list vin $vin] $parameters] $seed]
     }
     spicerun::run_all $folders [spicerun::jobs]
 
@@ -254,7 +274,7 @@ proc ramp_study::branch_ron {} {
     variable root
     variable netlist
     variable build
-    set text [ramp_body [read_file [file join $root $netlist]]]
+    set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
     if {![regexp -line {^XSCA\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)} \
               $text -> width length]} {
         error "no XSCA switch in $netlist"
@@ -395,7 +415,7 @@ proc ramp_study::mc_study {condition samples} {
 proc ramp_study::trip_deck {} {
     variable root
     variable netlist
-    set text [ramp_body [read_file [file join $root $netlist]]]
+    set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
 
     # instance  renamed nets
     set devices {
@@ -531,7 +551,7 @@ proc ramp_study::offset_study {sigma} {
     variable inputs
     variable err_limit
     variable ripple_limit
-    set text [ramp_body [read_file [file join $root $netlist]]]
+    set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
     set c2 [capacitance $text XC2]
     if {![regexp -line {^XOST1\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u} $text -> unit]} {
         error "no XOST1 line in $netlist"
@@ -623,8 +643,8 @@ proc ramp_study::offset_study {sigma} {
 # Area and perimeter capacitance of cap_cmim at tt, read from the kit
 proc ramp_study::cap_constants {} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set corner [read_file [file join $models cornerCAP.lib]]
-    set model  [read_file [file join $models capacitors_mod.lib]]
+    set corner [spicerun::read_file [file join $models cornerCAP.lib]]
+    set model  [spicerun::read_file [file join $models capacitors_mod.lib]]
     if {![regexp {\.LIB cap_typ\s+\.param cap_carea\s*=\s*(\S+)} $corner -> area]
             || ![regexp {cmim_core C \([^)]*CJSW=(\S+)\)} $model -> perimeter]} {
         error "the kit's cap_cmim constants could not be read"
@@ -660,7 +680,7 @@ let ivcm_p1 = m_icm_p1
 let ivcm_p2 = m_icm_p2
 print vx_r v1_r vl_r vo_r vx_e v1_e vl_e ivcm_p1 ivcm_p2
 }
-    set text [read_file [file join $root $bench]]
+    set text [spicerun::read_file [file join $root $bench]]
     set at [string last ".endc" $text]
     if {$at < 0} {
         error "$bench has no .endc"
@@ -672,7 +692,7 @@ print vx_r v1_r vl_r vo_r vx_e v1_e vl_e ivcm_p1 ivcm_p2
     set results [amp_runs check [file join $root $netlist] [list [list point tt $vin {} ""]] $path $names]
     set values [dict get $results point]
 
-    set text [ramp_body [read_file [file join $root $netlist]]]
+    set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
     set ca [capacitance $text XCA]
     set cb [capacitance $text XCB]
     set c1 [capacitance $text XC1]
@@ -739,7 +759,7 @@ proc ramp_study::warmup_study {} {
 
 # A bench with its time stamps moved. Every stamp must be in the deck.
 proc ramp_study::moved {bench moves} {
-    set text [read_file $bench]
+    set text [spicerun::read_file $bench]
     foreach {from to} $moves {
         if {[string first $from $text] < 0} {
             error "[file tail $bench] has no '$from' for this study to move"
@@ -767,6 +787,31 @@ proc ramp_study::largest_difference {first second} {
     return [list $largest $where]
 }
 
+# Prints each label's two values and their difference, then the largest
+# difference, and returns it with its label
+proc ramp_study::print_comparison {first second digits unit} {
+    foreach label [dict keys $first] {
+        set a [dict get $first $label]
+        set b [dict get $second $label]
+        puts [format "  %-14s %12.*f %12.*f %12.*f" $label $digits $a $digits $b $digits [expr {$b - $a}]]
+    }
+    set result [largest_difference $first $second]
+    puts [format "  largest difference: %.*f %s at %s" $digits [lindex $result 0] $unit [lindex $result 1]]
+    return $result
+}
+
+# Values of one figure from series_runs as a dict condition_vin -> value,
+# for a deck that runs at vin = -0.25 V and then +0.25 V
+proc ramp_study::by_input {results name} {
+    set values [dict create]
+    dict for {condition figures} $results {
+        foreach vin {-0.25 0.25} value [dict get $figures $name] {
+            dict set values ${condition}_$vin $value
+        }
+    }
+    return $values
+}
+
 # Power-down of about 200 ns against 2 us, in wake and in off
 proc ramp_study::powerdown_study {} {
     variable root
@@ -791,71 +836,29 @@ proc ramp_study::powerdown_study {} {
     set short [amp_runs powerdown/wake_short $net $entries $wake err_mv]
     set long  [amp_runs powerdown/wake_long  $net $entries $path err_mv]
     puts "Wake after 197 ns and 1997 ns of power-down: err_mv"
-    set first {}
-    set second {}
-    foreach label [dict keys $short] {
-        set a [dict get $short $label err_mv]
-        set b [dict get $long $label err_mv]
-        puts [format "  %-14s %10.4f %10.4f %10.4f" $label $a $b [expr {$b - $a}]]
-        dict set first $label $a
-        dict set second $label $b
-    }
-    lassign [largest_difference $first $second] largest where
-    puts [format "  largest difference: %.4f mV at %s" $largest $where]
+    print_comparison [dict map {label figures} $short {dict get $figures err_mv}] \
+        [dict map {label figures} $long {dict get $figures err_mv}] 4 mV
 
     set path [file join $root build study ramp powerdown off_long.sp]
     write_file $path [moved $off {
         "from=328n to=828n"        "from=2128n to=2628n"
         ".tran 10p 828n 0 0.2n"    ".tran 10p 2628n 0 0.2n"
     }]
-    set folders {}
-    foreach length {short long} deck [list $off $path] {
-        foreach condition {tt ss ff ff_hot} {
-            lassign [spicerun::condition $condition] process vdd temp
-            set text [spicerun::deck $deck [spicerun::header $process $vdd $temp] {} $net]
-            set folder [file join $root build study ramp powerdown off_$length $condition]
-            spicerun::prepare $folder $text
-            lappend folders $folder
-        }
-    }
-    spicerun::run_all $folders [spicerun::jobs]
+    set conditions {tt ss ff ff_hot}
+    set short [series_runs powerdown/off_short $off  $conditions $net ioff_ua 2]
+    set long  [series_runs powerdown/off_long  $path $conditions $net ioff_ua 2]
     puts "Off-current over ten periods, 200 ns and 2000 ns after EN falls: ioff_ua"
-    set first {}
-    set second {}
-    foreach condition {tt ss ff ff_hot} {
-        set short [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_short $condition]] ioff_ua 2]
-        set long  [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_long $condition]] ioff_ua 2]
-        foreach vin {-0.25 0.25} a $short b $long {
-            puts [format "  %-14s %12.5f %12.5f %12.5f" ${condition}_$vin $a $b [expr {$b - $a}]]
-            dict set first ${condition}_$vin $a
-            dict set second ${condition}_$vin $b
-        }
-    }
-    lassign [largest_difference $first $second] largest where
-    puts [format "  largest difference: %.5f uA at %s" $largest $where]
+    print_comparison [by_input $short ioff_ua] [by_input $long ioff_ua] 5 uA
 
     # The bench's 10 Gohm shunts draw from every node at VDD. A hundred
     # times larger shunts leave the operating point unsolved at ff, so the
     # comparison is made at tt and ff_hot.
     set path [file join $root build study ramp powerdown off_shunt.sp]
     write_file $path [moved $off {rshunt=1e10 rshunt=1e12}]
-    set folders {}
-    foreach condition {tt ff_hot} {
-        lassign [spicerun::condition $condition] process vdd temp
-        set text [spicerun::deck $path [spicerun::header $process $vdd $temp] {} $net]
-        set folder [file join $root build study ramp powerdown off_shunt $condition]
-        spicerun::prepare $folder $text
-        lappend folders $folder
-    }
-    spicerun::run_all $folders [spicerun::jobs]
+    set large [series_runs powerdown/off_shunt $path {tt ff_hot} $net ioff_ua 2]
     puts "Off-current with 10 Gohm and 1 Tohm shunts: ioff_ua"
-    foreach condition {tt ff_hot} {
-        set bench [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_short $condition]] ioff_ua 2]
-        set large [spicerun::series [spicerun::log [file join $root build study ramp powerdown off_shunt $condition]] ioff_ua 2]
-        foreach vin {-0.25 0.25} a $bench b $large {
-            puts [format "  %-14s %12.5f %12.5f %12.5f" ${condition}_$vin $a $b [expr {$a - $b}]]
-        }
-    }
+    print_comparison [dict filter [by_input $short ioff_ua] key tt_* ff_hot_*] \
+        [by_input $large ioff_ua] 5 uA
 }
 
 # Sizing alternatives, each a set of netlist lines replaced
@@ -914,24 +917,25 @@ proc ramp_study::hold_study {} {
     variable root
     variable netlist
     set net [file join $root $netlist]
+    set off [file join $root benches off.sp]
+
     set path [file join $root build study ramp hold off_gate.sp]
-    write_file $path [moved [file join $root benches off.sp] {
+    write_file $path [moved $off {
         "print ioff_ua"
         "print ioff_ua\nmeas tran gate_first find v(xdut.gx) at=328n\nmeas tran gate_last find v(xdut.gx) at=828n\nmeas tran supply find v(vdd) at=328n\nlet droop_mv_us = (gate_first - gate_last) * 1000 / 0.5\nlet lift_v = gate_first - supply\nprint droop_mv_us lift_v"
     }]
-    lassign [spicerun::condition ff_hot] process vdd temp
-    set folder [file join $root build study ramp hold droop]
-    spicerun::prepare $folder [spicerun::deck $path [spicerun::header $process $vdd $temp] {} $net]
-    set folders [list $folder]
+    set gate [dict get [series_runs hold/droop $path ff_hot $net {droop_mv_us lift_v} 2] ff_hot]
+    puts [format "V_X reset's gate at ff_hot, 328 ns after EN falls: %.3f and %.3f V over VDD" \
+        {*}[dict get $gate lift_v]]
+    puts [format "Its fall from 328 ns to 828 ns: %.1f and %.1f mV/us" {*}[dict get $gate droop_mv_us]]
 
     # The bench's step limit of 0.2 ns against the 50 ps of amp
     set path [file join $root build study ramp hold off_fine.sp]
-    write_file $path [moved [file join $root benches off.sp] {".tran 10p 828n 0 0.2n" ".tran 10p 828n 0 50p"}]
-    foreach {name deck} [list step_bench [file join $root benches off.sp] step_fine $path] {
-        set folder [file join $root build study ramp hold $name]
-        spicerun::prepare $folder [spicerun::deck $deck [spicerun::header $process $vdd $temp] {} $net]
-        lappend folders $folder
-    }
+    write_file $path [moved $off {".tran 10p 828n 0 0.2n" ".tran 10p 828n 0 50p"}]
+    set coarse [series_runs hold/step_bench $off  ff_hot $net ioff_ua 2]
+    set fine   [series_runs hold/step_fine  $path ff_hot $net ioff_ua 2]
+    puts "ioff_ua at ff_hot with steps under 0.2 ns and under 50 ps"
+    print_comparison [by_input $coarse ioff_ua] [by_input $fine ioff_ua] 5 uA
 
     set without [variant hold/without {XPXN {} XPXP {} XPON {} XPOP {} XPCN {} XPCP {}}]
     set names {vx_mv vout_mv ca_mv gate_v}
@@ -944,17 +948,6 @@ proc ramp_study::hold_study {} {
     set bench [file join $root benches study hold.sp]
     set with [amp_runs hold/with $net $entries $bench $names]
     set bare [amp_runs hold/without $without $entries $bench $names]
-    spicerun::run_all $folders [spicerun::jobs]
-    set folder [lindex $folders 0]
-    set droop [spicerun::series [spicerun::log $folder] droop_mv_us 2]
-    set lift  [spicerun::series [spicerun::log $folder] lift_v 2]
-    set coarse [spicerun::series [spicerun::log [lindex $folders 1]] ioff_ua 2]
-    set fine   [spicerun::series [spicerun::log [lindex $folders 2]] ioff_ua 2]
-    puts [format "ioff_ua at ff_hot with steps under 0.2 ns and 50 ps: %.5f and %.5f, %.5f and %.5f" \
-        [lindex $coarse 0] [lindex $fine 0] [lindex $coarse 1] [lindex $fine 1]]
-
-    puts [format "V_X reset's gate at ff_hot, 328 ns after EN falls: %.3f and %.3f V over VDD" {*}$lift]
-    puts [format "Its fall from 328 ns to 828 ns: %.1f and %.1f mV/us" {*}$droop]
     puts "Operating point with EN, P1 and P2 low, mV from VCM and the V_X reset's gate in V"
     puts [format "  %-14s %30s %30s" "" "with the static holds" "without"]
     foreach label [dict keys $with] {

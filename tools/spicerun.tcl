@@ -124,9 +124,7 @@ proc spicerun::header {process vdd temp {seed ""}} {
 # A bench deck with its title line kept first, then the corner, the
 # parameters and the netlist. A deck with its own .lib or .temp is refused.
 proc spicerun::deck {bench header parameters netlist} {
-    set channel [open $bench]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_file $bench] \n]
     if {[lsearch -regexp $lines {^\s*\.(lib|temp)\y}] >= 0} {
         error "$bench carries its own .lib or .temp line"
     }
@@ -186,15 +184,19 @@ proc spicerun::run_all {folders jobs} {
     catch {exec xargs -P $jobs -I @ sh -c {cd @ && ngspice -b run.sp > run.log 2>&1} < $list}
 }
 
+proc spicerun::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc spicerun::log {folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "$folder has no run.log"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_file $log]
 }
 
 proc spicerun::figures {folder names} {

@@ -504,9 +504,9 @@ written, with eight runs at a time on eight cores. The table below gives it for 
 | amp40 | tt, ss, ff | 15 | 7 | 9 | 11 |
 
 No run fell back to a transient operating point, because every bench sets a shunt and a
-nodeset and starts with gmin stepping. The median amp run took 9 s on the schematic before
-the power-down part and takes 14 s now, after the power-down added 31 transistors to the 102
-of that schematic. The ramp run of section 2.3 took 8 min 16 s of wall time and 64.4
+nodeset and starts with gmin stepping. The median amp run took 9 s on the schematic of commit
+b20e032, as this section recorded it there, and takes 14 s now. The power-down added 31
+transistors to the 102 of that schematic, counted from the two netlists. The ramp run of section 2.3 took 8 min 16 s of wall time and 64.4
 core-minutes.
 
 `.ci/run` on that clean clone took 541 s of wall time on eight cores, of which 501 s was
@@ -518,8 +518,9 @@ twelve minutes.
 The budget of Betra architecture, section 12, adds to the ramp run the three spec faults (45
 amp runs, 10.5 core-minutes at the median), about 7 core-minutes of noise and about 5
 core-minutes of DRC, LVS and extraction, 86.9 core-minutes in all, or 43 minutes on 2 cores,
-inside the 50 minutes that section 12 allows for CI. The measured 2-core run took 24 minutes
-for 64.4 core-minutes, so the estimate errs long. The extracted block is not built yet, and
+inside the 50 minutes that section 12 allows for CI. The ramp run took 24 minutes on 2 cores,
+where the 64.4 core-minutes of the eight-core run predict 32 minutes, so the estimate errs
+long. The extracted block is not built yet, and
 its runs will be slower. CI stays inside 50 minutes on 2 cores only while an extracted run
 takes at most 1.17 times as long as a schematic run, and inside the 60-minute limit at 1.44
 times, so the ramp layout part must measure the extracted runs before it relies on the
