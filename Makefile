@@ -4,12 +4,14 @@
 
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2
+CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2 \
+             pair_abba pair_abab_p inv_guarded
+GUARDED   := inv_guarded
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp
 CORNER    ?= tt
 SWEEP     := $(shell tclsh tools/sweep.tcl names)
-BENCHES_betra := inv tgate switch
+BENCHES_betra := inv tgate switch pair
 # The noise deck is not written yet.
 BENCHES_ramp  := amp wake off amp40
 
@@ -21,7 +23,7 @@ endif
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts signoff sweep drc lvs pex spec test lock clean
+.PHONY: all layouts signoff sweep drc lvs pex spec check-layout test lock clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -72,6 +74,14 @@ spec: layouts
 	@for bench in $(BENCHES_$(CONFIG)); do \
 	    signoff sim signoff/$(CONFIG).toml $$bench $(CORNER_FLAG) || exit 1; \
 	done
+
+# Guard rings of the built cells, by tools/check_layout.tcl
+check-layout: layouts
+	@status=0; for cell in $(GUARDED); do \
+	    CHECK=guard LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
+	        > build/log/check_$$cell.log 2>&1 || status=1; \
+	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
+	done; exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and upkeep

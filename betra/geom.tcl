@@ -311,11 +311,19 @@ proc betra::pin_nm {net layer rect} {
     dict set pins $net [dict create layer $layer box [rect_um $rect]]
 }
 
-# The result dict that every primitive returns. The bbox also holds the
-# implants that the GDS output grows around taps and devices, which reach
-# past the drawn layers.
+# The result dict that every primitive returns.
 proc betra::result {cell} {
     variable pins
+    set bbox [extent $cell]
+    select clear
+    return [dict create name $cell bbox $bbox pins $pins]
+}
+
+# The extent of CELL in um. It also holds the implants that the GDS output
+# grows around taps and devices, which reach past the drawn layers. CELL is
+# left loaded.
+proc betra::extent {cell} {
+    load $cell
     select top cell
     lassign [box values] x0 y0 x1 y1
     set scratch betra_implant_extent
@@ -339,9 +347,7 @@ proc betra::result {cell} {
         load $cell
         cellname delete $scratch
     }
-    set bbox [list $x0 $y0 $x1 $y1]
-    select clear
-    return [dict create name $cell bbox $bbox pins $pins]
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # ---------------------------------------------------------------------------
@@ -364,21 +370,7 @@ proc betra::device {type parameters} {
 # unused cell from memory once it is saved, and reads it back from that
 # file when it is placed, so the file must stay.
 proc betra::device_geometry {cell} {
-    set folder [celldir]
-    set path [file join $folder $cell.mag]
-    set here [pwd]
-    cd $folder
-    pushstack $cell
-    set failed [catch {save $cell} message]
-    popstack
-    cd $here
-    if {$failed || ![file exists $path]} {
-        error "betra: generated cell $cell could not be saved to $folder"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
+    set text [saved_text $cell]
     set unit [grid_nm]
     set layer ""
     set rects [dict create]
@@ -429,6 +421,44 @@ proc betra::device_geometry {cell} {
     }
     dict set geometry contacts $contacts
     return $geometry
+}
+
+# The text of CELL as saved into betra::celldir.
+proc betra::saved_text {cell} {
+    set folder [celldir]
+    set path [file join $folder $cell.mag]
+    set here [pwd]
+    cd $folder
+    pushstack $cell
+    set failed [catch {save $cell} message]
+    popstack
+    cd $here
+    if {$failed || ![file exists $path]} {
+        error "betra: cell $cell could not be saved to $folder"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The gate and the diffusion contacts of a generated DEVICE of FINGERS
+# fingers, each list sorted from the left.
+proc betra::finger_contacts {device fingers} {
+    set gates {}
+    set stripes {}
+    foreach contact [dict get $device geometry contacts] {
+        if {[dict get $contact kind] eq "gate"} {
+            lappend gates $contact
+        } else {
+            lappend stripes $contact
+        }
+    }
+    if {[llength $gates] != $fingers || [llength $stripes] != $fingers + 1} {
+        error "betra: generated [dict get $device cell] has [llength $gates] gate and\
+               [llength $stripes] diffusion contacts for $fingers fingers"
+    }
+    return [list [lsort -command betra::by_x $gates] [lsort -command betra::by_x $stripes]]
 }
 
 # True where two rectangles overlap or share an edge.

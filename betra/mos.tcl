@@ -17,31 +17,18 @@ proc betra::row_device {type finger length fingers} {
     set parameters [dict merge $facing [list w [um $finger] l [um $length] nf $fingers]]
     set device [device $type $parameters]
 
-    set geometry [dict get $device geometry]
-    set gates {}
-    set stripes {}
-    foreach contact [dict get $geometry contacts] {
-        if {[dict get $contact kind] eq "gate"} {
-            lappend gates $contact
-        } else {
-            lappend stripes $contact
-        }
-    }
-    if {[llength $gates] != $fingers || [llength $stripes] != $fingers + 1} {
-        error "betra: generated $type has [llength $gates] gate and [llength $stripes]\
-               diffusion contacts for $fingers fingers"
-    }
+    lassign [finger_contacts $device $fingers] gates stripes
 
     # Stripes alternate from the left as drain, source, drain. The
     # generator's own labels are not used, because it leaves some out.
     set ordered {}
     set index 0
-    foreach stripe [lsort -command betra::by_x $stripes] {
+    foreach stripe $stripes {
         dict set stripe role [expr {$index % 2 == 0 ? "D" : "S"}]
         lappend ordered $stripe
         incr index
     }
-    dict set device gates [lsort -command betra::by_x $gates]
+    dict set device gates $gates
     dict set device stripes $ordered
     dict set device gate_bar [gate_bar $device [expr {$type eq "sg13_lv_nmos"}]]
     return $device

@@ -15,8 +15,9 @@ severity, the fix and the test or run that covers it, and the findings of the
 reading of the ramp schematic against the specification. A finding is high
 when a binding row or a planted fault would fail as planned, and medium when
 CI or a check would go wrong. At this stage the library holds
-``betra::inverter`` and ``betra::switch``, whose showcase cells sign off in
-``signoff/betra.toml``, and ramp exists as the schematic
+``betra::inverter``, ``betra::switch``, ``betra::pair`` and
+``betra::guardring``, whose showcase cells sign off in ``signoff/betra.toml``,
+with the guard-ring check ``tools/check_layout.tcl``, and ramp exists as the schematic
 ``design/ramp/ramp.spice``, which ``signoff run signoff/ramp.toml`` holds to
 every row as ROW/schematic. A finding whose part is not built yet is open,
 and its entry names the later part that will cover it and the row of
@@ -176,9 +177,15 @@ fourteen findings of the first review are listed in the table below.
        finger in netlist and layout, and the predicted figure is stated. A
        fault the design survives is listed in ``signoff/pending``, and the
        design is not weakened to catch it.
-     - The [[fault]] entry a2p_half and the monotonicity test of
-       ``tools/size.tcl``. Open until the ramp schematic part
-       (``sizing:tool``) and the ramp layout part (``fault:a2p_half``).
+     - ``betra::pair`` draws A2's two PMOS fingers as equal fingers of one
+       row, and refuses a finger under the kit's minimum before it draws
+       anything (test ``pair-finger-under`` in ``tests/betra_test.tcl``).
+       Pairs with fingers down to 0.15 µm at L = 0.13 µm pass DRC, LVS and
+       extraction in ``signoff/sweep.toml``, so a layout with one of two
+       0.3 µm fingers removed can be built. Still open are the [[fault]]
+       entry a2p_half and the monotonicity test of ``tools/size.tcl``, until
+       the sizing part (``sizing:tool``) and the ramp layout part
+       (``fault:a2p_half``).
    * - R11, CI longer than 60 minutes
      - Each spec fault re-ran a 200-run Monte Carlo row, close to 900 runs in
        all, which at 30 s a run took nearly an hour on 8 cores and several

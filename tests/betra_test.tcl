@@ -91,6 +91,53 @@ proc pin_faults {made nets} {
     return $faults
 }
 
+# Centroids of the gates of CELL by gate net, from Magic's extraction of
+# the flattened cell: {NET {x y} ...} in um. Each finger counts once, at
+# the lower left corner of its gate.
+proc gate_centroids {cell} {
+    global work
+    set folder [file normalize [file join $work ext $cell]]
+    file delete -force $folder
+    file mkdir $folder
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    set here [pwd]
+    cd $folder
+    extract all
+    cd $here
+    set channel [open [file join $folder ${cell}_flat.ext]]
+    set text [read $channel]
+    close $channel
+    set unit [expr {[betra::grid_nm] / 1000.0}]
+    set sums [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^device \S+ \S+ (-?\d+) (-?\d+) } $line -> x y]} {
+            continue
+        }
+        set gate [lindex [regexp -all -inline {"[^"]*"} $line] 1]
+        dict lappend sums [string trim $gate \"] [list $x $y]
+    }
+    set centroids [dict create]
+    dict for {net points} $sums {
+        set count [llength $points]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] * $unit / $count}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] * $unit / $count}]
+        dict set centroids $net [list $x $y $count]
+    }
+    return $centroids
+}
+
+# Distance in um between the centroids of the gates on ga and on gb, and
+# the finger count of each.
+proc centroid_offset {cell} {
+    set centroids [gate_centroids $cell]
+    lassign [dict get $centroids ga] xa ya na
+    lassign [dict get $centroids gb] xb yb nb
+    return [list [format %.3f [expr {hypot($xa - $xb, $ya - $yb)}]] $na $nb]
+}
+
 # ---------------------------------------------------------------------------
 # Inverter limits
 # ---------------------------------------------------------------------------
@@ -226,11 +273,147 @@ tcltest::test switch-default-name {the default name tells kind and width} -body 
 } -result {nmos_w0p5 pmos_w3}
 
 # ---------------------------------------------------------------------------
+# Pair limits
+# ---------------------------------------------------------------------------
+
+set pair {-type nmos -w 1.0 -l 0.5 -nf 4}
+
+tcltest::test pair-pattern-unequal {a pattern with more A than B} -body {
+    names [refused betra::pair {*}$pair -pattern ABA -name pair_e1] -pattern "must be equal"
+} -result 1
+
+tcltest::test pair-pattern-letter {a pattern with a letter other than A and B} -body {
+    names [refused betra::pair {*}$pair -pattern ABCA -name pair_e2] -pattern "only the letters"
+} -result 1
+
+tcltest::test pair-pattern-lower {a pattern in lower case} -body {
+    names [refused betra::pair {*}$pair -pattern abba -name pair_e3] -pattern "only the letters"
+} -result 1
+
+tcltest::test pair-pattern-empty {an empty pattern} -body {
+    names [refused betra::pair {*}$pair -pattern "" -name pair_e4] -pattern "only the letters"
+} -result 1
+
+tcltest::test pair-nf-not-divided {nf that the pattern does not divide} -body {
+    names [refused betra::pair -type nmos -w 1.2 -l 0.5 -nf 6 -pattern ABBA -name pair_e5] \
+        "-nf 6" "not divided by pattern ABBA"
+} -result 1
+
+tcltest::test pair-nf-odd {an odd nf, which no pattern of two-finger units divides} -body {
+    names [refused betra::pair -type nmos -w 1.5 -l 0.5 -nf 3 -pattern AB -name pair_e6] \
+        "-nf 3" "not divided"
+} -result 1
+
+tcltest::test pair-type-unknown {a type other than nmos and pmos} -body {
+    names [refused betra::pair -type cmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -name pair_e7] \
+        -type "not one of"
+} -result 1
+
+tcltest::test pair-finger-under {fingers of w/nf one grid step under the minimum} -body {
+    names [refused betra::pair -type nmos -w 0.58 -l 0.5 -nf 4 -pattern ABBA -name pair_e8] \
+        -w "minimum width"
+} -result 1
+
+tcltest::test pair-l-one-step-under {l one grid step under the minimum} -body {
+    names [refused betra::pair -type pmos -w 1.0 -l 0.125 -nf 4 -pattern ABBA -name pair_e9] \
+        -l "minimum length"
+} -result 1
+
+tcltest::test pair-w-garbled {a garbled width such as 1.0x} -body {
+    names [refused betra::pair -type nmos -w 1.0x -l 0.5 -nf 4 -pattern ABBA -name pair_e10] \
+        -w "not a number"
+} -result 1
+
+tcltest::test pair-dummies-garbled {a dummy count that is not a whole number} -body {
+    names [refused betra::pair {*}$pair -pattern ABBA -dummies 1.5 -name pair_e11] \
+        -dummies "not a whole number"
+} -result 1
+
+tcltest::test pair-dummies-negative {a negative dummy count} -body {
+    names [refused betra::pair {*}$pair -pattern ABBA -dummies -1 -name pair_e12] \
+        -dummies "not a whole number"
+} -result 1
+
+tcltest::test pair-pattern-missing {the required -pattern left out} -body {
+    names [refused betra::pair {*}$pair -name pair_e13] -pattern "required"
+} -result 1
+
+tcltest::test pair-name-taken {a second cell of the same name} -body {
+    names [refused betra::pair {*}$pair -pattern ABBA -name inv_min] inv_min "exists already"
+} -result 1
+
+tcltest::test pair-default-name {the default name tells pattern and type} -body {
+    list [dict get [betra::pair -type nmos -w 0.6 -l 0.13 -nf 2 -pattern AB] name] \
+         [dict get [betra::pair -type pmos -w 0.6 -l 0.13 -nf 2 -pattern BA -dummies 0] name]
+} -result {pair_ab pair_ba_p}
+
+# ---------------------------------------------------------------------------
+# Pair centroids
+# ---------------------------------------------------------------------------
+
+tcltest::test pair-centroid-abba {ABBA puts the centroids of A and B on one point} -body {
+    betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -name pair_c1
+    centroid_offset pair_c1
+} -result {0.000 4 4}
+
+tcltest::test pair-centroid-abba-repeated {ABBA repeated twice, with two dummies} -body {
+    betra::pair -type pmos -w 2.0 -l 0.13 -nf 8 -pattern ABBA -dummies 2 -name pair_c2
+    centroid_offset pair_c2
+} -result {0.000 8 8}
+
+tcltest::test pair-centroid-unbalanced {an unbalanced AABB layout puts them apart} -body {
+    betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern AABB -dummies 1 -name pair_c3
+    lassign [centroid_offset pair_c3] offset na nb
+    list [expr {$offset > 1.0}] $na $nb
+} -result {1 4 4}
+
+tcltest::test pair-centroid-abab {ABAB, interdigitated, puts them one unit apart} -body {
+    betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABAB -dummies 1 -name pair_c4
+    lassign [centroid_offset pair_c4] offset na nb
+    list [expr {$offset > 0.5}] $na $nb
+} -result {1 4 4}
+
+# ---------------------------------------------------------------------------
+# Guard ring limits
+# ---------------------------------------------------------------------------
+
+betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name ring_core
+
+tcltest::test ring-tap-unknown {a tap other than psub and nwell} -body {
+    names [refused betra::guardring -cell ring_core -tap nsub] -tap "not one of"
+} -result 1
+
+tcltest::test ring-cell-missing {a cell that is not in memory} -body {
+    names [refused betra::guardring -cell no_such_core -tap psub] -cell "no cell in memory"
+} -result 1
+
+tcltest::test ring-cell-required {the required -cell left out} -body {
+    names [refused betra::guardring -tap psub] -cell "required"
+} -result 1
+
+tcltest::test ring-width-under {a width one grid step under one contact and its surround} -body {
+    names [refused betra::guardring -cell ring_core -tap psub -width 0.295] -width "under"
+} -result 1
+
+tcltest::test ring-width-garbled {a garbled width} -body {
+    names [refused betra::guardring -cell ring_core -tap psub -width 0.3x] -width "not a number"
+} -result 1
+
+tcltest::test ring-name-taken {a second cell of the same name} -body {
+    names [refused betra::guardring -cell ring_core -tap psub -name inv_min] inv_min "exists already"
+} -result 1
+
+tcltest::test ring-default-name {the default name is the cell's with _guard} -body {
+    dict get [betra::guardring -cell ring_core -tap nwell -width 0.5] name
+} -result ring_core_guard
+
+# ---------------------------------------------------------------------------
 # Pins
 # ---------------------------------------------------------------------------
 
 set inverter {in out vdd vss}
 set tgate {a b ctl ctlb vdd vss}
+set pair_pins {ga gb da db s}
 
 foreach {case command nets} [list \
     inv_a1        {betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_a1}          $inverter \
@@ -240,7 +423,11 @@ foreach {case command nets} [list \
     tgate_w40     {betra::switch -kind tgate -w 40 -nf 20}                        $tgate \
     tgate_l05     {betra::switch -kind tgate -w 4 -l 0.5 -nf 4 -name tgate_l05}   $tgate \
     nmos_w1       {betra::switch -kind nmos -w 1.0}                               {a b ctl vss} \
-    pmos_w2       {betra::switch -kind pmos -w 2 -nf 2}                           {a b ctl vdd}] {
+    pmos_w2       {betra::switch -kind pmos -w 2 -nf 2}                           {a b ctl vdd} \
+    pair_abba     {betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA}      [list {*}$pair_pins vss] \
+    pair_abab_p   {betra::pair -type pmos -w 2.0 -l 0.3 -nf 4 -pattern ABAB -dummies 2} [list {*}$pair_pins vdd] \
+    inv_guarded   {betra::guardring -cell inv_a1 -tap psub -name inv_guarded}     $inverter \
+    tgate_nwell   {betra::guardring -cell tgate_w1 -tap nwell -width 0.6 -name tgate_nwell} $tgate] {
     tcltest::test pins-$case "every pin of $case lies on metal inside its bbox" -body {
         pin_faults [built {*}$command] $nets
     } -result {}

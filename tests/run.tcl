@@ -9,13 +9,16 @@
 
 namespace eval testrun {
     variable suites {
-        tests/betra_test.tcl  magic
-        tests/nokit_test.tcl  nokit
-        tests/runner.test     tclsh
-        tests/sweep.test      tclsh
-        tests/leakage.test    tclsh
-        tests/ramp_study.test tclsh
-        tests/xcheck/pins.py  python
+        tests/betra_test.tcl      magic
+        tests/nokit_test.tcl      nokit
+        tests/runner.test         tclsh
+        tests/sweep.test          tclsh
+        tests/leakage.test        tclsh
+        tests/ramp_study.test     tclsh
+        tests/check_layout.test   tclsh
+        tests/guard.test          tclsh
+        tests/xcheck/pins.py      python
+        tests/xcheck/guard.py     python
     }
 }
 

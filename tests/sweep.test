@@ -34,9 +34,9 @@ tcltest::test sweep-names-empty {an empty cells array fails} -body {
     fails {sweep::names [case_text sweep_empty.toml]}
 } -result 1
 
-tcltest::test sweep-names-project {the project's sweep holds 48 cells} -body {
+tcltest::test sweep-names-project {the project's sweep holds 60 cells} -body {
     llength [sweep::names [case_text ../../signoff/sweep.toml]]
-} -result 48
+} -result 60
 
 # ---------------------------------------------------------------------------
 # Names of cells
@@ -70,6 +70,26 @@ tcltest::test sweep-parse-inverter-short {an inverter name without its PMOS widt
     fails {sweep::parse inv_n0p15_l0p13_nf1}
 } -result 1
 
+tcltest::test sweep-parse-pair {a pair name gives type, pattern and dummies} -body {
+    sweep::parse pairp_w1p2_l0p15_nf4_abab_d2
+} -result {kind pair type pmos w 1.2 pattern ABAB dummies 2 l 0.15 nf 4}
+
+tcltest::test sweep-parse-pair-letter {a pair pattern with another letter fails} -body {
+    fails {sweep::parse pairn_w1_l0p13_nf2_ac_d1}
+} -result 1
+
+tcltest::test sweep-parse-pair-type {a pair type other than n and p fails} -body {
+    fails {sweep::parse pairx_w1_l0p13_nf2_ab_d1}
+} -result 1
+
+tcltest::test sweep-parse-ring {a ring name gives the tap, its width and the switch inside} -body {
+    sweep::parse ringn_w0p6_nmos_w2_l0p5_nf2
+} -result {kind nmos w 2 l 0.5 nf 2 ring nwell ring_width 0.6 core nmos_w2_l0p5_nf2}
+
+tcltest::test sweep-parse-ring-inner {a ring around an unknown cell fails} -body {
+    fails {sweep::parse ringp_w0p3_cmos_w1_l0p13_nf1}
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
@@ -85,5 +105,21 @@ tcltest::test sweep-schematic-inverter {an inverter schematic has both devices o
 tcltest::test sweep-schematic-pmos {a PMOS switch ties its body to vdd} -body {
     lindex [split [sweep::schematic pmos_w3_l1_nf2] "\n"] 2
 } -result {XMP a ctl b vdd sg13_lv_pmos w=3u l=1u ng=2 m=1}
+
+tcltest::test sweep-schematic-pair {a pair schematic carries its dummies on s and the body} -body {
+    lrange [split [sweep::schematic pairn_w2_l0p5_nf8_abba_d2] "\n"] 1 4
+} -result {{.subckt pairn_w2_l0p5_nf8_abba_d2 ga gb da db s vss} {XMA da ga s vss sg13_lv_nmos w=2u l=0.5u ng=8 m=1} {XMB db gb s vss sg13_lv_nmos w=2u l=0.5u ng=8 m=1} {XMD s vss s vss sg13_lv_nmos w=1u l=0.5u ng=4 m=1}}
+
+tcltest::test sweep-schematic-pair-bare {a pair without dummies has two devices} -body {
+    llength [lsearch -all [split [sweep::schematic pairp_w0p6_l0p2_nf2_ab_d0] "\n"] X*]
+} -result 2
+
+tcltest::test sweep-schematic-ring {an n-well ring adds vdd to the ports of an NMOS switch} -body {
+    lindex [split [sweep::schematic ringn_w0p3_nmos_w1_l0p13_nf1] "\n"] 1
+} -result {.subckt ringn_w0p3_nmos_w1_l0p13_nf1 a b ctl vss vdd}
+
+tcltest::test sweep-script-ring {a ring name draws the switch, then the ring around it} -body {
+    split [sweep::script ringp_w1_tgate_w2_l0p13_nf2] "\n"
+} -result {{betra::switch -kind tgate -w 2 -l 0.13 -nf 2 -name tgate_w2_l0p13_nf2} {betra::guardring -cell tgate_w2_l0p13_nf2 -tap psub -width 1 -name ringp_w1_tgate_w2_l0p13_nf2}}
 
 tcltest::cleanupTests

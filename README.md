@@ -7,10 +7,11 @@ wires them on Metal1 and Metal2, and labels every port on metal in the top cell.
 is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
 1.5, which is signed off after extraction at three corners and under mismatch.
 
-The inverter and the switch are built so far, and ramp exists as a transistor-level
-schematic, design/ramp/ramp.spice, which signoff holds to every row of the specification as
-ROW/schematic. The pair, the capacitor array, the guard ring and the ramp layout follow, and
-every row of ramp stands open in signoff/pending until the extracted block meets it.
+The inverter, the switch, the matched pair and the guard ring are built so far, with the
+guard-ring check tools/check_layout.tcl. ramp exists as a transistor-level schematic,
+design/ramp/ramp.spice, which signoff holds to every row of the specification as
+ROW/schematic. The capacitor array and the ramp layout follow, and every row of ramp stands
+open in signoff/pending until the extracted block meets it.
 
 ## 1. Tools
 
@@ -26,8 +27,8 @@ repository.
 | tclsh 8.6 with tcllib | Option parsing (cmdline), tests (tcltest), tools |
 
 Every package that the project uses is served on this machine or by Debian's packages, so
-no substitute was needed. `.ci/run` installs tcl, tcllib and make with apt-get where they
-are missing.
+no substitute was needed. `.ci/run` installs tcl, tcllib, make and patch with apt-get where
+they are missing. patch applies the planted faults of tests/faults to copies.
 
 ## 2. Commands
 
@@ -39,8 +40,9 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | Command | Action |
 |---|---|
 | `make` | Build all cells, then `signoff run` on both configurations and the sweep |
-| `make sweep` | Build the 48 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
-| `make test` | tcltest suites in Magic and tclsh, GDS cross-checks in KLayout Python |
+| `make sweep` | Build the 60 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
+| `make check-layout` | The guard-ring check of tools/check_layout.tcl on the guarded showcase cell |
+| `make test` | tcltest suites in Magic and tclsh, the planted guard-ring copies, GDS cross-checks in KLayout Python |
 | `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
 | `make lvs CONFIG=betra` | The same for LVS |
 | `make pex CONFIG=betra` | `signoff extract`, extracted netlists into build/extracted |
@@ -56,7 +58,7 @@ Magic is started with the kit's magicrc, and the library is sourced from the pro
     magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     % source betra/betra.tcl
 
-The five primitives are called as below. The first and fourth are built. The generated
+The five primitives are called as below. All but the capacitor array are built. The generated
 device cells are saved into a folder of their own, by default under TMPDIR, which
 `betra::celldir FOLDER` changes.
 
@@ -83,7 +85,7 @@ The folders hold the following.
 | design/ramp/ | The hand-written ramp schematic |
 | benches/ | ngspice decks of the showcase cells and of ramp, and study/ for studies |
 | signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
-| tests/ | tcltest suites, xcheck/ (KLayout Python), cases/ |
-| tools/ | Analysis tools |
+| tests/ | tcltest suites, xcheck/ (KLayout Python), cases/, faults/ (planted patches) |
+| tools/ | Analysis tools and the layout check |
 | doc/ | The library datasheet, design_review.rst and studies.md |
 | build/ | Every generated file, never committed |

@@ -50,7 +50,46 @@ are drawn in fingers. The ports are given in the table below.
 | vdd | Metal1 | | Tap rail | Tap rail |
 | vss | Metal1 | Tap rail | | Tap rail |
 
-### 2.3 Options
+### 2.3 Pair
+
+`betra::pair -type nmos|pmos -w W -l L -nf N -pattern P [-dummies D] [-name CELL]` draws two
+matched devices, A and B, in one row of fingers on one diffusion. W is the total width of
+each device and N its number of fingers. Each letter of the pattern is a unit of two
+fingers around a drain stripe of its own, so neighbouring units share only source stripes
+and any order of A and B can be drawn, ABBA and ABAB among them. The pattern repeats until
+each device has its N fingers, so N must be a multiple of twice the number of A in P.
+D dummy fingers (1 by default) at each end give the outer units the same neighbours as the
+inner ones. Their gates are tied to the body rail and their stripes to s, so they are off,
+and a schematic carries them as one device from s to s with its gate on the body. The
+default name is pair_PATTERN, with _p added for PMOS (pair_abba, pair_abab_p).
+
+Above the row lie a Via1 row onto the Metal2 gb bar, the Metal1 ga bar and the body tap
+rail, and below it the da and db bars on Metal2 and the Metal1 s bar. Each A gate runs up to
+the ga bar, each B gate drops onto the gb bar, and each dummy gate runs past the ends of
+both bars to the rail. The ports are given in the table below.
+
+| Port | Layer | Function |
+|---|---|---|
+| ga, gb | Metal1, Metal2 | Gates of A and B |
+| da, db | Metal2 | Drains of A and B |
+| s | Metal1 | Shared source and the dummies' stripes |
+| vss or vdd | Metal1 | p+ tap rail (NMOS) or n+ tap rail in the n-well (PMOS), body and dummy gates |
+
+### 2.4 Guard ring
+
+`betra::guardring -cell NAME -tap psub|nwell [-width W] [-name CELL]` makes a new cell that
+holds NAME as an instance and a closed ring of tap around it. A psub ring is p+ tap to vss.
+An nwell ring is n+ tap in an n-well ring of its own, tied to vdd. W is the width of the
+ring's diffusion, by default one contact and its surround (0.3 um), and wider rings carry
+several rows of contacts. Metal1 covers the whole ring, and contacts run along all four
+sides. The ring keeps clear of the extent of NAME, implants included, by the largest of the
+Metal1 spacing, the tap's spacings to diffusion, to gates and to the n-well, or, for the
+nwell ring, by the n-well spacing plus the well's enclosure of its tap. The ports of NAME are
+labelled again in the new cell, and the ring's port is vss (psub) or vdd (nwell), on the
+bottom side of the ring. A psub ring and the p+ taps inside it meet in the substrate, so they
+are one net. The default name is NAME_guard.
+
+### 2.5 Options
 
 The checks below are made before anything is drawn. A failing check gives one error that
 names the option and the rule.
@@ -60,8 +99,14 @@ names the option and the rule.
 | Width or length | A decimal number of um, greater than zero, on the kit's 5 nm grid |
 | Finger width (W/N) | At least the generator's wmin, and on the grid |
 | Length | At least the generator's lmin |
-| -nf | A whole number of at least 1 |
+| -nf | A whole number of at least 1, and for a pair a multiple of twice the A in -pattern |
 | -kind | nmos, pmos or tgate |
+| -type | nmos or pmos |
+| -pattern | Only the letters A and B, as many of one as of the other |
+| -dummies | A whole number, 0 allowed |
+| -tap | psub or nwell |
+| -cell | A cell in memory |
+| Ring width | At least one contact and its surround |
 | -name | A letter followed by letters, digits or _, and no cell of that name yet |
 | Tech | ihp-sg13g2 only |
 
@@ -82,12 +127,17 @@ by that run.
 | tgate_min | `betra::switch -kind tgate -w 0.15 -name tgate_min` | 7.919 |
 | nmos_w1 | `betra::switch -kind nmos -w 1.0` | 2.729 |
 | pmos_w2 | `betra::switch -kind pmos -w 2 -nf 2` | 6.595 |
+| pair_abba | `betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1` | 27.82 |
+| pair_abab_p | `betra::pair -type pmos -w 2.0 -l 0.3 -nf 4 -pattern ABAB -dummies 2` | 31.41 |
+| inv_guarded | `betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_core`, then `betra::guardring -cell inv_core -tap psub -name inv_guarded` | 19.57 |
 
-The size sweep of signoff/sweep.toml draws each primitive at twelve sets of sizes, 48
-cells in all, from the kit's minimum width to L = 1 um and four fingers. tools/sweep.tcl
-writes each cell's script and schematic from its name, and `make sweep` builds them and runs
-`signoff run signoff/sweep.toml --only drc,lvs,pex`, in which all 48 passed DRC, LVS and
-extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
+The size sweep of signoff/sweep.toml draws the inverter and the three switches at twelve
+sets of sizes, from the kit's minimum width to L = 1 um and four fingers, eight pairs from
+fingers of 0.15 um at L = 0.13 um to L = 1 um, with patterns AB, BA, ABBA, ABAB, AABB and
+BAAB and 0 to 3 dummies, and four rings, psub and nwell, 0.3 um to 1 um wide. That is 60
+cells. tools/sweep.tcl writes each cell's script and schematic from its name, and
+`make sweep` builds them and runs `signoff run signoff/sweep.toml --only drc,lvs,pex`, in
+which all 60 passed DRC, LVS and extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
 diffusion contacts within the Metal1 spacing of its gate contacts, which is why the gate
 bar meets the gate contacts from the midline side.
 
@@ -112,6 +162,13 @@ dVout/dVin. On-resistance is measured with 10 mV across the closed switch, centr
 | tgate_w40 ron | 0.1565 | 0.5024 | 0.05724 | kΩ |
 | nmos_w1 ron | 11.17 | 162.3 | 3.011 | kΩ |
 | pmos_w2 ron | 9.555 | 12.30 | 7.866 | kΩ |
+| pair_abba σ(ΔV_T), 40 samples | 8.445 | | | mV |
+| pair_abab_p σ(ΔV_T), 40 samples | 4.149 | | | mV |
+
+The threshold difference of a pair is taken at a constant current. benches/pair.sp
+diode-connects A and B, feeds each 100 nA times its W/L and prints the gate-voltage difference
+A - B. The rows hold the spread of 40 fixed mismatch samples at tt, which signoff runs at the
+typical corner only.
 
 The peak gains of inv_a1 and inv_l05 at tt, 17 and 36, agree with the figures of the plan's
 error budget for L = 0.13 um and 0.5 um (Betra architecture, section 3.4). Only the
@@ -134,3 +191,50 @@ the extracted netlist, and the same command with `--schematic` printed 0.64476 V
 schematic with the NMOS and PMOS exchanged, run by the same command in a copy of the
 project, printed trip_v = 0.55903 V and gain = -0.28839, so an exchange moves the trip
 point by 86 mV and turns the sign of the gain. A comparison within 5 mV separates the two.
+
+## 6. Matching against the Pelgrom figure
+
+The kit's models draw each transistor's threshold shift with a standard deviation of
+A_VT/sqrt(W·L), with A_VT given by sg13g2_lv_nmos_delvto_mm = 0.0039 V·um and
+sg13g2_lv_pmos_delvto_mm = 0.0022 V·um in the kit's MOS mismatch library. The difference of
+two devices of W·L each then has σ = sqrt(2)·A_VT/sqrt(W·L). The extracted pair holds each
+finger as a device of its own, but the fingers of one device average to the same figure. The
+table below compares this with `signoff run signoff/betra.toml`.
+
+| Cell | W·L (um2) | Pelgrom σ(ΔV_T) | Signoff, 40 samples | Ratio |
+|---|---|---|---|---|
+| pair_abba | 1.0 · 0.5 | 7.800 mV | 8.445 mV | 1.083 |
+| pair_abab_p | 2.0 · 0.3 | 4.017 mV | 4.149 mV | 1.033 |
+
+A standard deviation from 40 samples lies within 0.85 to 1.23 times the true value nine
+times in ten, so both agree, and a factor of 2 (a lost sqrt(2), or the area of one finger in
+place of the device) lies far outside. The kit also varies W by 4 nm, L by 2 nm and the
+current factor of each finger. At 100 nA·W/L the pair_abba devices are in weak inversion
+(gm/I_D = 27.8 /V in an ngspice operating point of the schematic's device at tt), where these
+shift the gate voltage by Δβ/β divided by gm/I_D, 0.55 mV for the 1.5 % of Δβ/β that they
+give, which adds less than 0.3 % to σ in quadrature.
+
+## 7. Guard-ring check
+
+tools/check_layout.tcl checks a built cell in Magic. With CHECK=guard it reads the GDS,
+flattens the cell and finds the psub ring in three steps. The p+ tap and its contacts are
+split into connected groups. Pieces that meet at a corner only are apart. The plane is cut at every
+edge of a group and of the gates into cells, and the cells outside the group are flooded
+from a frame around everything, diagonally too. The ring is the largest group that keeps
+every cell of every gate from the flood, so a gap anywhere in it, even of one grid step or
+at a corner, lets the flood reach a gate. tests/check_layout.test holds these cases on drawn
+rectangles. The ring's contacts are then given to the side of the ring that they lie
+nearest, and each side must carry at least one. The check prints one line per check and exits
+with status 1 on a failure. A missing layout, a cell not in it, a file that is no GDS or a
+tech without the tap layers is a failure. `make check-layout` runs it on inv_guarded.
+
+`make test` builds inv_guarded twice more from copies of the library patched by
+tests/faults/guard_cut_showcase.patch, which leaves the right side of the ring out, and
+tests/faults/guard_contacts_showcase.patch, which leaves the right side's contacts out. The
+check passes the showcase and fails both copies, the first with "guard ring open". It also
+fails inv_a1, which has no ring, and an nwell ring, and passes a 1 um ring around a tgate.
+tests/xcheck/guard.py reads the same GDS files with KLayout Python. It merges Activ and pSD
+outside the n-well into tap polygons and takes as the ring the largest polygon with a hole
+that holds every gate, then gives each contact in it to the nearest side with numpy. It
+finds the same verdicts and the same contacts per side, 9, 9, 15 and 15 on the showcase
+(bottom, top, left, right) and 9, 9, 15 and 0 on the copy without contacts on the right.
