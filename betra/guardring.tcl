@@ -4,13 +4,8 @@
 
 # betra::guardring -cell NAME -tap psub|nwell ?-width W? ?-name CELL?
 #
-# The new cell holds NAME as an instance and a closed ring around it: p+ tap
-# to vss for psub, n+ tap in an n-well of its own to vdd for nwell. W is the
-# width of the ring's diffusion, by default one contact and its surround.
-# The ring keeps clear of everything in NAME that can come near it: Metal1,
-# diffusion, gates and, for the n-well ring, other wells. The pins of NAME
-# are labelled again in the new cell, beside the ring's own pin. The default
-# name is NAME_guard.
+# The new cell holds NAME as an instance inside the ring, and its pins are
+# labelled again there, because signoff reads ports from the top cell only.
 
 proc betra::guardring {args} {
     set command betra::guardring

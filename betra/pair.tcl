@@ -6,14 +6,9 @@
 #
 # A and B are each W wide in N fingers. Every letter of P is a unit of two
 # fingers around a drain stripe of its own, so units share only source
-# stripes and any order of A and B is legal. P repeats until each device has
-# its N fingers. D dummy fingers at each end keep the outer units in the same
-# surroundings as the inner ones; their gates go to the body rail and their
-# stripes to s, so they are off and shorted.
-#
-# Going up from the row are the gate contacts, a Via1 row onto the Metal2
-# gb bar, the Metal1 ga bar and the body tap rail. Going down are the da
-# bar, the db bar, both on Metal2, and the Metal1 s bar.
+# stripes and any order of A and B can be drawn. P repeats until each device
+# has its N fingers. The dummies' gates go to the body rail and their
+# stripes to s.
 
 proc betra::pair {args} {
     set command betra::pair

@@ -238,3 +238,6 @@ outside the n-well into tap polygons and takes as the ring the largest polygon w
 that holds every gate, then gives each contact in it to the nearest side with numpy. It
 finds the same verdicts and the same contacts per side, 9, 9, 15 and 15 on the showcase
 (bottom, top, left, right) and 9, 9, 15 and 0 on the copy without contacts on the right.
+The ring size that the check prints for inv_guarded, 3.170 x 6.000 um, is the extent of
+inv_core, 1.910 x 4.740 um, grown on each side by the 0.33 um clearance (the tap's spacing
+to an NMOS gate, the largest of the rules) and the 0.3 um ring.
