@@ -21,6 +21,16 @@ proc betra::guardring {args} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $inner] || [cellname list exists $inner] eq "0"} {
         error "$command: -cell \"$inner\" is no cell in memory"
     }
+    set pins [cell_pins $inner]
+
+    # The n-well of an nwell ring is a net of its own. Beside a well of the
+    # cell it would need the kit's spacing for wells of different nets,
+    # which the loaded tech does not state, and its vdd would be a second
+    # vdd of the cell, so such a ring goes only around NMOS-only cells.
+    if {$tap eq "nwell" && ([dict exists $pins vdd] || [holds_layer $inner nwell])} {
+        error "$command: -tap nwell around $inner, which holds an n-well or a vdd pin;\
+               an nwell ring goes only around a cell without either"
+    }
     set diffusion [expr {$tap eq "psub" ? "psd" : "nsd"}]
     set least [tap_height $diffusion]
     set width $least
@@ -52,7 +62,6 @@ proc betra::guardring {args} {
     lassign $outline ex0 ey0 ex1 ey1
     set ring_in [list [snap_down [expr {$ex0 - $clear}] $grid] [snap_down [expr {$ey0 - $clear}] $grid] \
                       [snap_up [expr {$ex1 + $clear}] $grid] [snap_up [expr {$ey1 + $clear}] $grid]]
-    set pins [cell_pins $inner]
 
     new_cell $command $name
     place_nm $inner core 0 0
@@ -67,10 +76,22 @@ proc betra::guardring {args} {
     dict for {net pin} $pins {
         pin_nm $net [dict get $pin layer] [dict get $pin rect]
     }
-    lassign [lindex $ring 0] ix0 iy0 ix1 iy1
-    lassign [lindex $ring 1] ox0 oy0 ox1 oy1
+    lassign [lindex $ring 0] -> iy0
+    lassign [lindex $ring 1] ox0 oy0 ox1
     pin_nm [expr {$tap eq "psub" ? "vss" : "vdd"}] metal1 [list $ox0 $oy0 $ox1 $iy0]
     return [result $name]
+}
+
+# True when CELL or a cell inside it holds paint of LAYER. CELL is left
+# loaded.
+proc betra::holds_layer {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set found [expr {$layer in [lindex [what -list] 0]}]
+    select clear
+    return $found
 }
 
 proc betra::snap_down {value grid} {

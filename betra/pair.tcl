@@ -104,8 +104,8 @@ proc betra::pair_wires {device sequence nmos} {
     set wide1 [rule width metal1]
     set gates [dict get $device gates]
     set stripes [dict get $device stripes]
-    lassign [dict get $device geometry diffusion] dx0 dy0 dx1 dy1
-    lassign [dict get $device geometry poly] px0 py0 px1 py1
+    lassign [dict get $device geometry diffusion] -> dy0 -> dy1
+    lassign [dict get $device geometry poly] -> -> -> py1
 
     # Roles of the stripes. A stripe between the two fingers of a unit is
     # that unit's drain, and every other stripe is s. Stripe I lies between
@@ -125,7 +125,6 @@ proc betra::pair_wires {device sequence nmos} {
 
     # gate side: Via1 row and the gb bar
     set pad_top [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]]
-    set pad_low [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 1}]]
     set via_y [expr {$pad_top + $half + $far1}]
     set gb_x {}
     set ga_x {}
@@ -203,7 +202,6 @@ proc betra::pair_wires {device sequence nmos} {
 
     # s bar below both drain rows, every S stripe run down to it
     set s_top [expr {$db_y - $half - $far1 - $space1}]
-    set s_top [expr {min($s_top, $da_y - $half - $far1 - $space1)}]
     set s_x {}
     foreach stripe $stripes role $roles {
         if {$role eq "S"} {

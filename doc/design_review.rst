@@ -324,7 +324,8 @@ given in the table below. The figures of the schematic were printed by
        2.90 mV for wake (ss) and 2.81 mV for wake_ss_cold. ``tclsh
        tools/ramp_study.tcl wakesizes`` runs the wake at the crossing with
        smaller VIN switches and a smaller V_X reset (doc/studies.md, section
-       2.9). The held-out input sequence at review was not run. The rows
+       2.9). The review also named a held-out input sequence of its own,
+       which belongs to the review and was not run in the project. The rows
        stand as ``ramp:spec:wake`` and ``ramp:spec:wake_ss_cold`` until the
        layout.
    * - V2, the offset window shut by A2's mismatch

@@ -404,8 +404,12 @@ tcltest::test ring-name-taken {a second cell of the same name} -body {
 } -result 1
 
 tcltest::test ring-default-name {the default name is the cell's with _guard} -body {
-    dict get [betra::guardring -cell ring_core -tap nwell -width 0.5] name
+    dict get [betra::guardring -cell ring_core -tap psub -width 0.5] name
 } -result ring_core_guard
+
+tcltest::test ring-nwell-around-pmos {an nwell ring around a cell with an n-well and vdd} -body {
+    names [refused betra::guardring -cell ring_core -tap nwell -name ring_e1] "-tap nwell" "n-well or a vdd pin"
+} -result 1
 
 # ---------------------------------------------------------------------------
 # Pins
@@ -427,7 +431,7 @@ foreach {case command nets} [list \
     pair_abba     {betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA}      [list {*}$pair_pins vss] \
     pair_abab_p   {betra::pair -type pmos -w 2.0 -l 0.3 -nf 4 -pattern ABAB -dummies 2} [list {*}$pair_pins vdd] \
     inv_guarded   {betra::guardring -cell inv_a1 -tap psub -name inv_guarded}     $inverter \
-    tgate_nwell   {betra::guardring -cell tgate_w1 -tap nwell -width 0.6 -name tgate_nwell} $tgate] {
+    nmos_nwell    {betra::guardring -cell nmos_w1 -tap nwell -width 0.6 -name nmos_nwell} {a b ctl vss vdd}] {
     tcltest::test pins-$case "every pin of $case lies on metal inside its bbox" -body {
         pin_faults [built {*}$command] $nets
     } -result {}

@@ -240,15 +240,16 @@ proc check::guard {cell rects unit} {
 
     # The ring is the first group of tap, largest first, that alone keeps
     # every gate from the outside.
+    set sorted [lsort -command check::by_size [groups $taps]]
     set ring ""
-    foreach group [lsort -command check::by_size [groups $taps]] {
+    foreach group $sorted {
         if {[llength [reached $group $devices]] == 0} {
             set ring $group
             break
         }
     }
     if {$ring eq ""} {
-        set hits [reached [lindex [lsort -command check::by_size [groups $taps]] 0] $devices]
+        set hits [reached [lindex $sorted 0] $devices]
         lassign [lindex $hits 0] x y
         line FAIL "guard ring open" "$cell: gates reached from outside the largest p+ tap:\
                   [llength $hits] of [llength $devices], the first at ([um $x $unit], [um $y $unit]) um"
@@ -263,7 +264,7 @@ proc check::guard {cell rects unit} {
     # contacts of the ring, each given to the side that it lies nearest
     set counts [dict create bottom 0 top 0 left 0 right 0]
     foreach contact $contacts {
-        if {![inside $contact $ring]} {
+        if {$contact ni $ring} {
             continue
         }
         lassign $contact cx0 cy0 cx1 cy1
@@ -297,18 +298,6 @@ proc check::extent {rects} {
     set x1 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 2}]]
     set y1 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 3}]]
     return [list $x0 $y0 $x1 $y1]
-}
-
-# True when RECT lies within one of the rectangles of GROUP.
-proc check::inside {rect group} {
-    lassign $rect x0 y0 x1 y1
-    foreach piece $group {
-        lassign $piece a0 b0 a1 b1
-        if {$x0 >= $a0 && $y0 >= $b0 && $x1 <= $a1 && $y1 <= $b1} {
-            return 1
-        }
-    }
-    return 0
 }
 
 proc check::um {value unit} {

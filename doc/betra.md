@@ -87,7 +87,13 @@ Metal1 spacing, the tap's spacings to diffusion, to gates and to the n-well, or,
 nwell ring, by the n-well spacing plus the well's enclosure of its tap. The ports of NAME are
 labelled again in the new cell, and the ring's port is vss (psub) or vdd (nwell), on the
 bottom side of the ring. A psub ring and the p+ taps inside it meet in the substrate, so they
-are one net. The default name is NAME_guard.
+are one net. The n-well of an nwell ring is a net of its own, so the ring goes only around a
+cell that holds no n-well and no vdd pin, an NMOS-only cell. Beside a well of the cell it
+would need the kit's spacing of 1.8 um for wells of different nets (NW.b1), which the loaded
+Magic tech does not state, and its vdd would be a second vdd of the cell. A first build of an
+nwell ring around tgate_w1 failed both NW.b1 in DRC and the open port vdd in LVS
+(`signoff run --only drc,lvs` of a scratch configuration holding that one cell), and such a
+ring is now refused. The default name is NAME_guard.
 
 ### 2.5 Options
 
@@ -105,7 +111,7 @@ names the option and the rule.
 | -pattern | Only the letters A and B, as many of one as of the other |
 | -dummies | A whole number, 0 allowed |
 | -tap | psub or nwell |
-| -cell | A cell in memory |
+| -cell | A cell in memory, and for -tap nwell one without n-well and without a vdd pin |
 | Ring width | At least one contact and its surround |
 | -name | A letter followed by letters, digits or _, and no cell of that name yet |
 | Tech | ihp-sg13g2 only |
