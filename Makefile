@@ -5,7 +5,7 @@
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2 \
-             pair_abba pair_abab_p inv_guarded
+             pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4
 GUARDED   := inv_guarded
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp

@@ -163,6 +163,28 @@ proc betra::area_rule {layer} {
     error "betra: the area rule of $layer could not be read from tech [tech name]"
 }
 
+# The largest spacing of LAYER (metal1 to metal5) to wide metal of its own
+# kind, in nm, from the widespacing rules of the tech's DRC section.
+proc betra::wide_space {layer} {
+    if {![regexp {^metal([0-9])$} $layer -> level]} {
+        error "betra: no wide-metal spacing is known for $layer"
+    }
+    set found 0
+    foreach line [tech_lines] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "widespacing" && "allm$level" in [split [lindex $words 1] ,]} {
+            set value [lindex $words 5]
+            if {[string is integer -strict $value] && $value > $found} {
+                set found $value
+            }
+        }
+    }
+    if {$found <= 0} {
+        error "betra: the wide-metal spacing of $layer could not be read from tech [tech name]"
+    }
+    return $found
+}
+
 # RECT grown along AXIS (x or y), evenly on both sides and on the grid,
 # until it meets the minimum area of LAYER.
 proc betra::fill_area {layer rect axis} {
@@ -370,18 +392,7 @@ proc betra::device {type parameters} {
 # unused cell from memory once it is saved, and reads it back from that
 # file when it is placed, so the file must stay.
 proc betra::device_geometry {cell} {
-    set text [saved_text $cell]
-    set unit [grid_nm]
-    set layer ""
-    set rects [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>$} $line -> name]} {
-            set layer $name
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend rects $layer [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
-                                            [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
-        }
-    }
+    set rects [mag_rects [saved_text $cell]]
 
     set geometry [dict create]
     foreach {kind names} {diffusion {ndiff pdiff} poly {poly} well {nwell}} {
@@ -421,6 +432,46 @@ proc betra::device_geometry {cell} {
     }
     dict set geometry contacts $contacts
     return $geometry
+}
+
+# The size in nm of one coordinate unit of a saved cell's TEXT. Magic saves
+# in lambda where every coordinate allows it, and otherwise in a fraction of
+# lambda that a magscale line gives.
+proc betra::mag_unit {text} {
+    variable lambda
+    if {![info exists lambda]} {
+        set saved [box values]
+        units lambda
+        box values 0 0 1 1
+        units microns
+        set lambda [expr {round([lindex [box values] 2] * 1000.0)}]
+        box values {*}$saved
+        if {$lambda <= 0} {
+            error "betra: lambda of the loaded tech could not be read"
+        }
+    }
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        return [expr {$lambda * $numerator / double($denominator)}]
+    }
+    return $lambda
+}
+
+# The rectangles of a saved cell's TEXT as a dict of layer to rectangles
+# {x0 y0 x1 y1} in nm.
+proc betra::mag_rects {text} {
+    set unit [mag_unit $text]
+    set layer ""
+    set rects [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            dict lappend rects $layer [lmap value [list $x0 $y0 $x1 $y1] {
+                expr {round($value * $unit)}
+            }]
+        }
+    }
+    return $rects
 }
 
 # The text of CELL as saved into betra::celldir.

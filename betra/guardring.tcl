@@ -151,14 +151,14 @@ proc betra::ring_nm {diffusion inside width} {
 # from the cell saved into betra::celldir. A cell without ports is an error.
 proc betra::cell_pins {cell} {
     set text [saved_text $cell]
-    set unit [grid_nm]
+    set unit [mag_unit $text]
     set pins [dict create]
     set label ""
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
         ::switch -- [lindex $words 0] {
             flabel - rlabel {
-                set label [list [lindex $words 1] [lmap value [lrange $words 2 5] {expr {$value * $unit}}] \
+                set label [list [lindex $words 1] [lmap value [lrange $words 2 5] {expr {round($value * $unit)}}] \
                                [lindex $words end]]
             }
             port {
