@@ -7,6 +7,7 @@ MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2 \
              pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4
 GUARDED   := inv_guarded
+CAPARRAYS := caparray_ca30cb20 caparray_a1b4c4
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp
 CORNER    ?= tt
@@ -75,10 +76,16 @@ spec: layouts
 	    signoff sim signoff/$(CONFIG).toml $$bench $(CORNER_FLAG) || exit 1; \
 	done
 
-# Guard rings of the built cells, by tools/check_layout.tcl
+# Guard rings and capacitor dummy rings of the built cells, by
+# tools/check_layout.tcl
 check-layout: layouts
 	@status=0; for cell in $(GUARDED); do \
 	    CHECK=guard LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
+	        > build/log/check_$$cell.log 2>&1 || status=1; \
+	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
+	done; \
+	for cell in $(CAPARRAYS); do \
+	    CHECK=dummies LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
 	        > build/log/check_$$cell.log 2>&1 || status=1; \
 	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
 	done; exit $$status

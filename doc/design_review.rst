@@ -14,10 +14,11 @@ ramp loop added P1 and P2. This document gives each with its failing case, its
 severity, the fix and the test or run that covers it, and the findings of the
 reading of the ramp schematic against the specification. A finding is high
 when a binding row or a planted fault would fail as planned, and medium when
-CI or a check would go wrong. At this stage the library holds
-``betra::inverter``, ``betra::switch``, ``betra::pair`` and
-``betra::guardring``, whose showcase cells sign off in ``signoff/betra.toml``,
-with the guard-ring check ``tools/check_layout.tcl``, and ramp exists as the schematic
+CI or a check would go wrong. At this stage the library holds all five
+primitives, ``betra::inverter``, ``betra::switch``, ``betra::pair``,
+``betra::guardring`` and ``betra::caparray``, whose showcase cells sign off
+in ``signoff/betra.toml``, with the guard-ring and dummy-ring checks of
+``tools/check_layout.tcl``, and ramp exists as the schematic
 ``design/ramp/ramp.spice``, which ``signoff run signoff/ramp.toml`` holds to
 every row as ROW/schematic. A finding whose part is not built yet is open,
 and its entry names the later part that will cover it and the row of
@@ -526,3 +527,59 @@ tgate_w20_ron and tgate_w40_ron hold it at the locked corners.
      - 0.502
      - 0.0572
      - 1.71
+
+
+6. Capacitor array
+==================
+
+The capacitor array part drew ``betra::caparray`` and its showcase
+caparray_ca30cb20, which holds C_A and C_B of ramp. The findings of that part
+are given in the table below, with the figures of
+``signoff run signoff/betra.toml`` (doc/betra.md, section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1, ratio moved by the wiring
+     - Row 1 allows 1 mV for the ratio and its mismatch at V_IN = 0.25 V,
+       a ratio error of 0.27 %. Draws with both groups in every row, or
+       with the bottom sheet ending 0.6 µm past the outer units, left CA/CB
+       0.12 % to 0.17 % under 1.5 after extraction, because the wiring
+       added more per unit to the smaller group.
+     - medium
+     - Whole rows of one group where the counts allow, a bottom sheet that
+       reaches a pitch past the outer units, and a dummy ring on a Metal5
+       net of its own.
+     - The row caparray_ratio, 1.499877 at tt (0.008 % under 1.5), equal to
+       the count ratio corrected by hand for the extracted wiring.
+   * - C2, schematic mismatch of C_A against C_B
+     - The ramp schematic writes C_A and C_B as single devices with m=30
+       and m=20, which draw one mismatch error per group. σ of CA/CB is
+       then 0.00334, against 0.000805 for the drawn array.
+     - low
+     - None on the schematic, which errs on the safe side. The extracted
+       block counts.
+     - The row caparray_ratio_sigma, and out_err_mc of ramp once the block
+       is extracted (``ramp:spec:out_err_mc``).
+   * - C3, MIM.i not in the sign-off deck
+     - The kit's KLayout deck that signoff runs has no rule MIM.i, so a
+       Via4 under a MIM passes DRC.
+     - medium
+     - The array uses no Via4, and ``tools/check_layout.tcl`` checks the
+       rule on each array.
+     - The line "mim via4" of ``make check-layout``, with the row
+       ``drc:mim_i`` in ``signoff/pending``.
+   * - C4, array area over its estimate
+     - The plan estimated about 4300 µm² for the array with its dummy ring.
+       caparray_ca30cb20 takes 5279 µm², because the ring lies a wide-metal
+       spacing further out than the pitch and the trunks lie beside it.
+     - low
+     - None. Row 6 allows 20000 µm² for the whole block.
+     - ``ramp:spec:area`` with the ramp layout.
+

@@ -68,7 +68,7 @@ proc pin_faults {made nets} {
     dict for {net pin} [dict get $made pins] {
         lassign [dict get $pin box] x0 y0 x1 y1
         set layer [dict get $pin layer]
-        if {$layer ni {metal1 metal2}} {
+        if {$layer ni {metal1 metal2 metal5 metal6}} {
             lappend faults "$net is on $layer"
         }
         if {$x0 < $bx0 || $y0 < $by0 || $x1 > $bx1 || $y1 > $by1 || $x0 >= $x1 || $y0 >= $y1} {
@@ -136,6 +136,77 @@ proc centroid_offset {cell} {
     lassign [dict get $centroids ga] xa ya na
     lassign [dict get $centroids gb] xb yb nb
     return [list [format %.3f [expr {hypot($xa - $xb, $ya - $yb)}]] $na $nb]
+}
+
+# The cap_cmim units of CELL from Magic's extraction of the flattened cell,
+# each as {x y top bottom} with the place in um. The place is the corner
+# that the extraction gives, which lies at the same spot in every unit.
+proc cap_units {cell} {
+    global work
+    set folder [file normalize [file join $work ext $cell]]
+    file delete -force $folder
+    file mkdir $folder
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    set here [pwd]
+    cd $folder
+    extract all
+    cd $here
+    set channel [open [file join $folder ${cell}_flat.ext]]
+    set text [read $channel]
+    close $channel
+    set unit [expr {[betra::grid_nm] / 1000.0}]
+    set units {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^device \S+ cap_cmim (-?\d+) (-?\d+) } $line -> x y]} {
+            set nets [lmap net [lrange [regexp -all -inline {"[^"]*"} $line] 1 2] {string trim $net \"}]
+            lappend units [list [expr {$x * $unit}] [expr {$y * $unit}] {*}$nets]
+        }
+    }
+    return $units
+}
+
+# Centroids of the units of CELL by top-plate net, {NET {x y count} ...}.
+proc cap_centroids {cell} {
+    set points [dict create]
+    foreach unit [cap_units $cell] {
+        lassign $unit x y top
+        dict lappend points $top [list $x $y]
+    }
+    set centroids [dict create]
+    dict for {net list} $points {
+        set count [llength $list]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $list {lindex $point 0}]] / $count}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $list {lindex $point 1}]] / $count}]
+        dict set centroids $net [list $x $y $count]
+    }
+    return $centroids
+}
+
+# Rows and columns of the units of CELL.
+proc cap_grid {cell} {
+    set units [cap_units $cell]
+    return [list [llength [lsort -unique -real [lmap unit $units {lindex $unit 1}]]] \
+                 [llength [lsort -unique -real [lmap unit $units {lindex $unit 0}]]]]
+}
+
+# Largest distance in um between the centroids of the groups NETS of CELL,
+# and the unit count of each group.
+proc cap_spread {cell nets} {
+    set centroids [cap_centroids $cell]
+    set spread 0.0
+    set counts {}
+    foreach first $nets {
+        lassign [dict get $centroids $first] x0 y0 count
+        lappend counts $count
+        foreach second $nets {
+            lassign [dict get $centroids $second] x1 y1
+            set spread [expr {max($spread, hypot($x1 - $x0, $y1 - $y0))}]
+        }
+    }
+    return [list [format %.3f $spread] {*}$counts]
 }
 
 # ---------------------------------------------------------------------------
@@ -412,6 +483,158 @@ tcltest::test ring-nwell-around-pmos {an nwell ring around a cell with an n-well
 } -result 1
 
 # ---------------------------------------------------------------------------
+# Capacitor array limits
+# ---------------------------------------------------------------------------
+
+set groups {-groups {A 2 B 2}}
+
+# The side of a unit follows from the kit's 1.5 fF/um2 and 0.04 fF/um:
+# 1.5 s^2 + 0.16 s = C, so 50f gives 5.7202 um, 20f 3.5982 um, 1p 25.7666 um
+# and 6.32f 2.0000 um, each drawn on 10 nm.
+tcltest::test caparray-unit-side {the unit's side solves the kit's area and perimeter terms} -body {
+    lmap value {50f 20f 1p 6.32f} {
+        dict get [betra::caparray -unit $value {*}$groups -name cap_side_[string map {. p} $value]] unit
+    }
+} -result {5.720 3.600 25.770 2.000}
+
+tcltest::test caparray-unit-suffixes {SPICE factors and exponents give the same unit} -body {
+    lmap value {0.05p 5e-14 50e-15 50F} {
+        set name cap_form_[incr ::form]
+        dict get [betra::caparray -unit $value {*}$groups -name $name] unit
+    }
+} -result {5.720 5.720 5.720 5.720}
+
+tcltest::test caparray-unit-under {a unit one 10 nm step under the kit's minimum side} -body {
+    names [refused betra::caparray -unit 6.28f {*}$groups -name cap_e1] -unit "minimum"
+} -result 1
+
+tcltest::test caparray-unit-over {a unit past the kit's largest side of 30 um} -body {
+    names [refused betra::caparray -unit 1.36p {*}$groups -name cap_e2] -unit "maximum"
+} -result 1
+
+tcltest::test caparray-unit-at-most {the largest unit that rounds onto 30 um is legal} -body {
+    dict get [betra::caparray -unit 1.354p {*}$groups -name cap_e3] unit
+} -result 29.990
+
+foreach {case value} {garbled 50x trailing 50ff empty "" negative -50f text NaN bare-exponent 5e} {
+    tcltest::test caparray-unit-$case "a unit of \"$value\" is refused" -body {
+        names [refused betra::caparray -unit $value {*}$groups -name cap_e4] -unit "not a capacitance"
+    } -result 1
+}
+
+tcltest::test caparray-unit-zero {a unit of zero} -body {
+    names [refused betra::caparray -unit 0f {*}$groups -name cap_e5] -unit "greater than zero"
+} -result 1
+
+tcltest::test caparray-groups-odd-list {a group without its count} -body {
+    names [refused betra::caparray -unit 50f -groups {A 2 B} -name cap_e6] -groups "pairs"
+} -result 1
+
+tcltest::test caparray-groups-empty {no groups} -body {
+    names [refused betra::caparray -unit 50f -groups {} -name cap_e7] -groups "pairs"
+} -result 1
+
+tcltest::test caparray-groups-unbalanced-brace {a list that Tcl cannot read} -body {
+    names [refused betra::caparray -unit 50f -groups "\{A 2" -name cap_e8] -groups "pairs"
+} -result 1
+
+tcltest::test caparray-groups-count-zero {a group of no units} -body {
+    names [refused betra::caparray -unit 50f -groups {A 2 B 0} -name cap_e9] B "at least 1"
+} -result 1
+
+tcltest::test caparray-groups-count-garbled {a count such as 30x} -body {
+    names [refused betra::caparray -unit 50f -groups {A 30x B 20} -name cap_e10] 30x "whole number"
+} -result 1
+
+tcltest::test caparray-groups-name-garbled {a group name that starts with a digit} -body {
+    names [refused betra::caparray -unit 50f -groups {1A 2 B 2} -name cap_e11] 1A "letter"
+} -result 1
+
+tcltest::test caparray-groups-name-twice {one name twice, in other case} -body {
+    names [refused betra::caparray -unit 50f -groups {A 2 a 2} -name cap_e12] -groups "twice"
+} -result 1
+
+tcltest::test caparray-groups-name-reserved {the names of the plate and ring pins} -body {
+    list [names [refused betra::caparray -unit 50f -groups {bottom 2 B 2} -name cap_e13] bottom "taken"] \
+         [names [refused betra::caparray -unit 50f -groups {A 2 Dummy 2} -name cap_e14] Dummy "taken"]
+} -result {1 1}
+
+tcltest::test caparray-rows-do-not-fill {rows that the groups do not fill} -body {
+    names [refused betra::caparray -unit 50f -groups {A 3 B 4} -rows 2 -name cap_e15] "2 rows" "do not fill"
+} -result 1
+
+tcltest::test caparray-rows-zero {no rows} -body {
+    names [refused betra::caparray -unit 50f {*}$groups -rows 0 -name cap_e16] -rows "at least 1"
+} -result 1
+
+tcltest::test caparray-rows-garbled {rows that are not a whole number} -body {
+    names [refused betra::caparray -unit 50f {*}$groups -rows 2x -name cap_e17] -rows "not a whole number"
+} -result 1
+
+tcltest::test caparray-centroid-odd {odd counts on a grid without a centre unit} -body {
+    names [refused betra::caparray -unit 50f -groups {A 3 B 3} -centroid -name cap_e18] -centroid "no centre unit"
+} -result 1
+
+tcltest::test caparray-centroid-two-odd {two odd counts on a grid with one centre unit} -body {
+    names [refused betra::caparray -unit 50f -groups {A 3 B 3 C 3} -centroid -name cap_e19] \
+        -centroid "only one group"
+} -result 1
+
+tcltest::test caparray-unit-missing {the required -unit left out} -body {
+    names [refused betra::caparray {*}$groups -name cap_e20] -unit "required"
+} -result 1
+
+tcltest::test caparray-name-taken {a second cell of the same name} -body {
+    names [refused betra::caparray -unit 50f {*}$groups -name inv_min] inv_min "exists already"
+} -result 1
+
+tcltest::test caparray-default-name {the default name lists the groups} -body {
+    dict get [betra::caparray -unit 20f -groups {CA 3 CB 2}] name
+} -result caparray_ca3cb2
+
+tcltest::test caparray-default-rows {the grid is the squarest that the units fill} -body {
+    betra::caparray -unit 20f -groups {A 6 B 6} -name cap_grid_12
+    betra::caparray -unit 20f -groups {A 7} -name cap_grid_7
+    betra::caparray -unit 20f -groups {A 6 B 6} -rows 2 -name cap_grid_2
+    lmap cell {cap_grid_12 cap_grid_7 cap_grid_2} {cap_grid $cell}
+} -result {{3 4} {1 7} {2 6}}
+
+# ---------------------------------------------------------------------------
+# Capacitor array centroids
+# ---------------------------------------------------------------------------
+
+tcltest::test caparray-centroid-rows {whole rows of CA and CB share one centroid} -body {
+    betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring -name cap_c1
+    cap_spread cap_c1 {CA CB}
+} -result {0.000 30 20}
+
+tcltest::test caparray-centroid-mirrored {groups that fill no whole row are mirrored through the centre} -body {
+    betra::caparray -unit 20f -groups {A 1 B 4 C 4} -centroid -dummyring -name cap_c2
+    cap_spread cap_c2 {A B C}
+} -result {0.000 1 4 4}
+
+tcltest::test caparray-centroid-mixed-rows {six and four units in two rows of five} -body {
+    betra::caparray -unit 50f -groups {A 6 B 4} -centroid -rows 2 -name cap_c3
+    cap_spread cap_c3 {A B}
+} -result {0.000 6 4}
+
+tcltest::test caparray-centroid-either-order {the groups given in either order share a centroid} -body {
+    betra::caparray -unit 20f -groups {A 2 B 6} -centroid -name cap_order_ab
+    betra::caparray -unit 20f -groups {B 6 A 2} -centroid -name cap_order_ba
+    list [cap_spread cap_order_ab {A B}] [cap_spread cap_order_ba {A B}]
+} -result {{0.000 2 6} {0.000 2 6}}
+
+tcltest::test caparray-centroid-apart {without -centroid the groups lie apart} -body {
+    betra::caparray -unit 50f -groups {A 4 B 4} -dummyring -name cap_c4
+    lassign [cap_spread cap_c4 {A B}] spread a b
+    list [expr {$spread > 1.0}] $a $b
+} -result {1 4 4}
+
+tcltest::test caparray-dummies-shorted {every dummy has both plates on the ring's net} -body {
+    dict get [cap_centroids cap_c1] dummy
+} -match glob -result {* * 34}
+
+# ---------------------------------------------------------------------------
 # Pins
 # ---------------------------------------------------------------------------
 
@@ -431,7 +654,10 @@ foreach {case command nets} [list \
     pair_abba     {betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA}      [list {*}$pair_pins vss] \
     pair_abab_p   {betra::pair -type pmos -w 2.0 -l 0.3 -nf 4 -pattern ABAB -dummies 2} [list {*}$pair_pins vdd] \
     inv_guarded   {betra::guardring -cell inv_a1 -tap psub -name inv_guarded}     $inverter \
-    nmos_nwell    {betra::guardring -cell nmos_w1 -tap nwell -width 0.6 -name nmos_nwell} {a b ctl vss vdd}] {
+    nmos_nwell    {betra::guardring -cell nmos_w1 -tap nwell -width 0.6 -name nmos_nwell} {a b ctl vss vdd} \
+    caparray_ca30cb20 {betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring} {CA CB bottom dummy} \
+    caparray_a1b4c4 {betra::caparray -unit 20f -groups {A 1 B 4 C 4} -centroid -dummyring} {A B C bottom dummy} \
+    caparray_noring {betra::caparray -unit 50f -groups {A 6 B 4} -name caparray_noring} {A B bottom}] {
     tcltest::test pins-$case "every pin of $case lies on metal inside its bbox" -body {
         pin_faults [built {*}$command] $nets
     } -result {}

@@ -42,5 +42,12 @@ tcltest::test nokit-guardring {betra::guardring refuses nokit and draws nothing}
          [expr {[cellname list allcells] eq $before}]
 } -result {1 1 1}
 
+tcltest::test nokit-caparray {betra::caparray refuses nokit and draws nothing} -body {
+    set before [cellname list allcells]
+    set failed [catch {betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring} message]
+    list $failed [string match "*tech nokit is not supported*" $message] \
+         [expr {[cellname list allcells] eq $before}]
+} -result {1 1 1}
+
 tcltest::cleanupTests
 exit 0

@@ -17,8 +17,10 @@ namespace eval testrun {
         tests/ramp_study.test     tclsh
         tests/check_layout.test   tclsh
         tests/guard.test          tclsh
+        tests/dummies.test        tclsh
         tests/xcheck/pins.py      python
         tests/xcheck/guard.py     python
+        tests/xcheck/caparray.py  python
     }
 }
 

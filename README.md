@@ -7,11 +7,11 @@ wires them on Metal1 and Metal2, and labels every port on metal in the top cell.
 is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
 1.5, which is signed off after extraction at three corners and under mismatch.
 
-The inverter, the switch, the matched pair and the guard ring are built so far, with the
-guard-ring check tools/check_layout.tcl. ramp exists as a transistor-level schematic,
-design/ramp/ramp.spice, which signoff holds to every row of the specification as
-ROW/schematic. The capacitor array and the ramp layout follow, and every row of ramp stands
-open in signoff/pending until the extracted block meets it.
+All five primitives are built, with the guard-ring and dummy-ring checks of
+tools/check_layout.tcl. The showcase array caparray_ca30cb20 holds C_A and C_B of ramp.
+ramp exists as a transistor-level schematic, design/ramp/ramp.spice, which signoff holds to
+every row of the specification as ROW/schematic. The ramp layout follows, and every row of
+ramp stands open in signoff/pending until the extracted block meets it.
 
 ## 1. Tools
 
@@ -41,8 +41,8 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 |---|---|
 | `make` | Build all cells, then `signoff run` on both configurations and the sweep |
 | `make sweep` | Build the 60 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
-| `make check-layout` | The guard-ring check of tools/check_layout.tcl on the guarded showcase cell |
-| `make test` | tcltest suites in Magic and tclsh, the planted guard-ring copies, GDS cross-checks in KLayout Python |
+| `make check-layout` | tools/check_layout.tcl on the showcase cells: the guard ring of inv_guarded, the dummy rings of the capacitor arrays |
+| `make test` | tcltest suites in Magic and tclsh, the planted guard-ring and dummy-ring copies, GDS cross-checks in KLayout Python |
 | `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
 | `make lvs CONFIG=betra` | The same for LVS |
 | `make pex CONFIG=betra` | `signoff extract`, extracted netlists into build/extracted |
@@ -58,9 +58,8 @@ Magic is started with the kit's magicrc, and the library is sourced from the pro
     magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     % source betra/betra.tcl
 
-The five primitives are called as below. All but the capacitor array are built. The generated
-device cells are saved into a folder of their own, by default under TMPDIR, which
-`betra::celldir FOLDER` changes.
+The five primitives are called as below. The generated device cells are saved into a
+folder of their own, by default under TMPDIR, which `betra::celldir FOLDER` changes.
 
     betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_a1
     betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1
@@ -69,7 +68,8 @@ device cells are saved into a folder of their own, by default under TMPDIR, whic
     betra::guardring -cell ramp_core -tap psub
 
 Each primitive draws one cell and returns `{name CELL bbox {x0 y0 x1 y1} pins {NET {layer L
-box {x0 y0 x1 y1}} ...}}` in um. The bbox includes the implants that the GDS output grows
+box {x0 y0 x1 y1}} ...}}` in um, and the capacitor array adds the side of its unit as
+`unit`. The bbox includes the implants that the GDS output grows
 around taps. A bad option gives one error that names the option and the rule, and nothing
 is drawn. Every primitive refuses any tech but ihp-sg13g2. The cells, their options and
 their measured figures are described in doc/betra.md.

@@ -4,6 +4,8 @@
 
 Every primitive draws one Magic cell from the kit's device generators (sg13g2::sg13_lv_nmos
 and sg13_lv_pmos, with viasrc, viadrn and viagate at 0) and wires it on Metal1 and Metal2.
+The capacitor array is the exception. It draws sg13g2::cap_cmim units and wires them on
+Metal5, TopMetal1 and TopMetal2, above the transistors.
 A transistor is drawn as a row of fingers facing a midline. The NMOS row lies below the
 midline and the PMOS row above it. The gate contacts face the midline and are joined by a
 Metal1 bar. Drains drop through Via1 onto a Metal2 bar on the outer side of the row, and
@@ -95,7 +97,56 @@ nwell ring around tgate_w1 failed both NW.b1 in DRC and the open port vdd in LVS
 (`signoff run --only drc,lvs` of a scratch configuration holding that one cell), and such a
 ring is now refused. The default name is NAME_guard.
 
-### 2.5 Options
+### 2.5 Capacitor array
+
+`betra::caparray -unit V -groups {NAME COUNT ...} [-rows R] [-centroid] [-dummyring]
+[-name CELL]` draws groups of equal cap_cmim units in one grid. V is the value of one unit,
+with a SPICE scale factor (50f, 0.05p). The unit is square, and its side s solves
+C = C_area·s² + 4·C_perimeter·s with the area and perimeter capacitance that the library
+reads from the kit's ngspice models at the typical corner (cap_carea in cornerCAP.lib and
+CJSW of the model cmim_core, 1.5 fF/um² and 0.04 fF/um). The side is rounded to 10 nm so
+that the generator's centred unit stays on the grid, so 50 fF gives 5.72 um. The grid holds
+every unit of every group in R rows, by default in the squarest grid that the units fill
+(5 x 10 for 50 units). The result carries the side in um as `unit`, beside name, bbox and
+pins.
+
+Without -centroid the groups follow one another row by row from the bottom. With -centroid
+every group is symmetric about the centre of the grid, so every centroid lies on it. Where
+each count fills whole rows that can be mirrored, each row holds one group (CA, CB, CA, CB,
+CA for 30 and 20 units in 5 x 10). Otherwise the lower half of the grid is filled place by
+place with the group furthest behind its share, the error is diffused to the places still
+open so that the groups interleave, each place is mirrored through the centre, and a group
+of odd count takes the centre unit. Whole rows are preferred because each row's line then
+passes over its own units only, so every unit of every group sees the same wiring
+(section 8).
+
+The bottom plates of the active units lie on one Metal5 sheet. Each top plate rises through
+TopVia2 to a TopMetal2 line over its row, one line for each group in the row. The lines of
+the first, third and every odd-placed group of -groups leave to the left, the others to the
+right, and each ends through TopVia2 on a TopMetal1 trunk of its group beside the array. The
+sheet reaches as far beyond the outer units as it lies between two inner ones, so the edges
+of every top plate see the same bottom plate below them.
+
+With -dummyring a ring of dummy units surrounds the grid. Each dummy's top plate is tied by
+a TopMetal1 tab and a TopVia1 to the dummy's own Metal5, and the dummies' Metal5 forms a
+ring of its own, kept 0.6 um (M5.f, the spacing of wide Metal5) from the sheet. The dummies
+are therefore shorted and add no capacitance to any pin, and the outer units couple to the
+ring's net, not to bottom. The ring lies further out than the pitch by that spacing and the
+dummy's own Metal5 margin. The net dummy is meant to be tied to a quiet net such as VSS. The
+ports are given in the table below.
+
+| Port | Layer | Function |
+|---|---|---|
+| NAME of each group | TopMetal1 | Trunk joining the group's top plates |
+| bottom | Metal5 | Sheet under the active units, their common bottom plate |
+| dummy | Metal5 | Ring under the dummies, with -dummyring only |
+
+The default name is caparray_ followed by each name and count in lower case
+(caparray_ca30cb20). The kit's KLayout deck has no rule MIM.i (no Via4 within 0.81 um of
+a MIM), and the array uses no Via4, so the rule holds by construction.
+tools/check_layout.tcl checks it on the built arrays (section 9).
+
+### 2.6 Options
 
 The checks below are made before anything is drawn. A failing check gives one error that
 names the option and the rule.
@@ -113,6 +164,10 @@ names the option and the rule.
 | -tap | psub or nwell |
 | -cell | A cell in memory, and for -tap nwell one without n-well and without a vdd pin |
 | Ring width | At least one contact and its surround |
+| -unit | A capacitance with at most one SPICE factor and nothing after it, whose side lies between the generator's 2 um and 30 um |
+| -groups | Pairs of a name and a count. The name is a letter followed by letters, digits or _, neither bottom nor dummy, and given once in any case. The count is a whole number of at least 1 |
+| -rows | A whole number of at least 1 that the units fill |
+| -centroid | Every count even, or exactly one odd count on a grid with a centre unit |
 | -name | A letter followed by letters, digits or _, and no cell of that name yet |
 | Tech | ihp-sg13g2 only |
 
@@ -136,14 +191,20 @@ by that run.
 | pair_abba | `betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1` | 27.82 |
 | pair_abab_p | `betra::pair -type pmos -w 2.0 -l 0.3 -nf 4 -pattern ABAB -dummies 2` | 31.41 |
 | inv_guarded | `betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_core`, then `betra::guardring -cell inv_core -tap psub -name inv_guarded` | 19.57 |
+| caparray_ca30cb20 | `betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring` | 5279 |
+| caparray_a1b4c4 | `betra::caparray -unit 20f -groups {A 1 B 4 C 4} -centroid -dummyring` | 1746 |
 
 The size sweep of signoff/sweep.toml draws the inverter and the three switches at twelve
 sets of sizes, from the kit's minimum width to L = 1 um and four fingers, eight pairs from
 fingers of 0.15 um at L = 0.13 um to L = 1 um, with patterns AB, BA, ABBA, ABAB, AABB and
-BAAB and 0 to 3 dummies, and four rings, psub and nwell, 0.3 um to 1 um wide. That is 60
-cells. tools/sweep.tcl writes each cell's script and schematic from its name, and
-`make sweep` builds them and runs `signoff run signoff/sweep.toml --only drc,lvs,pex`, in
-which all 60 passed DRC, LVS and extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
+BAAB and 0 to 3 dummies, four rings, psub and nwell, 0.3 um to 1 um wide, and eight
+capacitor arrays. The arrays run from the kit's smallest unit (6.32 fF, 2 um square) to
+units of 1 pF, with one to three groups, in whole rows and in mirrored places, with and
+without -centroid and -dummyring. Each array's name states the unit's side worked by hand
+from the kit's model, and LVS holds the drawn units to it. That is 68 cells.
+tools/sweep.tcl writes each cell's script and schematic from its name, and `make sweep`
+builds them and runs `signoff run signoff/sweep.toml --only drc,lvs,pex`, in which all 68
+passed DRC, LVS and extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
 diffusion contacts within the Metal1 spacing of its gate contacts, which is why the gate
 bar meets the gate contacts from the midline side.
 
@@ -247,3 +308,88 @@ finds the same verdicts and the same contacts per side, 9, 9, 15 and 15 on the s
 The ring size that the check prints for inv_guarded, 3.170 x 6.000 um, is the extent of
 inv_core, 1.910 x 4.740 um, grown on each side by the 0.33 um clearance (the tap's spacing
 to an NMOS gate, the largest of the rules) and the 0.3 um ring.
+
+## 8. Capacitor array ratio and mismatch
+
+benches/caparray.sp drives one plate of each array at a time with 1 V of AC at 1 MHz and
+holds every other pin at AC ground through a 0 V source. Each capacitance is read from the
+charge that a source takes, and the charge that reaches no pin went to the substrate. The
+capacitance that sets the gain of ramp is the one between a group's plate and bottom,
+wiring between those two nets included. The table below gives the figures of
+caparray_ca30cb20 that `signoff run signoff/betra.toml` printed on the extracted cell.
+
+| Figure | tt, 1.2 V, 27 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, -40 °C | Unit |
+|---|---|---|---|---|
+| CA to bottom | 1521.58 | 1669.17 | 1374.04 | fF |
+| CB to bottom | 1014.47 | 1112.86 | 916.107 | fF |
+| CA/CB | 1.499877 | 1.499892 | 1.499868 | |
+| σ of CA/CB, 40 samples | 0.000805 | | | |
+| CA to CB | 28.46 | 28.46 | 28.46 | fF |
+| CA to substrate | 7.609 | 7.609 | 7.609 | fF |
+| CB to substrate | 2.878 | 2.878 | 2.878 | fF |
+| bottom to substrate | 18.54 | 18.54 | 18.54 | fF |
+
+The extraction gives its wiring capacitances as fixed values, so only the units follow the
+corners, by the kit's factors of 1.1 (cap_wcs) and 0.9 (cap_bcs). CA and CB couple by
+28.5 fF, across the boundaries of neighbouring rows and between their lines. In ramp this
+loads VOUT from the C_A plate and does not enter the gain. bottom, which is V_X in ramp,
+carries 18.5 fF to the substrate and 20.2 fF to dummy (the netlist's Cw7), 38.7 fF in all
+once dummy is tied to VSS. The same bench prints B/A and C/B
+of caparray_a1b4c4, 3.9942 and 1.0006 at tt.
+
+The ratio was compared once with the count ratio corrected by hand. A unit of 5.72 um
+holds 1.5·5.72² + 0.04·4·5.72 = 49.993 fF. The extracted netlist of the same run adds
+21.799 fF between CA and bottom and 14.616 fF between CB and bottom. CA is then
+30·49.993 + 21.799 = 1521.58 fF and CB is 20·49.993 + 14.616 = 1014.47 fF, and CA/CB is
+1.499877, the bench's figure to all its digits. The wiring adds 0.7266 fF to each unit of
+CA and 0.7308 fF to each unit of CB, which leaves the ratio 0.008 % under 1.5 and moves
+the output of ramp by 0.03 mV at V_IN = 0.25 V. Earlier draws of the array, extracted by
+signoff on a scratch configuration that was not kept, left the ratio 0.12 % to 0.17 % low.
+With both groups in every row, each group's line crossed the gaps between units once per
+row, which weighs more per unit in the smaller group. With a sheet that ended 0.6 um past
+the outer units, those units coupled less to bottom than the inner ones. Whole rows and a
+sheet that reaches a pitch past the outer units removed both. caparray_a1b4c4 cannot be
+drawn in whole rows, and its B/A stands 0.15 % under 4.
+
+The kit's mismatch model gives each cap_cmim a relative error of 1 %/sqrt(W·L/um²), the
+cap_carea_mm of capacitors_mod_mismatch.lib, which is 0.1748 % for the 5.72 um unit. The
+units of the extracted array are devices of their own and draw apart, so
+σ(CA)/CA = 0.1748 %·sqrt(30)·49.993/1521.58 = 0.0315 %, σ(CB)/CB = 0.0385 %, and σ of
+CA/CB is 1.4999·sqrt(0.0315² + 0.0385²) % = 0.000746. The 40-sample figure of 0.000805 is
+1.08 times that, and a σ from 40 samples lies within 0.85 and 1.23 times the true value
+nine times in ten. At V_IN = 0.25 V one σ moves the output of ramp by 0.20 mV. The ramp
+schematic writes C_A as one device with m=30, which draws one error for all 30 units.
+`signoff sim signoff/betra.toml caparray --corner tt --schematic` gives σ of CA/CB as
+0.00334 on the showcase schematic, 4.1 times the drawn array's, so the Monte Carlo of the
+ramp schematic overstates the mismatch of C_A against C_B.
+
+## 9. Dummy-ring check
+
+With CHECK=dummies, tools/check_layout.tcl reads the GDS, flattens the cell and finds its
+MIM units, each a group of touching mimcap and Vmim shapes. It joins Metal5, TopMetal1 and
+TopMetal2 into nets through TopVia1 and TopVia2, and gives each unit the net of its Vmim
+(top) and of the Metal5 under it (bottom). A unit whose top and bottom are one net is a
+dummy. A unit whose top plate joins nothing is untied, and every other unit is active. The
+active units of one bottom net form one array. Three lines are printed for each array.
+
+| Line | Passes when |
+|---|---|
+| dummy ring complete | Every active unit has a unit beside it on each of its eight sides |
+| dummy ring tied | The units around the array are all dummies, and all on one net |
+| mim via4 | No Via4 lies within 0.81 um of a MIM (MIM.i, read from the Magic tech) |
+
+A unit lies beside another where it overlaps it by half a side and its edge gap is at most
+the larger of one side and one and a half pitches less one side, the pitch being the
+array's own in that direction, or the other direction's where the array has one row or
+column. Routing sets the rows of caparray_a1b4c4 8 um apart for units of 3.6 um, which is
+why the reach follows the pitch. The check exits with status 1 on a failure. A missing
+layout, a cell not in it, a file that is no GDS, a tech without the layers and a cell
+without MIM each fail. tests/check_layout.test holds its cases on drawn rectangles, and
+tests/dummies.test builds the showcase arrays and two planted copies.
+tests/faults/dummies_missing.patch leaves the second dummy of the bottom row out, and the
+check fails "dummy ring complete" for the two active units beside it.
+tests/faults/dummies_untied.patch leaves out that dummy's TopVia1, and the check fails
+"dummy ring tied". An array drawn without -dummyring fails "dummy ring complete".
+tests/xcheck/caparray.py reads the same GDS files with KLayout Python and numpy.
+`make check-layout` runs the check on both showcase arrays.
+
