@@ -91,10 +91,8 @@ proc pin_faults {made nets} {
     return $faults
 }
 
-# Centroids of the gates of CELL by gate net, from Magic's extraction of
-# the flattened cell: {NET {x y} ...} in um. Each finger counts once, at
-# the lower left corner of its gate.
-proc gate_centroids {cell} {
+# The text of Magic's extraction of the flattened CELL.
+proc flat_extraction {cell} {
     global work
     set folder [file normalize [file join $work ext $cell]]
     file delete -force $folder
@@ -110,6 +108,14 @@ proc gate_centroids {cell} {
     set channel [open [file join $folder ${cell}_flat.ext]]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Centroids of the gates of CELL by gate net, from Magic's extraction of
+# the flattened cell: {NET {x y} ...} in um. Each finger counts once, at
+# the lower left corner of its gate.
+proc gate_centroids {cell} {
+    set text [flat_extraction $cell]
     set unit [expr {[betra::grid_nm] / 1000.0}]
     set sums [dict create]
     foreach line [split $text "\n"] {
@@ -142,21 +148,7 @@ proc centroid_offset {cell} {
 # each as {x y top bottom} with the place in um. The place is the corner
 # that the extraction gives, which lies at the same spot in every unit.
 proc cap_units {cell} {
-    global work
-    set folder [file normalize [file join $work ext $cell]]
-    file delete -force $folder
-    file mkdir $folder
-    load $cell
-    flatten ${cell}_flat
-    load ${cell}_flat
-    select top cell
-    set here [pwd]
-    cd $folder
-    extract all
-    cd $here
-    set channel [open [file join $folder ${cell}_flat.ext]]
-    set text [read $channel]
-    close $channel
+    set text [flat_extraction $cell]
     set unit [expr {[betra::grid_nm] / 1000.0}]
     set units {}
     foreach line [split $text "\n"] {

@@ -12,6 +12,8 @@ import xml.etree.ElementTree as tree
 import klayout.db as db
 import numpy as np
 
+from gdsfile import PROPERTIES, named_cell
+
 WORK       = os.environ.get("CAPARRAY_WORK", os.path.join("build", "test", "dummies"))
 METALS     = ("Metal5", "TopMetal1", "TopMetal2")
 PLATES     = ("MIM",) + METALS
@@ -150,18 +152,7 @@ def survey(layout, cell, layers):
 
 def survey_file(path, layers):
     """survey() of the cell named after the GDS file at PATH."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"{path} could not be read: {error}") from None
-    name = os.path.splitext(os.path.basename(path))[0]
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{path} holds no cell {name}")
-    return survey(layout, cell, layers)
+    return survey(*named_cell(path), layers)
 
 
 def centres(found):
@@ -567,10 +558,8 @@ def planted_cases(layers):
 
 def main():
     results = []
-    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                              "sg13g2.lyp")
     try:
-        layers = kit_layers(properties)
+        layers = kit_layers(PROPERTIES)
     except (OSError, ValueError, tree.ParseError) as error:
         results.append(("gds-caparray-kit-layers", ([str(error)], [])))
         layers = None
@@ -629,7 +618,7 @@ def main():
             results.append(("gds-caparray-missing-cell", refused(lambda: survey_file(stranger, layers))))
 
             shortened = os.path.join(scratch, "sg13g2.lyp")
-            document = tree.parse(properties)
+            document = tree.parse(PROPERTIES)
             for parent in list(document.getroot().iter()):
                 for entry in list(parent.findall("properties")):
                     if (entry.findtext("name") or "").startswith("TopVia2."):

@@ -11,6 +11,8 @@ import xml.etree.ElementTree as tree
 import klayout.db as db
 import numpy as np
 
+from gdsfile import PROPERTIES, named_cell
+
 WORK   = os.path.join("build", "test", "guard")
 LAYERS = ("Activ", "pSD", "NWell", "Cont", "GatPoly")
 SIDES  = ("bottom", "top", "left", "right")
@@ -75,18 +77,7 @@ def survey(layout, cell, layers):
 
 def survey_file(path, layers):
     """survey() of the cell named after the GDS file at PATH."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"{path} could not be read: {error}") from None
-    name = os.path.splitext(os.path.basename(path))[0]
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{path} holds no cell {name}")
-    return survey(layout, cell, layers)
+    return survey(*named_cell(path), layers)
 
 
 def bare(found):
@@ -188,10 +179,8 @@ def refused(call):
 
 def main():
     results = []
-    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                              "sg13g2.lyp")
     try:
-        layers = kit_layers(properties)
+        layers = kit_layers(PROPERTIES)
     except (OSError, ValueError, tree.ParseError) as error:
         results.append(("gds-guard-kit-layers", [str(error)]))
         layers = None
