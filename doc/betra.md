@@ -122,10 +122,12 @@ passes over its own units only, so every unit of every group sees the same wirin
 
 The bottom plates of the active units lie on one Metal5 sheet. Each top plate rises through
 TopVia2 to a TopMetal2 line over its row, one line for each group in the row. The lines of
-the first, third and every odd-placed group of -groups leave to the left, the others to the
-right, and each ends through TopVia2 on a TopMetal1 trunk of its group beside the array. The
+the first group of -groups leave to the left, those of the second to the right, and so on
+in turn, and each ends through TopVia2 on a TopMetal1 trunk of its group beside the array. The
 sheet reaches as far beyond the outer units as it lies between two inner ones, so the edges
-of every top plate see the same bottom plate below them.
+of every top plate see the same bottom plate below them. A row that holds two groups needs
+two lines, each 2 um wide and 2 um from the next (TM2.a, TM2.b), which sets such rows 8 um
+apart whatever the unit.
 
 With -dummyring a ring of dummy units surrounds the grid. Each dummy's top plate is tied by
 a TopMetal1 tab and a TopVia1 to the dummy's own Metal5, and the dummies' Metal5 forms a
