@@ -3,12 +3,13 @@
 Betra is a Magic Tcl library of layout primitives for the IHP SG13G2 1.2 V CMOS process.
 It draws inverters, switches, matched pairs, common-centroid MIM capacitor arrays and guard
 rings from the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), places and
-wires them on Metal1 and Metal2, and labels every port on metal in the top cell. The library
+wires them on Metal1 and Metal2, the capacitors on Metal5 and the two top metals, and labels
+every port on metal in the top cell. The library
 is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
 1.5, which is signed off after extraction at three corners and under mismatch.
 
 All five primitives are built, with the guard-ring and dummy-ring checks of
-tools/check_layout.tcl. The showcase array caparray_ca30cb20 holds C_A and C_B of ramp.
+tools/check_layout.tcl. The showcase array caparray_ca30cb20 draws C_A and C_B of ramp.
 ramp exists as a transistor-level schematic, design/ramp/ramp.spice, which signoff holds to
 every row of the specification as ROW/schematic. The ramp layout follows, and every row of
 ramp stands open in signoff/pending until the extracted block meets it.
