@@ -8,66 +8,14 @@ tcltest::configure -verbose {pass fail skip error}
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set work [file join build test dummies]
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+source [file join tests copies.tcl]
 
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
 
-# A copy of the library and the cell scripts in build/test/dummies/NAME,
-# with PATCH applied where given. Returns the copy's folder.
-proc variant {name {patch ""}} {
-    set folder [file join $::work $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy betra cells [file join $folder]
-    if {$patch ne ""} {
-        exec patch -p1 --batch --forward --quiet -d $folder -i [file join $::root $patch]
-    }
-    return $folder
-}
-
-# Build CELL in FOLDER. Returns its GDS.
-proc build {folder cell} {
-    set here [pwd]
-    cd $folder
-    set failed [catch {
-        exec env CELL=$cell GDS_DIR=gds magic -dnull -noconsole -rcfile $::magicrc betra/build.tcl 2>@1
-    } message]
-    cd $here
-    if {$failed && ![file exists [file join $folder gds $cell.gds]]} {
-        error "build of $cell in $folder failed: $message"
-    }
-    return [file join $folder gds $cell.gds]
-}
-
-# A cell script of one line in the cells folder of FOLDER.
-proc script {folder cell line} {
-    set channel [open [file join $folder cells $cell.tcl] w]
-    puts $channel $line
-    close $channel
-}
-
-# Run CHECK on CELL of LAYOUT. Returns {status lines}, the lines being those
-# that start with PASS or FAIL. With KEEP the lines are also written beside
-# the layout, as CELL.check.txt, for the GDS cross-check.
-proc check {layout cell {tech kit} {keep 0} {what dummies}} {
-    set magic [expr {$tech eq "kit" ? [list magic -dnull -noconsole -rcfile $::magicrc]
-                     : [list magic -dnull -noconsole -norcfile -T tests/cases/nokit.tech]}]
-    set status [catch {
-        exec env CHECK=$what LAYOUT=$layout CELL=$cell {*}$magic tools/check_layout.tcl 2>@1
-    } output]
-    set lines [lsearch -all -inline -regexp [split $output "\n"] {^(PASS|FAIL) }]
-    if {$keep} {
-        set channel [open [file join [file dirname $layout] $cell.check.txt] w]
-        puts $channel [join $lines "\n"]
-        close $channel
-    }
-    return [list $status $lines]
-}
-
-proc verdicts {lines} {
-    return [lmap line $lines {regsub {:.*} $line ""}]
+proc check {layout cell {tech kit} {keep 0}} {
+    run_check dummies $layout $cell $tech $keep
 }
 
 # ---------------------------------------------------------------------------
@@ -159,7 +107,7 @@ tcltest::test dummies-unreadable-layer {a tech without the MIM layers fails} -bo
 } -result {1 1}
 
 tcltest::test dummies-check-unknown {an unknown check fails} -body {
-    lassign [check $showcase caparray_ca30cb20 kit 0 ring] status lines
+    lassign [run_check ring $showcase caparray_ca30cb20] status lines
     list $status [string match "*CHECK=ring is not a check*" $lines]
 } -result {1 1}
 

@@ -213,7 +213,7 @@ def main():
 
         # agreement with check.txt
         for variant in judges:
-            listing = os.path.join(WORK, variant, "gds", "check.txt")
+            listing = os.path.join(WORK, variant, "gds", "inv_guarded.check.txt")
             results.append((f"gds-guard-{variant}-agrees", expect(
                 lambda: disagreements(survey_file(gds(variant), layers), read_answer(listing)),
                 lambda faults: "; ".join(faults))))
