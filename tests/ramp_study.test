@@ -364,6 +364,14 @@ tcltest::test study-condition-nokit {an unknown condition fails} -body {
     spicerun::condition nokit
 } -returnCodes error -result {unknown condition nokit}
 
+tcltest::test study-compare-missing {a comparison with a netlist that cannot be read fails before any run} -body {
+    ramp_study::compare_study [file join $cases nosuch.spice]
+} -returnCodes error -match glob -result {*nosuch.spice cannot be read}
+
+tcltest::test study-stress-label {a stress run whose label names no input fails} -body {
+    ramp_study::stress_report [dict create amp [list {} vdd [dict create tt {err_mv 1}] /nonexistent]]
+} -returnCodes error -result {run tt names no condition and input}
+
 foreach name {good garbled failed none off} {
     file delete -force [file join [tcltest::temporaryDirectory] log_$name]
 }

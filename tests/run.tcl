@@ -15,6 +15,7 @@ namespace eval testrun {
         tests/sweep.test          tclsh
         tests/leakage.test        tclsh
         tests/ramp_study.test     tclsh
+        tests/stress.test         tclsh
         tests/check_layout.test   tclsh
         tests/guard.test          tclsh
         tests/dummies.test        tclsh

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+source [file join [file dirname [file normalize [info script]]] stress.tcl]
 
 namespace eval ramp_study {
     variable root    $spicerun::root
@@ -659,7 +660,7 @@ proc ramp_study::check_study {vin} {
     variable netlist
     variable bench
     set extra {
-meas tran m_th when v(xdut.p1h)=0.6 fall=3
+meas tran m_th when v(xdut.xph.p1h)=0.6 fall=3
 meas tran m_vx_r find v(xdut.vx) at=$&m_th
 meas tran m_v1_r find v(xdut.a1in) at=$&m_th
 meas tran m_vl_r find v(xdut.ca_l) at=$&m_th
@@ -861,6 +862,242 @@ proc ramp_study::powerdown_study {} {
         [by_input $large ioff_ua] 5 uA
 }
 
+# amp, wake and off on the design and on another netlist, run by run
+proc ramp_study::compare_study {other} {
+    variable root
+    variable netlist
+    variable inputs
+    if {![file readable $other]} {
+        error "$other cannot be read"
+    }
+    set wake [file join $root benches wake.sp]
+    set off  [file join $root benches off.sp]
+    set entries {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+
+    set results [dict create]
+    foreach {name net} [list design [file join $root $netlist] other [file normalize $other]] {
+        set amp [amp_runs compare/${name}_amp $net $entries]
+        foreach figure {err_mv ripple_mv iavg_ua} {
+            dict set results $name amp_$figure [dict map {label figures} $amp {dict get $figures $figure}]
+        }
+        set first [amp_runs compare/${name}_wake $net $entries $wake err_mv]
+        dict set results $name wake_err_mv [dict map {label figures} $first {dict get $figures err_mv}]
+        set series [series_runs compare/${name}_off $off {tt ss ff ff_hot} $net ioff_ua 2]
+        dict set results $name off_ioff_ua [by_input $series ioff_ua]
+    }
+
+    puts "Design against [file normalize $other]: the design, the other netlist, other - design"
+    set largest [dict create]
+    foreach {figure digits unit} {amp_err_mv 4 mV amp_ripple_mv 4 mV amp_iavg_ua 3 uA wake_err_mv 4 mV off_ioff_ua 5 uA} {
+        puts $figure
+        dict set largest $figure [print_comparison [dict get $results design $figure] \
+            [dict get $results other $figure] $digits $unit]
+    }
+    return $largest
+}
+
+# Oxide and well voltages of every bootstrapped device, in steady
+# operation (amp, one period), through a power-down entered from operation
+# (wake) and after a power-up with EN low (powerup), at every condition
+# and input
+proc ramp_study::stress_study {{net ""}} {
+    variable root
+    variable netlist
+    if {$net eq ""} {
+        set net [file join $root $netlist]
+    }
+    return [stress_report [stress_runs $net]]
+}
+
+# Bench, window of the waveforms, and the end of the power-up ramp. Oxides
+# are not judged on the ramp, where the supply is below any threshold.
+proc ramp_study::stress_benches {} {
+    variable root
+    return [dict create \
+        amp     [list [file join $root benches amp.sp]           100e-9 150e-9 ""] \
+        wake    [list [file join $root benches wake.sp]          100e-9 400e-9 ""] \
+        powerup [list [file join $root benches study powerup.sp] 0      400e-9 200e-9]]
+}
+
+# Runs each bench with a waveform dump of every node of the bootstrapped
+# devices. Returns a dict bench -> {devices supply results folder}.
+proc ramp_study::stress_runs {net {simulate 1}} {
+    variable root
+    variable inputs
+    variable build
+    set text [spicerun::read_file $net]
+    set entries {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+
+    set runs [dict create]
+    dict for {name setting} [stress_benches] {
+        lassign $setting bench from to ramp
+        set bench_text [spicerun::read_file $bench]
+        set devices [stress::devices $text $bench_text]
+        set supply [stress::block_vector VDD [lindex [stress::subckt $text ramp] 0] \
+            [stress::bench_nodes $bench_text ramp]]
+        set vectors [lsort -unique [concat $supply {*}[lmap device $devices {lindex $device 2}]]]
+        set dump "set wr_singlescale\nset wr_vecnames\nwrdata stress.txt [join [lmap vector $vectors {string cat v( $vector )}]]\n"
+        set names err_mv
+
+        # Second reading of one device's gate-drain voltage, by ngspice
+        set check [lsearch -inline -index 0 $devices XSO]
+        if {$name eq "amp" && $check ne ""} {
+            lassign [lindex $check 2] drain gate
+            append dump "let stress_gd = abs(v($gate) - v($drain))\n"
+            append dump "meas tran stress_gd_max max stress_gd from=$from to=$to\n"
+            append dump "let check_gd_v = stress_gd_max\nprint check_gd_v\n"
+            set names {err_mv check_gd_v}
+        }
+
+        if {$name eq "powerup"} {
+            lappend names {*}[power_down_levels]
+        }
+
+        set folder [file join $root $build stress $name]
+        if {$simulate} {
+            set at [string last ".endc" $bench_text]
+            if {$at < 0} {
+                error "[file tail $bench] has no .endc"
+            }
+            write_file $folder.sp [string replace $bench_text $at $at+4 "$dump.endc"]
+            set results [amp_runs stress/$name $net $entries $folder.sp $names]
+        } else {
+            set results [dict create]
+            foreach entry $entries {
+                set label [lindex $entry 0]
+                dict set results $label [spicerun::figures [file join $folder $label] $names]
+            }
+        }
+        dict set runs $name [list $devices $supply $results $folder]
+    }
+    return $runs
+}
+
+# Levels that benches/study/powerup.sp reads before EN rises
+proc ramp_study::power_down_levels {} {
+    return {level_vx_mv level_vout_mv level_ca_mv level_a1in_v level_va_v level_a2_v
+        level_vbp_v level_vbn_v level_plate_v level_gate_v}
+}
+
+# Prints the worst of every device per condition and returns whether no
+# oxide held more than VDD for longer than an edge
+proc ramp_study::stress_report {runs} {
+    set totals [dict create]
+    set benches [dict create]
+    set checks [dict create]
+    set wells [dict create]
+    set errors [dict create]
+    dict for {name run} $runs {
+        lassign $run devices supply results folder
+        lassign [dict get [stress_benches] $name] bench from to ramp
+        dict for {label figures} $results {
+            if {![regexp {^(.*)_[-+]?[0-9.]+$} $label -> condition]} {
+                error "run $label names no condition and input"
+            }
+            dict set errors $condition $name $label [dict get $figures err_mv]
+            set table [stress::waveforms [file join $folder $label stress.txt]]
+            set windows [list $name [list $from $to]]
+            if {$ramp ne ""} {
+                set windows [list ${name}_ramp [list $from $ramp] $name [list $ramp $to]]
+            }
+            foreach {part span} $windows {
+                set result [stress::device_stress [stress::window $table {*}$span] $devices $supply]
+                if {[dict exists $figures check_gd_v]} {
+                    set second [dict get $figures check_gd_v]
+                    set difference [expr {abs([dict get $result XSO gd] - $second)}]
+                    if {![dict exists $checks $condition] || $difference > [lindex [dict get $checks $condition] 2]} {
+                        dict set checks $condition [list [dict get $result XSO gd] $second $difference $label]
+                    }
+                }
+                if {$part eq $name} {
+                    dict set totals $condition [stress::merge \
+                        [expr {[dict exists $totals $condition] ? [dict get $totals $condition] : {}}] \
+                        $result "$name $label"]
+                    dict set benches $condition $name [stress::merge \
+                        [expr {[dict exists $benches $condition $name] ? [dict get $benches $condition $name] : {}}] \
+                        [dict filter $result script {device figures} {expr {[string first . $device] < 0}}] $label]
+                }
+                dict for {device device_figures} $result {
+                    if {[dict exists $device_figures fwd]} {
+                        set value [dict get $device_figures fwd]
+                        if {![dict exists $wells $condition $part $device]
+                                || $value > [lindex [dict get $wells $condition $part $device] 0]} {
+                            dict set wells $condition $part $device \
+                                [list $value [dict get $device_figures fwd_supply]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    set failed 0
+    dict for {condition total} $totals {
+        puts "$condition: largest |Vgd|, |Vgs|, |Vds| in V and longest time over VDD + [expr {$stress::margin * 1000}] mV in ns"
+        dict for {label figures} $total {
+            puts [format "  %-12s %6.3f %6.3f %6.3f %7.3f  %s" $label [dict get $figures gd] \
+                [dict get $figures gs] [dict get $figures ds] \
+                [expr {[dict get $figures longest] * 1e9}] [dict get $figures run]]
+        }
+        set over [stress::over $total]
+        puts "  over for longer than [expr {$stress::edge * 1e9}] ns: [expr {[llength $over] ? [join $over {, }] : {none}}]"
+        puts "$condition: the boosted switches by bench, largest |Vgd| and |Vgs| in V and time over in ns"
+        dict for {name switches} [dict get $benches $condition] {
+            set line [format "  %-12s" $name]
+            dict for {label figures} $switches {
+                append line [format " %s %.3f %.3f %.3f" $label [dict get $figures gd] \
+                    [dict get $figures gs] [expr {[dict get $figures longest] * 1e9}]]
+            }
+            puts $line
+        }
+        if {[llength $over]} {
+            set failed 1
+        }
+        puts "$condition: largest forward bias of a floating n-well in V, and VDD then"
+        dict for {part devices} [dict get $wells $condition] {
+            set line [format "  %-12s" $part]
+            dict for {device value} $devices {
+                append line [format " %s %.3f (%.2f)" $device {*}$value]
+            }
+            puts $line
+        }
+        if {[dict exists $checks $condition]} {
+            puts [format "%s: XSO's largest |Vgd| in amp, here %.4f V and by ngspice's meas %.4f V, differing by at most %.4f V (%s)" \
+                $condition {*}[dict get $checks $condition]]
+        }
+        if {[dict exists $runs powerup]} {
+            puts "$condition: levels after a power-up with EN low, least and greatest of five inputs"
+            set results [lindex [dict get $runs powerup] 2]
+            set line ""
+            foreach level [power_down_levels] {
+                set values [lmap label [dict keys $results] {
+                    if {![string match ${condition}_* $label]
+                            || ![regexp "^${condition}_\[-+\]?\[0-9.\]+\$" $label]} continue
+                    dict get $results $label $level
+                }]
+                append line [format " %s %.3f %.3f" [string range $level 6 end] \
+                    [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+            }
+            puts " $line"
+        }
+        puts "$condition: err_mv, worst of five inputs"
+        dict for {name values} [dict get $errors $condition] {
+            puts [format "  %-12s %.3f" $name [tcl::mathfunc::max {*}[dict values $values]]]
+        }
+    }
+    return [expr {!$failed}]
+}
+
 # Sizing alternatives, each a set of netlist lines replaced
 proc ramp_study::alternatives {} {
     return [dict create \
@@ -910,24 +1147,24 @@ proc ramp_study::alternatives {} {
         }]
 }
 
-# Power-down held for long: the lift of the bootstrapped gates over ten
-# periods at ff_hot, and the levels that a power-down settles to, with and
-# without the static holds. Also the off bench's step limit against amp's.
+# Power-down held for long: the state of the bootstraps over ten periods
+# at ff_hot, and the levels that a power-down settles to, with and without
+# the static holds. Also the off bench's step limit against amp's.
 proc ramp_study::hold_study {} {
     variable root
     variable netlist
     set net [file join $root $netlist]
     set off [file join $root benches off.sp]
 
-    set path [file join $root build study ramp hold off_gate.sp]
+    set path [file join $root build study ramp hold off_boot.sp]
     write_file $path [moved $off {
         "print ioff_ua"
-        "print ioff_ua\nmeas tran gate_first find v(xdut.gx) at=328n\nmeas tran gate_last find v(xdut.gx) at=828n\nmeas tran supply find v(vdd) at=328n\nlet droop_mv_us = (gate_first - gate_last) * 1000 / 0.5\nlet lift_v = gate_first - supply\nprint droop_mv_us lift_v"
+        "print ioff_ua\nlet fwd = v(vdd) - min(min(v(xdut.xbca.t), v(xdut.xbx.t)), v(xdut.xbo.t))\nlet gates = max(max(v(xdut.gca), v(xdut.gx)), v(xdut.go))\nmeas tran fwd_max max fwd from=328n to=828n\nmeas tran gate_max max gates from=328n to=828n\nlet fwd_v = fwd_max\nlet gate_v = gate_max\nprint fwd_v gate_v"
     }]
-    set gate [dict get [series_runs hold/droop $path ff_hot $net {droop_mv_us lift_v} 2] ff_hot]
-    puts [format "V_X reset's gate at ff_hot, 328 ns after EN falls: %.3f and %.3f V over VDD" \
-        {*}[dict get $gate lift_v]]
-    puts [format "Its fall from 328 ns to 828 ns: %.1f and %.1f mV/us" {*}[dict get $gate droop_mv_us]]
+    set boot [dict get [series_runs hold/boot $path ff_hot $net {fwd_v gate_v} 2] ff_hot]
+    puts [format "Bootstraps at ff_hot from 328 ns to 828 ns: VDD above the boosted plates by at most %.4f and %.4f V" \
+        {*}[dict get $boot fwd_v]]
+    puts [format "  their gates at most %.4f and %.4f V" {*}[dict get $boot gate_v]]
 
     # The bench's step limit of 0.2 ns against the 50 ps of amp
     set path [file join $root build study ramp hold off_fine.sp]
@@ -1113,7 +1350,7 @@ proc ramp_study::main {arguments} {
     variable netlist
     set usage "usage: ramp_study.tcl corners | band ?ALTERNATIVE? | mc CONDITION SAMPLES | trips SAMPLES |\
         offset SIGMA_MV | check VIN | warmup | powerdown | hold | wakesizes | fast | times FOLDER |\
-        variants"
+        variants | compare NETLIST | stress ?NETLIST?"
     set command [lindex $arguments 0]
     switch -- $command {
         corners {
@@ -1180,6 +1417,19 @@ proc ramp_study::main {arguments} {
         }
         variants {
             variants_study
+            return 0
+        }
+        stress {
+            if {[llength $arguments] > 2} {
+                error $usage
+            }
+            return [expr {[stress_study [lindex $arguments 1]] ? 0 : 1}]
+        }
+        compare {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            compare_study [lindex $arguments 1]
             return 0
         }
         times {

@@ -4,8 +4,7 @@
 * ---------------------------------------------------------------------------
 
 * The operating point is the state that a long power-down settles to, with
-* no charge left on any bootstrap capacitor. The shunts are those of the
-* benches.
+* every bootstrap precharged and off. The shunts are those of the benches.
 
 .param vcm = 0.6
 

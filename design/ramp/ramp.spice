@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Phase logic cells
+* Gates of the phase logic
 * ---------------------------------------------------------------------------
 
 .subckt ramp_inv in out vdd vss
@@ -46,6 +46,51 @@ XMNB out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends
 
 * ---------------------------------------------------------------------------
+* Phase logic
+* ---------------------------------------------------------------------------
+
+* P2 inside waits for the last copy of P1 to fall, and P1 inside for P2 to
+* fall. The copies of P1 fall in order: p1x (V_X reset), p1a (auto-zero),
+* p1h (C2 and C3 holds), p1v (VIN and VOUT).
+.subckt ramp_phase EN P1 P2 enb p1a p1ab p1vb p1vd p2i p2b ser serb
++ xon xonb oon oonb con conb hon honb VDD VSS
+XENB  EN   enb        VDD VSS ramp_inv
+XP2N  P2   EN   p1vb p2ib VDD VSS ramp_nand3
+XP2I  p2ib p2i        VDD VSS ramp_drv
+XP2B  p2i  p2b        VDD VSS ramp_drv
+XP1N  P1   EN   p2ib p1xb VDD VSS ramp_nand3
+XP1X  p1xb p1x        VDD VSS ramp_drv
+XD1   p1x  d1         VDD VSS ramp_dly
+XD2   d1   p1a        VDD VSS ramp_dly
+XP1AB p1a  p1ab       VDD VSS ramp_drv
+XD3   p1a  d3         VDD VSS ramp_dly
+XD4   d3   p1h        VDD VSS ramp_dly
+XP1HB p1h  p1hb       VDD VSS ramp_drv
+XD5   p1h  d5         VDD VSS ramp_dly
+XD6   d5   p1v        VDD VSS ramp_dly
+XP1VB p1v  p1vb       VDD VSS ramp_drv
+XP1VD p1vb p1vd       VDD VSS ramp_drv
+XSER  p1x  enb  ser   VDD VSS ramp_nor2
+XSERB ser  serb       VDD VSS ramp_drv
+
+* Bootstrap drives. They follow the gated phases, so EN low leaves every
+* bootstrap precharged and off. A bootstrap left on through a power-up was
+* never precharged, and at the first EN rise its boosted plate fell far
+* enough below VDD to forward-bias the precharge PMOS into its n-well.
+XXON  p1xb xon        VDD VSS ramp_drv
+XXONB xon  xonb       VDD VSS ramp_drv
+XOON  p1vb oon        VDD VSS ramp_drv
+XOONB oon  oonb       VDD VSS ramp_drv
+XCON  p2ib con        VDD VSS ramp_drv
+XCONB con  conb       VDD VSS ramp_drv
+
+* EN low closes the C2 and C3 holds, so A2's inputs follow V_A, which A1
+* pulls to VDD
+XHON  p1hb EN   hon   VDD VSS ramp_nand2
+XHONB hon  honb       VDD VSS ramp_drv
+.ends
+
+* ---------------------------------------------------------------------------
 * Bootstrap
 * ---------------------------------------------------------------------------
 
@@ -70,39 +115,9 @@ XCB  t   b   cap_cmim w=5.72u l=5.72u m=2
 
 .subckt ramp VDD VSS EN P1 P2 VIN VCM VOUT
 
-* Phases. P2 inside waits for the last copy of P1 to fall, and P1 inside
-* for P2 to fall. The copies of P1 fall in order: p1x (V_X reset), p1a
-* (auto-zero), p1h (C2 and C3 holds), p1v (VIN and VOUT).
-XENB  EN   enb        VDD VSS ramp_inv
-XP2N  P2   EN   p1vb p2ib VDD VSS ramp_nand3
-XP2I  p2ib p2i        VDD VSS ramp_drv
-XP2B  p2i  p2b        VDD VSS ramp_drv
-XP1N  P1   EN   p2ib p1xb VDD VSS ramp_nand3
-XP1X  p1xb p1x        VDD VSS ramp_drv
-XD1   p1x  d1         VDD VSS ramp_dly
-XD2   d1   p1a        VDD VSS ramp_dly
-XP1AB p1a  p1ab       VDD VSS ramp_drv
-XD3   p1a  d3         VDD VSS ramp_dly
-XD4   d3   p1h        VDD VSS ramp_dly
-XP1HB p1h  p1hb       VDD VSS ramp_drv
-XD5   p1h  d5         VDD VSS ramp_dly
-XD6   d5   p1v        VDD VSS ramp_dly
-XP1VB p1v  p1vb       VDD VSS ramp_drv
-XP1VD p1vb p1vd       VDD VSS ramp_drv
-XSER  p1x  enb  ser   VDD VSS ramp_nor2
-XSERB ser  serb       VDD VSS ramp_drv
-
-* Power-down. EN low closes the V_X and VOUT resets, the C_A plate switch
-* and the C2 and C3 holds, so C_A and C_B hold no charge and A2's inputs
-* follow V_A, which A1 pulls to VDD.
-XXON  p1xb EN   xon   VDD VSS ramp_nand2
-XXONB xon  xonb       VDD VSS ramp_drv
-XOON  p1vb EN   oon   VDD VSS ramp_nand2
-XOONB oon  oonb       VDD VSS ramp_drv
-XCON  p2ib EN   con   VDD VSS ramp_nand2
-XCONB con  conb       VDD VSS ramp_drv
-XHON  p1hb EN   hon   VDD VSS ramp_nand2
-XHONB hon  honb       VDD VSS ramp_drv
+* Phases, copies and power-down gates
+XPH EN P1 P2 enb p1a p1ab p1vb p1vd p2i p2b ser serb
++ xon xonb oon oonb con conb hon honb VDD VSS ramp_phase
 
 * VIN switch
 XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=40u l=0.13u ng=20
@@ -112,16 +127,19 @@ XSIP ca_l p1vb VIN VDD sg13_lv_pmos w=40u l=0.13u ng=20
 XBCA con conb gca VCM VDD VSS ramp_boot
 XSCA ca_l gca VCM VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
-* V_X and VOUT resets, bootstrapped, with a half-size dummy at V_X
+* V_X and VOUT resets, bootstrapped, with a half-size dummy at V_X. VOUT
+* can start P1 0.375 V below VCM, and a gate boosted at once to VCM + VDD
+* held more than VDD from gate to drain for 0.3 ns to 0.9 ns. The VOUT
+* reset's gate is therefore fed through XRO, about 26 kohm, so it climbs
+* no faster than VOUT comes up, and its bootstrap drives less charge.
 XBX  xon xonb gx VCM VDD VSS ramp_boot
 XSX  vx   gx  VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XSXD vx   xonb vx VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBO  oon oonb go VCM VDD VSS ramp_boot
-XSO  VOUT go  VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRO  go   gos VSS rppd w=0.5u l=50u b=0 m=1
+XSO  VOUT gos VCM VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
-* Static holds at VCM in power-down. The bootstrapped gates lose their lift
-* by leakage within about 10 us at fast MOS and 85 C, and these tgates
-* keep V_X, VOUT and the C_A plate at VCM however long EN stays low.
+* Holds at VCM in power-down, while every bootstrap is off
 XPXN vx   enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPXP vx   EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPON VOUT enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1

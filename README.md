@@ -51,6 +51,8 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | `make lock` | Copy the locked limits from ../shared/lock for a developer (CI never calls it) |
 | `make spec CONFIG=ramp CORNER=all` | The ramp benches on the schematic, at every corner and at the crossing rows |
 | `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, described in doc/studies.md |
+| `tclsh tools/ramp_study.tcl stress` | Oxide voltages and n-well bias of every bootstrapped device, at each condition |
+| `tclsh tools/ramp_study.tcl compare NETLIST` | amp, wake and off on the schematic and on another netlist, run by run |
 
 ## 3. Using the library
 
