@@ -42,15 +42,13 @@ now and on the extracted block in the ramp layout part.
      - At ss, 1.08 V and 85 °C with vin = +0.25 V, a minimum-width MCN or MCP
        outlasts the 25 ns amplify phase, and rows 1 and 3 miss by tens of mV.
      - high
-     - Sizing step 1 sets the MCN and MCP width for a ramp time of at most
-       10 ns at ss, then L (ring-amplifier report, section 3.3). rings.tcl
-       prints it.
+     - Sizing step 1 sets the MCN and MCP width for a ramp time of at most 10 ns at ss,
+       then L (ring-amplifier report, section 3.3). rings.tcl prints it.
      - A test of ``tools/size.tcl``, and the amp bench at ss (2.50 mV). Open
        with ``sizing:tool`` and ``ramp:spec:out_err``.
    * - R3, dead-zone centre tied to VCM
-     - With C2 and C3 reset to VCM -/+ V_OS the dead zone centres on
-       trip2 - VCM, and the trip shift at ss and 1.08 V alone uses most of
-       row 1.
+     - With C2 and C3 reset to VCM -/+ V_OS the dead zone centres on trip2 - VCM, and
+       the trip shift at ss and 1.08 V alone uses most of row 1.
      - high
      - C2 and C3 are held at V_A in P1 and offset by switched capacitors in
        P2, so the centre tracks trip2 - trip1. A2 is not auto-zeroed.
@@ -86,13 +84,11 @@ now and on the extracted block in the ramp layout part.
      - high
      - Sizing step 2 holds the VIN and C_A plate switches to 2.3 kΩ and the
        VOUT reset to 2.8 kΩ, at the worse of ss at 85 °C and at -40 °C.
-     - Rows tgate_w20_ron and tgate_w40_ron, and tgate_w40 at 1.71 kΩ cold
-       (Betra primitives datasheet, section 4). ``sizing:tool``,
-       ``crossings:runs``.
+     - Rows tgate_w20_ron and tgate_w40_ron, and tgate_w40 at 1.71 kΩ cold (Betra
+       primitives datasheet, section 4). ``sizing:tool``, ``crossings:runs``.
    * - R8, crossing runs missing
-     - No bench was run at the crossings that the locked corners leave out,
-       such as slow and cold, fast and hot at low supply, or passives against
-       transistors.
+     - No bench was run at the crossings that the locked corners leave out, such as slow
+       and cold, fast and hot at low supply, or passives against transistors.
      - medium
      - ``make crossings``, outside CI, runs each block's shortest bench there,
        and a failing crossing becomes a row or a pending row.
@@ -209,9 +205,8 @@ and ``tools/ramp_study.tcl``.
      - With σ of A2's trip near 10 mV and an output error of V_OS/7, no V_OS
        both settles at the crossing and meets row 1.
      - high
-     - A1 and A2 at L = 0.2 µm track in trip, A2 is 0.9/3 µm and two minimum
-       offset units in series set the dead zone. σ of trip2 - trip1 is 5.6 mV
-       at tt.
+     - A1 and A2 at L = 0.2 µm track in trip, A2 is 0.9/3 µm and two minimum offset
+       units in series set the dead zone. σ of trip2 - trip1 is 5.6 mV at tt.
      - 40 mismatch samples at tt and the crossing (Betra studies, section
        2.5). Open with ``ramp:spec:out_err_mc`` and ``ramp:spec:ripple_mc``.
    * - V3, an offset made from VDD
@@ -220,9 +215,8 @@ and ``tools/ramp_study.tcl``.
      - high
      - The offset capacitors switch between VSS and VCM, so V_OS is a ratio
        of capacitors times VCM.
-     - The schematic (``XOTN`` to ``XOBP``) and
-       ``tclsh tools/ramp_study.tcl offset``. V_OS per corner is open with
-       ``sizing:tool``.
+     - The schematic (``XOTN`` to ``XOBP``) and ``tclsh tools/ramp_study.tcl offset``.
+       V_OS per corner is open with ``sizing:tool``.
    * - V4, VCM and A2's hold left out of the current budget
      - Row 4 counts the magnitude of mean I(VCM), about 16.5 µA at
        vin = 0.25 V, and A2 held at its trip in P1 fights the clamps.
@@ -327,9 +321,8 @@ project command is named.
      - With EN low the V_X and VOUT resets, the C_A switch and the holds are
        open, so V_X, VOUT, the C_A plate and A2's inputs float.
      - low
-     - In power-down the bootstraps stay precharged and off and only the 1 µm
-       tgates hold V_X, VOUT and the C_A plate at VCM. A NAND2 closes the C2
-       and C3 holds.
+     - In power-down the bootstraps stay precharged and off and only the 1 µm tgates
+       hold V_X, VOUT and the C_A plate at VCM. A NAND2 closes the C2 and C3 holds.
      - Betra studies, section 2.8, and finding D1.
    * - F9, VCM's source impedance
      - The bench drives VCM ideally, and about 140 Ω of source impedance at
@@ -387,9 +380,8 @@ section 8).
        on each array.
      - The line "mim via4" of ``make check-layout``, with ``drc:mim_i``.
    * - C4, array area over its estimate
-     - The plan estimated about 4300 µm² with the ring. caparray_ca30cb20
-       takes 5279 µm², its ring a wide-metal spacing past the pitch and the
-       trunks beside it.
+     - The plan estimated about 4300 µm² with the ring. caparray_ca30cb20 takes 5279
+       µm², its ring a wide-metal spacing past the pitch and the trunks beside it.
      - low
      - None. Row 6 allows 20000 µm² for the whole block.
      - ``ramp:spec:area`` with the ramp layout.

@@ -1025,7 +1025,7 @@ proc ramp_study::stress_report {runs} {
                         $result "$name $label"]
                     dict set benches $condition $name [stress::merge \
                         [expr {[dict exists $benches $condition $name] ? [dict get $benches $condition $name] : {}}] \
-                        [dict filter $result script {device figures} {expr {[string first . $device] < 0}}] $label]
+                        [dict filter $result script {candidate candidate_figures} {expr {[string first . $candidate] < 0}}] $label]
                 }
                 dict for {device device_figures} $result {
                     if {[dict exists $device_figures fwd]} {
