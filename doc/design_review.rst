@@ -44,7 +44,7 @@ now and on the extracted block in the ramp layout part.
      - high
      - Sizing step 1 sets the MCN and MCP width for a ramp time of at most 10 ns at ss,
        then L (ring-amplifier report, section 3.3). rings.tcl prints it.
-     - A test of ``tools/size.tcl``, and the amp bench at ss (2.50 mV). Open
+     - A test of ``tools/size.tcl``, and the amp bench at ss (2.33 mV). Open
        with ``sizing:tool`` and ``ramp:spec:out_err``.
    * - R3, dead-zone centre tied to VCM
      - With C2 and C3 reset to VCM -/+ V_OS the dead zone centres on trip2 - VCM, and
@@ -68,7 +68,7 @@ now and on the extracted block in the ramp layout part.
      - high
      - The budget is stated at ff (Betra architecture, section 3.5), and
        ``tools/size.tcl`` prints each class-A current at the three corners.
-     - The iavg row, 177.3 µA at ff on the schematic. Open with
+     - The iavg row, 177.5 µA at ff on the schematic. Open with
        ``sizing:tool`` and ``ramp:spec:iavg``.
    * - R6, phases kept switching in power-down
      - EN gated only the complements of P1 and P2, so C_A pumped several times
@@ -76,7 +76,7 @@ now and on the extracted block in the ramp layout part.
      - high
      - EN gates P1 and P2 inside the block, the VIN switch opens and V_X and
        VOUT are held at VCM. The off bench runs at vin = -0.25 V and +0.25 V.
-     - The off bench, at most 0.172 µA (ioff_ff_hot). Open with
+     - The off bench, at most 0.188 µA (ioff_ff_hot). Open with
        ``ramp:spec:ioff`` and ``ramp:spec:ioff_ff_hot``.
    * - R7, reset switches slow at 1.08 V
      - At ss and 1.08 V a 1 µm tgate at 0.6 V is several times more resistive
@@ -165,7 +165,7 @@ table below.
      - high
      - Rows ioff_ff_hot (off bench, ff, 85 °C) and wake_ss_cold (wake bench,
        ss, -40 °C) of ``signoff/ramp.toml`` gate CI once the block is built.
-     - Met on the schematic, 0.172 µA and 2.81 mV. Open with
+     - Met on the schematic, 0.188 µA and 2.61 mV. Open with
        ``ramp:spec:ioff_ff_hot`` and ``ramp:spec:wake_ss_cold``.
    * - S2, power-down benches start from their end state
      - The decks started with EN low, so a floating node such as V_BP that
@@ -173,7 +173,7 @@ table below.
      - high
      - Both decks run two periods with EN high and take EN low early in P2,
        while VOUT slews, before 200 ns of power-down.
-     - ``tclsh tools/ramp_study.tcl powerdown``, within 0.0033 mV at 2 µs
+     - ``tclsh tools/ramp_study.tcl powerdown``, within 0.25 mV at 2 µs
        (Betra studies, section 2.9). ``ramp:spec:wake``, ``ramp:spec:ioff``.
 
 
@@ -197,9 +197,9 @@ and ``tools/ramp_study.tcl``.
      - C_A is empty after power-down, and with 2.3 kΩ and 2.8 kΩ in series at
        ss, 1.08 V and -40 °C, 12.5 % of C_A·vin remains after 23 ns.
      - high
-     - Bootstrapped V_X and VOUT resets (4 µm, 2 µm) and a 40 µm VIN tgate
+     - Bootstrapped V_X and VOUT resets (4 µm, 6 µm) and a 40 µm VIN tgate
        bring the series time constant at the crossing to about 3.2 ns.
-     - Wake at most 2.90 mV, and ``tclsh tools/ramp_study.tcl wakesizes``.
+     - Wake at most 2.74 mV, and ``tclsh tools/ramp_study.tcl wakesizes``.
        Open with ``ramp:spec:wake`` and ``ramp:spec:wake_ss_cold``.
    * - V2, the offset window shut by A2's mismatch
      - With σ of A2's trip near 10 mV and an output error of V_OS/7, no V_OS
@@ -223,7 +223,7 @@ and ``tools/ramp_study.tcl``.
      - medium
      - A2's series devices conduct from the fall of the earliest copy of P1 to
        the end of P2, and 1 kΩ per side caps A1's current at ff.
-     - iavg, 177.3 µA at ff, hand check in Betra studies, section 2.6. Open
+     - iavg, 177.5 µA at ff, hand check in Betra studies, section 2.6. Open
        with ``ramp:spec:iavg``.
    * - V5, no room in CI for slow runs at -40 °C
      - Probe runs at -40 °C took up to 109 s where their neighbours took
@@ -247,8 +247,8 @@ and ``tools/ramp_study.tcl``.
      - high
      - V_X reset, auto-zero with half-size dummies, C2 and C3 holds, then VIN
        and VOUT switches open in turn, each on its own copy of P1.
-     - Worst 2.87 mV nominal and 5.20 mV in 40 samples with every device
-       real. Rows out_err, out_err_mc and out_err_ss_cold stay pending.
+     - Worst 3.20 mV nominal and 4.48 mV in 40 samples at tt with every
+       device real. Rows out_err, out_err_mc and out_err_ss_cold stay pending.
 
 
 4. Reading of the ramp schematic
@@ -302,14 +302,14 @@ project command is named.
        22.9 ns, and the 40 MS/s rows lose up to 2 ns of their 12.5 ns phase.
      - low
      - None. The stretch rows of 40 MS/s do not gate.
-     - ripple40 missed at 155.2 mV, and ``tclsh tools/ramp_study.tcl fast``
+     - ripple40 missed at 146.6 mV, and ``tclsh tools/ramp_study.tcl fast``
        (Betra studies, section 2.10). ``ramp:spec:ripple40``.
    * - F6, oxide voltage in the bootstraps
      - Every oxide holds at most VDD apart from spikes of an edge's length, the
        longest 1.53 V for 0.22 ns on the VOUT reset at ff (reviewer's run).
      - low
      - Repaired under D2 (section 7).
-     - ``tclsh tools/ramp_study.tcl stress``
+     - ``tclsh tools/ramp_study.tcl stress``.
    * - F7, offset capacitor midpoints without a DC path
      - Only the bench's shunt biases the midpoints of the series offset
        capacitors, and a stray there lowers V_OS by about a fifth per fF.

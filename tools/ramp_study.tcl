@@ -960,7 +960,7 @@ proc ramp_study::stress_runs {net {simulate 1}} {
         }
 
         if {$name eq "powerup"} {
-            lappend names {*}[power_down_levels]
+            lappend names fwd_v {*}[power_down_levels]
         }
 
         set folder [file join $root $build stress $name]
@@ -995,6 +995,7 @@ proc ramp_study::stress_report {runs} {
     set totals [dict create]
     set benches [dict create]
     set checks [dict create]
+    set plates [dict create]
     set wells [dict create]
     set errors [dict create]
     dict for {name run} $runs {
@@ -1006,6 +1007,7 @@ proc ramp_study::stress_report {runs} {
             }
             dict set errors $condition $name $label [dict get $figures err_mv]
             set table [stress::waveforms [file join $folder $label stress.txt]]
+            set precharge -Inf
             set windows [list $name [list $from $to]]
             if {$ramp ne ""} {
                 set windows [list ${name}_ramp [list $from $ramp] $name [list $ramp $to]]
@@ -1035,7 +1037,19 @@ proc ramp_study::stress_report {runs} {
                             dict set wells $condition $part $device \
                                 [list $value [dict get $device_figures fwd_supply]]
                         }
+                        if {[string match *.XMT1 $device]} {
+                            set precharge [expr {max($precharge, $value)}]
+                        }
                     }
+                }
+            }
+
+            # Second reading of VDD - t, by the bench's own meas
+            if {[dict exists $figures fwd_v]} {
+                set second [dict get $figures fwd_v]
+                set difference [expr {abs($precharge - $second)}]
+                if {![dict exists $plates $condition] || $difference > [lindex [dict get $plates $condition] 2]} {
+                    dict set plates $condition [list $precharge $second $difference $label]
                 }
             }
         }
@@ -1074,6 +1088,10 @@ proc ramp_study::stress_report {runs} {
         if {[dict exists $checks $condition]} {
             puts [format "%s: XSO's largest |Vgd| in amp, here %.4f V and by ngspice's meas %.4f V, differing by at most %.4f V (%s)" \
                 $condition {*}[dict get $checks $condition]]
+        }
+        if {[dict exists $plates $condition]} {
+            puts [format "%s: VDD - t in powerup, here %.4f V and by the bench's meas %.4f V, differing by at most %.4f V (%s)" \
+                $condition {*}[dict get $plates $condition]]
         }
         if {[dict exists $runs powerup]} {
             puts "$condition: levels after a power-up with EN low, least and greatest of five inputs"

@@ -92,6 +92,11 @@ With EN low every bootstrap stays precharged and off, three 1 um tgates tie V_X,
 C_A plate to VCM, and a NAND2 gate closes the C2 and C3 holds. Section 2.8 describes the
 power-down.
 
+The figures of sections 2.2, 2.5, 2.6 and 2.7, and the alternatives of sections 2.9 and 2.10,
+were printed on the schematic before the repairs of section 2.12, which moved the worst figure
+of row 1 by at most 0.33 mV (section 2.3). The other sections give the figures after the
+repairs, beside those before where they moved.
+
 The devices are given in the table below. Widths are totals over the fingers.
 
 | Part | Devices | W (um) | L (um) | Notes |
@@ -624,9 +629,10 @@ the VOUT reset). For each device it prints the largest gate-drain, gate-source a
 drain-source voltage and the longest single stay above VDD + 10 mV, and for each PMOS whose
 n-well is a floating node the largest forward bias of its source or drain into the well. The
 10 mV margin keeps a pair that sits at the full supply, as every off device does, from being
-counted on microvolts of solver error. Oxides are not judged on the supply ramp. As a second
-reading, ngspice's own meas gives the largest gate-drain voltage of the VOUT reset in each
-amp run, and the two agreed in every printed digit, to 0.1 mV, in every run.
+counted on microvolts of solver error. Oxides are not judged on the supply ramp. As second
+readings, ngspice's own meas gives the largest gate-drain voltage of the VOUT reset in each
+amp run, and the powerup bench its own largest VDD - t, and each agreed with the study's
+figure to 0.1 mV in every run.
 
 The table below gives D1's figure, the largest VDD - t of the three bootstraps, where t is the
 boosted plate and the n-well of the precharge PMOS. The columns before the repairs were printed
