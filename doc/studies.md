@@ -574,6 +574,24 @@ signoff/pending. Under `taskset -c 0,1` the same commit took 1506 s, of which 14
 ramp run, while `make spec CONFIG=ramp CORNER=all` ran on the other six cores for its first
 twelve minutes.
 
+After the repairs of section 2.12, `.ci/run` on a clean clone of commit 896493e took 678 s on
+eight cores, of which 572 s was the ramp run, and 2050 s under `taskset -c 0,1` on a second
+clean clone of the same commit, of which 1883 s was the ramp run. The table below gives the
+least, median and most wall time of a run, in s, from the same times study of both ramp runs.
+
+| Bench | Runs | Count | Eight cores | Two cores |
+|---|---|---|---|---|
+| amp | tt, nominal and 40 samples | 205 | 12, 15, 26 | 11, 13, 16 |
+| amp | ss, 1.08 V, 85 C | 5 | 15, 18, 21 | 12, 12, 13 |
+| amp | ff, 1.32 V, -40 C | 5 | 16, 18, 23 | 12, 13, 14 |
+| amp | ss, 1.08 V, -40 C | 5 | 16, 17, 18 | 12, 13, 14 |
+| wake | tt | 5 | 31, 32, 35 | 28, 29, 33 |
+| wake | ss, 1.08 V, 85 C | 5 | 33, 35, 38 | 29, 30, 31 |
+| wake | ff, 1.32 V, -40 C | 5 | 35, 36, 39 | 29, 31, 31 |
+| wake | ss, 1.08 V, -40 C | 5 | 33, 37, 43 | 27, 28, 29 |
+| off | tt, ss, ff, ff at 85 C | 4 | 48, 50, 50 | 37, 39, 40 |
+| amp40 | tt, ss, ff | 15 | 10, 11, 14 | 8, 9, 11 |
+
 Betra architecture, section 12, sets the budget in core-seconds with 2 cores as the design
 case. Each spec fault aims at a corner row of 15 runs instead of a Monte Carlo row, an amp run
 is budgeted at 10 s, wake and off hold 200 ns of power-down with every node driven, and noise
@@ -586,11 +604,12 @@ amp runs, 10.5 core-minutes at the median), about 7 core-minutes of noise and ab
 core-minutes of DRC, LVS and extraction, 86.9 core-minutes in all, or 43 minutes on 2 cores,
 inside the 50 minutes that section 12 allows for CI. The ramp run took 24 minutes on 2 cores,
 where the 64.4 core-minutes of the eight-core run predict 32 minutes, so the estimate errs
-long. The extracted block is not built yet, and
-its runs will be slower. CI stays inside 50 minutes on 2 cores only while an extracted run
-takes at most 1.17 times as long as a schematic run, and inside the 60-minute limit at 1.44
-times, so the ramp layout part must measure the extracted runs before it relies on the
-budget.
+long. The extracted block is not built yet, and its runs will be slower. With the ramp run
+of 1883 s on 2 cores after the repairs, the faults, noise and the layout steps added as above,
+and the 167 s of the other CI steps, CI stays inside 50 minutes on 2 cores only while an
+extracted run takes at most 1.11 times as long as a schematic run, and inside the 60-minute
+limit at 1.36 times, so the ramp layout part must measure the extracted runs before it relies
+on the budget.
 
 ### 2.12 Phase logic and bootstrap repairs
 
