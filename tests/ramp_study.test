@@ -368,6 +368,18 @@ tcltest::test study-compare-missing {a comparison with a netlist that cannot be 
     ramp_study::compare_study [file join $cases nosuch.spice]
 } -returnCodes error -match glob -result {*nosuch.spice cannot be read}
 
+tcltest::test study-entries {entries run over conditions, then inputs, at nominal models} -body {
+    ramp_study::nominal_entries {tt ss} {-0.25 0.25}
+} -result {{tt_-0.25 tt -0.25 {} {}} {tt_0.25 tt 0.25 {} {}} {ss_-0.25 ss -0.25 {} {}} {ss_0.25 ss 0.25 {} {}}}
+
+tcltest::test study-condition-names {the four conditions of the studies, in order} -body {
+    ramp_study::condition_names
+} -result {tt ss ff ss_cold}
+
+tcltest::test study-stress-empty {a stress report with no runs fails} -body {
+    ramp_study::stress_report {}
+} -returnCodes error -result {no stress runs to report}
+
 tcltest::test study-stress-label {a stress run whose label names no input fails} -body {
     ramp_study::stress_report [dict create amp [list {} vdd [dict create tt {err_mv 1}] /nonexistent]]
 } -returnCodes error -result {run tt names no condition and input}

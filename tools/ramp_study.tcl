@@ -94,6 +94,22 @@ proc ramp_study::series_runs {study bench conditions net names count} {
     return $results
 }
 
+# Names of the locked corners and the slow and cold crossing
+proc ramp_study::condition_names {} {
+    return [lmap {condition process vdd temp} $spicerun::conditions {set condition}]
+}
+
+# Entries for amp_runs at every condition and input given, nominal models
+proc ramp_study::nominal_entries {conditions inputs} {
+    set entries {}
+    foreach condition $conditions {
+        foreach vin $inputs {
+            lappend entries [list ${condition}_$vin $condition $vin {} ""]
+        }
+    }
+    return $entries
+}
+
 # Runs the amp bench for every {label condition vin parameters seed} entry
 # and returns a dict label -> figures. A run that prints no figures stops
 # the study.
@@ -828,12 +844,7 @@ proc ramp_study::powerdown_study {} {
         at=399.95n                 at=2199.95n
         ".tran 10p 400n 0 50p"     ".tran 10p 2200n 0 50p"
     }]
-    set entries {}
-    foreach condition {tt ss ff ss_cold} {
-        foreach vin $inputs {
-            lappend entries [list ${condition}_$vin $condition $vin {} ""]
-        }
-    }
+    set entries [nominal_entries {tt ss ff ss_cold} $inputs]
     set short [amp_runs powerdown/wake_short $net $entries $wake err_mv]
     set long  [amp_runs powerdown/wake_long  $net $entries $path err_mv]
     puts "Wake after 197 ns and 1997 ns of power-down: err_mv"
@@ -872,12 +883,7 @@ proc ramp_study::compare_study {other} {
     }
     set wake [file join $root benches wake.sp]
     set off  [file join $root benches off.sp]
-    set entries {}
-    foreach {condition process vdd temp} $spicerun::conditions {
-        foreach vin $inputs {
-            lappend entries [list ${condition}_$vin $condition $vin {} ""]
-        }
-    }
+    set entries [nominal_entries [condition_names] $inputs]
 
     set results [dict create]
     foreach {name net} [list design [file join $root $netlist] other [file normalize $other]] {
@@ -931,12 +937,7 @@ proc ramp_study::stress_runs {net {simulate 1}} {
     variable inputs
     variable build
     set text [spicerun::read_file $net]
-    set entries {}
-    foreach {condition process vdd temp} $spicerun::conditions {
-        foreach vin $inputs {
-            lappend entries [list ${condition}_$vin $condition $vin {} ""]
-        }
-    }
+    set entries [nominal_entries [condition_names] $inputs]
 
     set runs [dict create]
     dict for {name setting} [stress_benches] {
@@ -1055,6 +1056,9 @@ proc ramp_study::stress_report {runs} {
         }
     }
 
+    if {[dict size $totals] == 0} {
+        error "no stress runs to report"
+    }
     set failed 0
     dict for {condition total} $totals {
         puts "$condition: largest |Vgd|, |Vgs|, |Vds| in V and longest time over VDD + [expr {$stress::margin * 1000}] mV in ns"
@@ -1088,6 +1092,8 @@ proc ramp_study::stress_report {runs} {
         if {[dict exists $checks $condition]} {
             puts [format "%s: XSO's largest |Vgd| in amp, here %.4f V and by ngspice's meas %.4f V, differing by at most %.4f V (%s)" \
                 $condition {*}[dict get $checks $condition]]
+        } else {
+            puts "$condition: no second reading, the netlist has no bootstrapped XSO"
         }
         if {[dict exists $plates $condition]} {
             puts [format "%s: VDD - t in powerup, here %.4f V and by the bench's meas %.4f V, differing by at most %.4f V (%s)" \
@@ -1177,7 +1183,7 @@ proc ramp_study::hold_study {} {
     set path [file join $root build study ramp hold off_boot.sp]
     write_file $path [moved $off {
         "print ioff_ua"
-        "print ioff_ua\nlet fwd = v(vdd) - min(min(v(xdut.xbca.t), v(xdut.xbx.t)), v(xdut.xbo.t))\nlet gates = max(max(v(xdut.gca), v(xdut.gx)), v(xdut.go))\nmeas tran fwd_max max fwd from=328n to=828n\nmeas tran gate_max max gates from=328n to=828n\nlet fwd_v = fwd_max\nlet gate_v = gate_max\nprint fwd_v gate_v"
+        "print ioff_ua\nlet fwd = v(vdd) - min(min(v(xdut.xbca.t), v(xdut.xbx.t)), v(xdut.xbo.t))\nlet gates = max(max(v(xdut.gca), v(xdut.gx)), v(xdut.gos))\nmeas tran fwd_max max fwd from=328n to=828n\nmeas tran gate_max max gates from=328n to=828n\nlet fwd_v = fwd_max\nlet gate_v = gate_max\nprint fwd_v gate_v"
     }]
     set boot [dict get [series_runs hold/boot $path ff_hot $net {fwd_v gate_v} 2] ff_hot]
     puts [format "Bootstraps at ff_hot from 328 ns to 828 ns: VDD above the boosted plates by at most %.4f and %.4f V" \
@@ -1194,12 +1200,7 @@ proc ramp_study::hold_study {} {
 
     set without [variant hold/without {XPXN {} XPXP {} XPON {} XPOP {} XPCN {} XPCP {}}]
     set names {vx_mv vout_mv ca_mv gate_v}
-    set entries {}
-    foreach condition {ff_hot ss_cold tt} {
-        foreach vin {-0.25 0.25} {
-            lappend entries [list ${condition}_$vin $condition $vin {} ""]
-        }
-    }
+    set entries [nominal_entries {ff_hot ss_cold tt} {-0.25 0.25}]
     set bench [file join $root benches study hold.sp]
     set with [amp_runs hold/with $net $entries $bench $names]
     set bare [amp_runs hold/without $without $entries $bench $names]
@@ -1247,12 +1248,7 @@ proc ramp_study::fast_study {} {
             XMN {XMN out in vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1}
             XMP {XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1}
         } ramp_dly]]
-    set entries {}
-    foreach {condition process vdd temp} $spicerun::conditions {
-        foreach vin $inputs {
-            lappend entries [list ${condition}_$vin $condition $vin {} ""]
-        }
-    }
+    set entries [nominal_entries [condition_names] $inputs]
     puts "40 MS/s: worst err_mv / ripple_mv of five inputs"
     puts [format "  %-10s %18s %18s %18s %18s" variant tt ss ff ss_cold]
     dict for {name net} $nets {
