@@ -425,4 +425,4 @@ of its repairs raised, are given in the table below.
      - None now. The spikes last 0.03 ns to 0.098 ns at the locked corners
        and up to 0.105 ns at ss and -40 °C.
      - ``tclsh tools/ramp_study.tcl stress``, with the row
-       ``tests:stress_ss_cold`` in ``signoff/pending``.
+       ``tests:study-stress-ss-cold`` in ``signoff/pending``.

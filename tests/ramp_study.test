@@ -384,6 +384,23 @@ tcltest::test study-stress-label {a stress run whose label names no input fails}
     ramp_study::stress_report [dict create amp [list {} vdd [dict create tt {err_mv 1}] /nonexistent]]
 } -returnCodes error -result {run tt names no condition and input}
 
+tcltest::test study-stress-bench {a stress bench that does not exist fails before any run} -body {
+    ramp_study::stress_runs [file join $ramp_study::root $ramp_study::netlist] 0 tt 0.02 nosuch
+} -returnCodes error -result {no stress bench nosuch}
+
+# The schematic itself, over one steady period (amp) at ss, 1.08 V, -40 C
+# and the five inputs, in a run folder of its own. It fails while the
+# turn-on spikes of review finding D3 last longer than an edge.
+tcltest::test study-stress-ss-cold {no bootstrapped device holds more than VDD for longer than an edge in amp at ss and -40 C} -setup {
+    set saved $ramp_study::build
+    set ramp_study::build build/test/ramp_study
+} -body {
+    ramp_study::stress_report [ramp_study::stress_runs \
+        [file join $ramp_study::root $ramp_study::netlist] 1 ss_cold $ramp_study::inputs amp]
+} -cleanup {
+    set ramp_study::build $saved
+} -result 1
+
 foreach name {good garbled failed none off} {
     file delete -force [file join [tcltest::temporaryDirectory] log_$name]
 }

@@ -931,16 +931,33 @@ proc ramp_study::stress_benches {} {
 }
 
 # Runs each bench with a waveform dump of every node of the bootstrapped
-# devices. Returns a dict bench -> {devices supply results folder}.
-proc ramp_study::stress_runs {net {simulate 1}} {
+# devices. Returns a dict bench -> {devices supply results folder}. By
+# default every bench runs at every condition and input; a list of
+# conditions, of inputs and of bench names narrows the runs.
+proc ramp_study::stress_runs {net {simulate 1} {conditions ""} {vins ""} {only ""}} {
     variable root
     variable inputs
     variable build
     set text [spicerun::read_file $net]
-    set entries [nominal_entries [condition_names] $inputs]
+    if {$conditions eq ""} {
+        set conditions [condition_names]
+    }
+    if {$vins eq ""} {
+        set vins $inputs
+    }
+    set entries [nominal_entries $conditions $vins]
+    set benches [stress_benches]
+    if {$only ne ""} {
+        foreach name $only {
+            if {![dict exists $benches $name]} {
+                error "no stress bench $name"
+            }
+        }
+        set benches [dict filter $benches script {name setting} {expr {$name in $only}}]
+    }
 
     set runs [dict create]
-    dict for {name setting} [stress_benches] {
+    dict for {name setting} $benches {
         lassign $setting bench from to ramp
         set bench_text [spicerun::read_file $bench]
         set devices [stress::devices $text $bench_text]

@@ -699,7 +699,7 @@ holds 1.175 V for 0.103 ns. Before the repairs the same spikes lasted up to 0.14
 In scratch runs that are not kept, a first version of the D2 repair that slowed the bottom
 plate of the VOUT reset's bootstrap through a resistor lengthened these spikes to 0.2 ns, and
 a 2 um MB2 shortened them in two of the three bootstraps but raised row 1 at ss and -40 °C
-from 2.3 mV to 3.2 mV, so neither was kept. The spikes stand on the row tests:stress_ss_cold of
+from 2.3 mV to 3.2 mV, so neither was kept. The spikes stand on the row tests:study-stress-ss-cold of
 signoff/pending.
 
 
