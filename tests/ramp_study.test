@@ -384,6 +384,39 @@ tcltest::test study-stress-label {a stress run whose label names no input fails}
     ramp_study::stress_report [dict create amp [list {} vdd [dict create tt {err_mv 1}] /nonexistent]]
 } -returnCodes error -result {run tt names no condition and input}
 
+# One amp run of a switch XSO whose gate-drain voltage peaks at 0.8 V at
+# 100 ns, against second readings that agree, that are double or half, or
+# that are missing
+proc stress_case {second} {
+    set figures [dict create err_mv 1]
+    if {$second ne ""} {
+        dict set figures check_gd_v $second
+    }
+    set run [list [list {XSO nmos {d g s b}}] vdd [dict create tt_0.02 $figures] \
+        [file join $::cases stress]]
+    ramp_study::stress_report [dict create amp $run]
+}
+
+tcltest::test study-stress-agrees {a second reading within 5 mV of the study's figure passes} -body {
+    stress_case 0.804
+} -result 1 -match glob -output {*differing by at most 0.0040 V (tt_0.02)*err_mv*}
+
+tcltest::test study-stress-double {a second reading of twice the study's figure fails} -body {
+    stress_case 1.6
+} -result 0 -match glob -output {*the two readings disagree by more than 0.005 V*}
+
+tcltest::test study-stress-half {a second reading of half the study's figure fails} -body {
+    stress_case 0.4
+} -result 0 -match glob -output {*the two readings disagree by more than 0.005 V*}
+
+tcltest::test study-stress-just-past {a second reading 5.1 mV off fails} -body {
+    stress_case 0.7949
+} -result 0 -match glob -output {*the two readings disagree*}
+
+tcltest::test study-stress-no-second {an amp run without the second reading says so} -body {
+    stress_case ""
+} -result 1 -match glob -output {*no second reading*}
+
 tcltest::test study-stress-bench {a stress bench that does not exist fails before any run} -body {
     ramp_study::stress_runs [file join $ramp_study::root $ramp_study::netlist] 0 tt 0.02 nosuch
 } -returnCodes error -result {no stress bench nosuch}

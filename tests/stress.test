@@ -102,8 +102,20 @@ tcltest::test stress-waveforms-missing {a missing table fails} -body {
 } -returnCodes error -match glob -result {*nosuch.txt cannot be read}
 
 tcltest::test stress-window-empty {a window with fewer than two samples fails} -body {
-    stress::window [stress::waveforms [file join $cases waves.txt]] 3e-10 4e-10
-} -returnCodes error -result {the window 3e-10 to 4e-10 holds fewer than two samples}
+    stress::window [stress::waveforms [file join $cases waves.txt]] 2e-11 5e-11
+} -returnCodes error -result {the window 2e-11 to 5e-11 holds fewer than two samples}
+
+tcltest::test stress-window-whole {a window that the table spans exactly keeps every sample} -body {
+    dict get [stress::window [stress::waveforms [file join $cases waves.txt]] 0 2e-10] time
+} -result {0.00000000e+00 1.00000000e-10 2.00000000e-10}
+
+tcltest::test stress-window-late {a table that stops before the window ends fails} -body {
+    stress::window [stress::waveforms [file join $cases waves.txt]] 0 2.01e-10
+} -returnCodes error -result {the waveforms span 0.00000000e+00 to 2.00000000e-10, not the window 0 to 2.01e-10}
+
+tcltest::test stress-window-early {a table that starts after the window opens fails} -body {
+    stress::window [stress::waveforms [file join $cases waves.txt]] -1e-11 1e-10
+} -returnCodes error -result {the waveforms span 0.00000000e+00 to 2.00000000e-10, not the window -1e-11 to 1e-10}
 
 # ---------------------------------------------------------------------------
 # Excursions

@@ -20,6 +20,10 @@ namespace eval ramp_study {
     variable ripple_limit 2
     variable band_factor  1.5
 
+    # Largest difference in V between a stress figure and its second
+    # reading by ngspice's own meas
+    variable stress_agreement 0.005
+
     # Branch resistances of the sweep, in ohms
     variable sweep {100 150 200 300 450 600 900 1350 2000}
 }
@@ -1007,8 +1011,23 @@ proc ramp_study::power_down_levels {} {
         level_vbp_v level_vbn_v level_plate_v level_gate_v}
 }
 
+# Whether a second reading {study second difference label} agrees with
+# the study's figure to within stress_agreement. The two read the same
+# samples, so they differ by solver digits; a wrong node, window or sense
+# differs by tenths of a volt.
+proc ramp_study::agrees {reading} {
+    variable stress_agreement
+    set difference [lindex $reading 2]
+    if {![string is double -strict $difference] || $difference > $stress_agreement} {
+        puts "  the two readings disagree by more than $stress_agreement V"
+        return 0
+    }
+    return 1
+}
+
 # Prints the worst of every device per condition and returns whether no
-# oxide held more than VDD for longer than an edge
+# oxide held more than VDD for longer than an edge and every second
+# reading agreed
 proc ramp_study::stress_report {runs} {
     set totals [dict create]
     set benches [dict create]
@@ -1099,6 +1118,10 @@ proc ramp_study::stress_report {runs} {
             set failed 1
         }
         puts "$condition: largest forward bias of a floating n-well in V, and VDD then"
+        if {![dict exists $wells $condition]} {
+            puts "  none, no PMOS of a bootstrap sits in a well of its own"
+            dict set wells $condition {}
+        }
         dict for {part devices} [dict get $wells $condition] {
             set line [format "  %-12s" $part]
             dict for {device value} $devices {
@@ -1109,12 +1132,18 @@ proc ramp_study::stress_report {runs} {
         if {[dict exists $checks $condition]} {
             puts [format "%s: XSO's largest |Vgd| in amp, here %.4f V and by ngspice's meas %.4f V, differing by at most %.4f V (%s)" \
                 $condition {*}[dict get $checks $condition]]
+            if {![agrees [dict get $checks $condition]]} {
+                set failed 1
+            }
         } else {
             puts "$condition: no second reading, the netlist has no bootstrapped XSO"
         }
         if {[dict exists $plates $condition]} {
             puts [format "%s: VDD - t in powerup, here %.4f V and by the bench's meas %.4f V, differing by at most %.4f V (%s)" \
                 $condition {*}[dict get $plates $condition]]
+            if {![agrees [dict get $plates $condition]]} {
+                set failed 1
+            }
         }
         if {[dict exists $runs powerup]} {
             puts "$condition: levels after a power-up with EN low, least and greatest of five inputs"

@@ -5,10 +5,14 @@
 namespace eval stress {
     # An oxide may hold more than VDD for one edge of the clocks and no
     # longer. A pair with the full supply across it sits at VDD to within
-    # microvolts of solver error, so only what passes VDD by more than 1 %
-    # of the supply counts.
+    # microvolts of solver error, so only what passes VDD by more than
+    # 10 mV counts.
     variable edge   0.1e-9
     variable margin 0.01
+
+    # Time by which a table's first or last sample may miss the ends of a
+    # window, far below the 10 ps step of the benches
+    variable slack  1e-15
 
     variable mos      {^sg13_(lv|hv)_(nmos|pmos)$}
     variable resistor {^(rppd|rhigh|rsil)$}
@@ -272,9 +276,14 @@ proc stress::crossing {t0 t1 v0 v1 l0 l1 sense} {
     return [expr {$t0 + ($t1 - $t0) * $fraction}]
 }
 
-# Samples of a table inside a time window
+# Samples of a table inside a time window. A table that does not span the
+# window, as from a run that stopped early, fails.
 proc stress::window {table from to} {
+    variable slack
     set times [dict get $table time]
+    if {[lindex $times 0] > $from + $slack || [lindex $times end] < $to - $slack} {
+        error "the waveforms span [lindex $times 0] to [lindex $times end], not the window $from to $to"
+    }
     set first [lsearch -real -sorted -bisect $times $from]
     set first [expr {max($first, 0)}]
     set last [lsearch -real -sorted -bisect $times $to]

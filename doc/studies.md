@@ -651,7 +651,8 @@ n-well is a floating node the largest forward bias of its source or drain into t
 counted on microvolts of solver error. Oxides are not judged on the supply ramp. As second
 readings, ngspice's own meas gives the largest gate-drain voltage of the VOUT reset in each
 amp run, and the powerup bench its own largest VDD - t, and each agreed with the study's
-figure to 0.1 mV in every run.
+figure to 0.1 mV in every run. The study fails where either differs by more than 5 mV, and
+where a run's waveforms stop before the end of its window.
 
 The table below gives D1's figure, the largest VDD - t of the three bootstraps, where t is the
 boosted plate and the n-well of the precharge PMOS. The columns before the repairs were printed
