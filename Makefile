@@ -5,9 +5,12 @@
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2 \
-             pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4
+             pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4 \
+             gate_nand3 gate_nand2 gate_nor2 gate_drv gate_dly
+RAMP_CELLS := ramp_phase ramp_boot
 GUARDED   := inv_guarded
 CAPARRAYS := caparray_ca30cb20 caparray_a1b4c4
+MIMCELLS  := ramp_boot
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp
 CORNER    ?= tt
@@ -32,12 +35,19 @@ export PDK := ihp-sg13g2
 
 all: layouts signoff sweep
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds) $(RAMP_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.tcl cells/%.spice $(LIBRARY)
 	@mkdir -p build/gds build/log
 	rm -rf build/mag/$*
 	CELL=$* $(MAGIC) betra/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+
+# Cells of ramp, drawn by their scripts under design/ramp
+build/gds/ramp_%.gds: design/ramp/ramp_%.tcl design/ramp/ramp.spice $(LIBRARY)
+	@mkdir -p build/gds build/log
+	rm -rf build/mag/ramp_$*
+	CELL=ramp_$* CELL_SCRIPT=$< $(MAGIC) betra/build.tcl > build/log/ramp_$*.log 2>&1 \
+	    || { cat build/log/ramp_$*.log; exit 1; }
 
 signoff: layouts
 	signoff run signoff/betra.toml
@@ -76,8 +86,8 @@ spec: layouts
 	    signoff sim signoff/$(CONFIG).toml $$bench $(CORNER_FLAG) || exit 1; \
 	done
 
-# Guard rings and capacitor dummy rings of the built cells, by
-# tools/check_layout.tcl
+# Guard rings, capacitor dummy rings, well spacing and MIM.i of the built
+# cells, by tools/check_layout.tcl
 check-layout: layouts
 	@status=0; for cell in $(GUARDED); do \
 	    CHECK=guard LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
@@ -86,6 +96,16 @@ check-layout: layouts
 	done; \
 	for cell in $(CAPARRAYS); do \
 	    CHECK=dummies LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
+	        > build/log/check_$$cell.log 2>&1 || status=1; \
+	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
+	done; \
+	for cell in $(RAMP_CELLS); do \
+	    CHECK=wells LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
+	        > build/log/wells_$$cell.log 2>&1 || status=1; \
+	    grep -E '^(PASS|FAIL) ' build/log/wells_$$cell.log; \
+	done; \
+	for cell in $(MIMCELLS); do \
+	    CHECK=mim LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
 	        > build/log/check_$$cell.log 2>&1 || status=1; \
 	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
 	done; exit $$status

@@ -138,7 +138,7 @@ proc betra::check_device {command type option width_nm fingers length_nm} {
 # Loading
 # ---------------------------------------------------------------------------
 
-foreach part {geom mos inverter switch pair guardring caparray} {
+foreach part {geom mos inverter switch gate pair guardring caparray} {
     source [file join $betra::root $part.tcl]
 }
 unset part

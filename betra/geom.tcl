@@ -268,14 +268,27 @@ proc betra::wire_nm {layer width points} {
 # A Via1 centred on (X, Y) with metal on both sides, extended along AXIS
 # (x or y) by the directional surround.
 proc betra::via1_nm {x y axis} {
-    set rule [contact_rule v1]
+    return [via_nm 1 $x $y $axis]
+}
+
+# A via of LEVEL (1 to 4) between metalLEVEL and the metal above, centred
+# on (X, Y), with pads as via1_nm draws them. UPPER_AXIS turns the upper
+# pad another way.
+proc betra::via_nm {level x y axis {upper_axis ""}} {
+    if {$level ni {1 2 3 4}} {
+        error "betra: no via of level $level between thin metals"
+    }
+    set rule [contact_rule v$level]
     set size [dict get $rule size]
     set half [expr {$size / 2}]
-    lassign [dict get $rule m1] near1 far1
-    lassign [dict get $rule m2] near2 far2
+    set layers [list metal$level metal[expr {$level + 1}]]
     set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-    foreach layer {metal1 metal2} near [list $near1 $near2] far [list $far1 $far2] {
-        if {$axis eq "x"} {
+    if {$upper_axis eq ""} {
+        set upper_axis $axis
+    }
+    foreach layer $layers key [list m$level m[expr {$level + 1}]] along [list $axis $upper_axis] {
+        lassign [dict get $rule $key] near far
+        if {$along eq "x"} {
             set pad [list [expr {$x - $half - $far}] [expr {$y - $half - $near}] \
                           [expr {$x + $half + $far}] [expr {$y + $half + $near}]]
         } else {
@@ -284,7 +297,7 @@ proc betra::via1_nm {x y axis} {
         }
         paint_nm $layer $pad
     }
-    paint_nm via1 $cut
+    paint_nm via$level $cut
     return $cut
 }
 

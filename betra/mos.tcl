@@ -103,8 +103,10 @@ proc betra::row_origins {nmos pmos} {
 # source bar of its own between the drain bar and the rail), and BAR_END is
 # the x to which a source bar must reach. ALONE marks a drain bar that no
 # trunk joins, which must then meet the Metal2 area rule by itself. Returns
-# the rectangles that the caller wires up.
-proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}} {
+# the rectangles that the caller wires up. A stripe whose role is "-" is a
+# node inside a series stack and stays unwired. With JOINED 0 the gate
+# contacts are left for the caller, one input each.
+proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0} {joined 1}} {
     set nmos [expr {[string match *nmos* [dict get $device cell]]}]
     set dir [expr {$nmos ? -1 : 1}]
     set tap [expr {$nmos ? "psd" : "nsd"}]
@@ -127,7 +129,9 @@ proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}}
 
     # gate bar
     set gate_bar [fill_area metal1 [shift [dict get $device gate_bar] $dx $dy] x]
-    paint_nm metal1 $gate_bar
+    if {$joined} {
+        paint_nm metal1 $gate_bar
+    }
 
     # drains onto the Metal2 bar
     set via_y [expr {$edge + $dir * $cut / 2}]
@@ -143,8 +147,10 @@ proc betra::draw_row {device instance origin span source {bar_end ""} {alone 0}}
             paint_nm metal1 [list $mx0 $inner $mx1 $drain_end]
             via1_nm $x $via_y y
             lappend drain_x $x
-        } else {
+        } elseif {[dict get $stripe role] eq "S"} {
             lappend source_stripes [list $mx0 $inner $mx1]
+        } else {
+            paint_nm metal1 [list $mx0 $inner $mx1 $drain_end]
         }
     }
     set half [expr {$cut / 2}]

@@ -426,3 +426,49 @@ of its repairs raised, are given in the table below.
        and up to 0.105 ns at ss and -40 °C.
      - ``tclsh tools/ramp_study.tcl stress``, with the row
        ``tests:study-stress-ss-cold`` in ``signoff/pending``.
+
+
+8. Review of the first layout part
+==================================
+
+The findings raised while ramp_phase and ramp_boot were drawn and signed off
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1, NW.b1 not reported in ramp_boot
+     - A copy with the t well 1.63 µm from the vdd well passes the deck's
+       DRC, which appears to take both wells for one net through MT1.
+     - medium
+     - The wells are drawn 1.8 µm apart, and a check of the project's own
+       holds every pair of separate n-wells to it.
+     - ``make check-layout`` (CHECK=wells) and tests/faults/wells_boot.patch,
+       with the row ``drc:nw_b1``.
+   * - L2, MIM.i on a cell with transistors under the MIM
+     - ramp_boot brings its bottom plate down through Via4 beside the units,
+       where the deck has no MIM.i.
+     - medium
+     - Every Via4 is placed 0.81 µm outside the MIMs by construction.
+     - ``make check-layout`` (CHECK=mim) and tests/faults/mim_via4_boot.patch,
+       with the row ``drc:mim_i``.
+   * - L3, Magic's MIM.e on TopMetal1 straps
+     - Magic's full rules flag every TopMetal1 strap that leaves a unit,
+       8 tiles in ramp_boot, 16 in caparray_a1b4c4.
+     - low
+     - None. The KLayout deck measures MIM.e on the drawn shapes and passes.
+     - ``signoff run signoff/ramp.toml``, DRC of ramp_boot.
+   * - L4, a study's cell span ran to the last ``.ends``
+     - ``substitute_cell`` matched from a cell's ``.subckt`` to the last
+       ``.ends`` of the netlist, because Tcl takes a pattern's greediness
+       from its first quantifier.
+     - low
+     - The span ends at the cell's own ``.ends``. The one use, ramp_dly in
+       the fast study, names XMN and XMP, found once in the span, so it stands.
+     - tests/ramp_study.test, study-substitute-cell-first.

@@ -68,7 +68,7 @@ proc pin_faults {made nets} {
     dict for {net pin} [dict get $made pins] {
         lassign [dict get $pin box] x0 y0 x1 y1
         set layer [dict get $pin layer]
-        if {$layer ni {metal1 metal2 metal5 metal6}} {
+        if {$layer ni {metal1 metal2 metal3 metal5 metal6}} {
             lappend faults "$net is on $layer"
         }
         if {$x0 < $bx0 || $y0 < $by0 || $x1 > $bx1 || $y1 > $by1 || $x0 >= $x1 || $y0 >= $y1} {
@@ -334,6 +334,103 @@ tcltest::test switch-value-missing {an option without its value} -body {
 tcltest::test switch-default-name {the default name tells kind and width} -body {
     list [dict get [betra::switch -kind nmos -w 0.5] name] [dict get [betra::switch -kind pmos -w 3 -nf 3] name]
 } -result {nmos_w0p5 pmos_w3}
+
+# ---------------------------------------------------------------------------
+# Gate limits
+# ---------------------------------------------------------------------------
+
+set nand {-kind nand2 -wn 1 -wp 1 -l 0.13}
+
+tcltest::test gate-at-minimum {the kit's minimum width and length are legal for a NOR} -body {
+    dict get [betra::gate -kind nor2 -wn 0.15 -wp 0.15 -l 0.13 -name gate_min] name
+} -result gate_min
+
+tcltest::test gate-kind-unknown {a kind other than inv, nand2, nand3 and nor2} -body {
+    names [refused betra::gate -kind xor2 -wn 1 -wp 1 -l 0.13 -name gate_e1] -kind "not one of"
+} -result 1
+
+tcltest::test gate-kind-missing {the required -kind left out} -body {
+    names [refused betra::gate -wn 1 -wp 1 -l 0.13 -name gate_e2] -kind "required"
+} -result 1
+
+tcltest::test gate-wn-one-step-under {wn one grid step under the minimum} -body {
+    names [refused betra::gate -kind nand3 -wn 0.145 -wp 0.6 -l 0.13 -name gate_e3] -wn "minimum width"
+} -result 1
+
+tcltest::test gate-wp-one-step-under {wp one grid step under the minimum} -body {
+    names [refused betra::gate -kind nor2 -wn 0.3 -wp 0.145 -l 0.13 -name gate_e4] -wp "minimum width"
+} -result 1
+
+tcltest::test gate-l-one-step-under {l one grid step under the minimum} -body {
+    names [refused betra::gate {*}$nand -l 0.125 -name gate_e5] -l "minimum length"
+} -result 1
+
+tcltest::test gate-nfp-on-nand {a finger count on a NAND, which has one finger per input} -body {
+    names [refused betra::gate {*}$nand -nfp 2 -name gate_e6] -nfp "inv only"
+} -result 1
+
+tcltest::test gate-nfn-zero {nfn of zero} -body {
+    names [refused betra::gate -kind inv -wn 1 -wp 2 -l 0.13 -nfn 0 -name gate_e7] -nfn "at least 1"
+} -result 1
+
+tcltest::test gate-split-off-grid {wp that nfp does not split on the grid} -body {
+    names [refused betra::gate -kind inv -wn 1 -wp 0.61 -l 0.13 -nfp 4 -name gate_e8] -wp "does not split"
+} -result 1
+
+tcltest::test gate-pitch-unequal {a narrow NMOS under a wide PMOS, whose inputs cannot line up} -body {
+    names [refused betra::gate -kind nand2 -wn 0.2 -wp 0.3 -l 0.13 -name gate_e9] -wn "different pitch"
+} -result 1
+
+tcltest::test gate-wn-garbled {a garbled width such as 1.5x} -body {
+    names [refused betra::gate -kind nand2 -wn 1.5x -wp 1 -l 0.13 -name gate_e10] -wn "not a number"
+} -result 1
+
+tcltest::test gate-value-missing {an option without its value} -body {
+    names [refused betra::gate -wn 1 -wp 1 -l 0.13 -kind] -kind "no value"
+} -result 1
+
+tcltest::test gate-name-taken {a second cell of the same name} -body {
+    names [refused betra::gate {*}$nand -name inv_min] inv_min "exists already"
+} -result 1
+
+tcltest::test gate-default-name {the default name tells kind, widths and a length over the minimum} -body {
+    list [dict get [betra::gate -kind inv -wn 1 -wp 2 -l 0.13 -nfp 2] name] \
+         [dict get [betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.5] name]
+} -result {inv_1_2 nand3_0p6_0p6_l0p5}
+
+# ---------------------------------------------------------------------------
+# Gate devices
+# ---------------------------------------------------------------------------
+
+# Devices of the flattened CELL from Magic's extraction, as sorted lines
+# "TYPE GATE A B" with the two diffusion nets in order. Unlabelled nets read
+# as "-".
+proc gate_devices {cell} {
+    set lines {}
+    foreach line [split [flat_extraction $cell] "\n"] {
+        if {![regexp {^device \S+ (sg13_lv_[np]mos) .*} $line -> type]} {
+            continue
+        }
+        set nets [regexp -all -inline {"[^"]*"} $line]
+        set nets [lmap net $nets {
+            set net [string trim $net \"]
+            expr {[regexp {^[a-z]+$} $net] ? $net : "-"}
+        }]
+        lassign [lrange $nets end-2 end] gate first second
+        lappend lines "$type $gate [lsort [list $first $second]]"
+    }
+    return [lsort $lines]
+}
+
+tcltest::test gate-nand3-stack {a NAND3 has its NMOS in series from out to vss and its PMOS in parallel} -body {
+    betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.13 -name gate_d1
+    gate_devices gate_d1
+} -result {{sg13_lv_nmos a - out} {sg13_lv_nmos b - -} {sg13_lv_nmos c - vss} {sg13_lv_pmos a out vdd} {sg13_lv_pmos b out vdd} {sg13_lv_pmos c out vdd}}
+
+tcltest::test gate-nor2-stack {a NOR2 has its PMOS in series from vdd to out and its NMOS in parallel} -body {
+    betra::gate -kind nor2 -wn 0.3 -wp 1.2 -l 0.13 -name gate_d2
+    gate_devices gate_d2
+} -result {{sg13_lv_nmos a out vss} {sg13_lv_nmos b out vss} {sg13_lv_pmos a - vdd} {sg13_lv_pmos b - out}}
 
 # ---------------------------------------------------------------------------
 # Pair limits
@@ -649,7 +746,10 @@ foreach {case command nets} [list \
     nmos_nwell    {betra::guardring -cell nmos_w1 -tap nwell -width 0.6 -name nmos_nwell} {a b ctl vss vdd} \
     caparray_ca30cb20 {betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring} {CA CB bottom dummy} \
     caparray_a1b4c4 {betra::caparray -unit 20f -groups {A 1 B 4 C 4} -centroid -dummyring} {A B C bottom dummy} \
-    caparray_noring {betra::caparray -unit 50f -groups {A 6 B 4} -name caparray_noring} {A B bottom}] {
+    caparray_noring {betra::caparray -unit 50f -groups {A 6 B 4} -name caparray_noring} {A B bottom} \
+    gate_nand3    {betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.13 -name gate_nand3} {a b c out vdd vss} \
+    gate_nor2     {betra::gate -kind nor2 -wn 0.3 -wp 1.2 -l 0.13 -name gate_nor2} {a b out vdd vss} \
+    gate_drv      {betra::gate -kind inv -wn 1 -wp 2 -l 0.13 -nfp 2 -name gate_drv} $inverter] {
     tcltest::test pins-$case "every pin of $case lies on metal inside its bbox" -body {
         pin_faults [built {*}$command] $nets
     } -result {}

@@ -459,5 +459,73 @@ tcltest::test layout-nets-planes {metal5 and metal6 over each other stay apart} 
     expr {[dict get $nets metal5] == [dict get $nets metal6]}
 } -result 0
 
+# ---------------------------------------------------------------------------
+# Well spacing
+# ---------------------------------------------------------------------------
+
+# Run the well check on n-well RECTS in internal units of 5 nm, against the
+# kit's 1.8 um (360 units). Returns the lines that it printed.
+proc wells {rects} {
+    set check::failed 0
+    set check::lines {}
+    catch {check::wells test [dict create nwell $rects] 5 360}
+    return $check::lines
+}
+
+tcltest::test layout-wells-at-limit {two wells exactly 1.8 um apart pass} -body {
+    wells {{0 0 100 100} {460 0 560 100}}
+} -result {{PASS well spacing: test: 2 separate n-wells, the closest 1.800 um apart, at least 1.800 um}}
+
+tcltest::test layout-wells-just-under {two wells one unit closer fail} -body {
+    verdicts [wells {{0 0 100 100} {459 0 559 100}}]
+} -result {{FAIL well spacing}}
+
+tcltest::test layout-wells-corner {wells set diagonally are measured corner to corner} -body {
+    wells {{0 0 100 100} {360 360 460 460}}
+} -result {{PASS well spacing: test: 2 separate n-wells, the closest 1.838 um apart, at least 1.800 um}}
+
+tcltest::test layout-wells-corner-close {a diagonal gap under the rule in its length fails} -body {
+    verdicts [wells {{0 0 100 100} {350 350 400 400} {300 0 400 40}}]
+} -result {{FAIL well spacing}}
+
+tcltest::test layout-wells-joined {pieces that touch are one well} -body {
+    wells {{0 0 100 100} {100 0 200 100} {200 50 260 300}}
+} -result {{PASS well spacing: test: 1 n-well, no pair to space}}
+
+tcltest::test layout-wells-least {the closest pair is reported in both orders} -body {
+    set near {{0 0 100 100} {500 0 600 100} {0 700 100 800}}
+    set far  {{0 700 100 800} {500 0 600 100} {0 0 100 100}}
+    list [wells $near] [wells $far]
+} -result {{{PASS well spacing: test: 3 separate n-wells, the closest 2.000 um apart, at least 1.800 um}} {{PASS well spacing: test: 3 separate n-wells, the closest 2.000 um apart, at least 1.800 um}}}
+
+tcltest::test layout-wells-least-under {an under-spaced pair is found wherever it stands in the list} -body {
+    list [verdicts [wells {{0 0 100 100} {1000 0 1100 100} {1400 0 1500 100}}]] \
+         [verdicts [wells {{1400 0 1500 100} {0 0 100 100} {1000 0 1100 100}}]]
+} -result {{{FAIL well spacing}} {{FAIL well spacing}}}
+
+tcltest::test layout-wells-none {a cell without n-well has no pair to space} -body {
+    wells {}
+} -result {{PASS well spacing: test: 0 n-well, no pair to space}}
+
+# ---------------------------------------------------------------------------
+# MIM.i alone
+# ---------------------------------------------------------------------------
+
+# Run MIM.i on RECTS in internal units of 5 nm, against 0.81 um (162 units)
+proc mim {rects} {
+    set check::failed 0
+    set check::lines {}
+    catch {check::mim_via4 test $rects 5 162}
+    return $check::lines
+}
+
+tcltest::test layout-mim-via4-at-limit {a via4 0.81 um beside a MIM passes} -body {
+    verdicts [mim [dict create mimcap {{0 0 1000 1000}} via4 {{1162 0 1202 40}}]]
+} -result {{PASS mim via4}}
+
+tcltest::test layout-mim-via4-just-inside {a via4 one unit closer fails} -body {
+    verdicts [mim [dict create mimcap {{0 0 1000 1000}} via4 {{1161 0 1201 40}}]]
+} -result {{FAIL mim via4}}
+
 tcltest::cleanupTests
 tcl_exit 0

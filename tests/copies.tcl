@@ -13,19 +13,21 @@ proc variant {name {patch ""}} {
     set folder [file join $::work $name]
     file delete -force $folder
     file mkdir $folder
-    file copy betra cells [file join $folder]
+    file copy betra cells design [file join $folder]
     if {$patch ne ""} {
         exec patch -p1 --batch --forward --quiet -d $folder -i [file join [pwd] $patch]
     }
     return $folder
 }
 
-# Build CELL in FOLDER. Returns its GDS.
-proc build {folder cell} {
+# Build CELL in FOLDER, from SCRIPT where given. Returns its GDS.
+proc build {folder cell {script ""}} {
     set here [pwd]
     cd $folder
+    set scripted [expr {$script eq "" ? {} : [list CELL_SCRIPT=$script]}]
     set failed [catch {
-        exec env CELL=$cell GDS_DIR=gds magic -dnull -noconsole -rcfile $::magicrc betra/build.tcl 2>@1
+        exec env CELL=$cell {*}$scripted GDS_DIR=gds magic -dnull -noconsole -rcfile $::magicrc \
+            betra/build.tcl 2>@1
     } message]
     cd $here
     if {$failed && ![file exists [file join $folder gds $cell.gds]]} {

@@ -28,6 +28,13 @@ tcltest::test nokit-switch {betra::switch refuses nokit and draws nothing} -body
          [expr {[cellname list allcells] eq $before}]
 } -result {1 1 1}
 
+tcltest::test nokit-gate {betra::gate refuses nokit and draws nothing} -body {
+    set before [cellname list allcells]
+    set failed [catch {betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.13} message]
+    list $failed [string match "*tech nokit is not supported*" $message] \
+         [expr {[cellname list allcells] eq $before}]
+} -result {1 1 1}
+
 tcltest::test nokit-pair {betra::pair refuses nokit and draws nothing} -body {
     set before [cellname list allcells]
     set failed [catch {betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA} message]

@@ -336,6 +336,11 @@ tcltest::test study-substitute-cell {a line is replaced in its own cell only} -b
     ramp_study::substitute_cell $text ramp_dly {XMN {XMN out in vss vss nm l=0.25u}}
 } -result ".subckt ramp_inv in out\nXMN out in vss vss nm l=0.13u\n.ends\n.subckt ramp_dly in out\nXMN out in vss vss nm l=0.25u\n.ends"
 
+tcltest::test study-substitute-cell-first {a cell before another with the same instance keeps its span} -body {
+    set text ".subckt ramp_dly in out\nXMN out in vss vss nm l=0.5u\n.ends\n.subckt ramp_inv in out\nXMN out in vss vss nm l=0.13u\n.ends"
+    ramp_study::substitute_cell $text ramp_dly {XMN {XMN out in vss vss nm l=0.25u}}
+} -result ".subckt ramp_dly in out\nXMN out in vss vss nm l=0.25u\n.ends\n.subckt ramp_inv in out\nXMN out in vss vss nm l=0.13u\n.ends"
+
 tcltest::test study-substitute-cell-missing {a cell missing from the netlist fails} -body {
     ramp_study::substitute_cell ".subckt ramp_inv in out\n.ends" ramp_dly {}
 } -returnCodes error -result {the netlist has no .subckt ramp_dly}
@@ -437,4 +442,83 @@ tcltest::test study-stress-ss-cold {no bootstrapped device holds more than VDD f
 foreach name {good garbled failed none off} {
     file delete -force [file join [tcltest::temporaryDirectory] log_$name]
 }
+# ---------------------------------------------------------------------------
+# Extracted cells
+# ---------------------------------------------------------------------------
+
+proc extracted_case {name} {
+    spicerun::read_file [file join $::cases extracted $name]
+}
+
+tcltest::test study-extracted-replace {a subcircuit is taken whole from the extracted netlist} -body {
+    set text [ramp_study::replace_subckt [extracted_case design.spice] inner [extracted_case inner.spice]]
+    list [regexp -all {\.subckt inner} $text] [string match "*Cw2 a b 0.25fF*" $text] \
+         [string match "*XM1 b a*" $text] [string match "*X2 mid out vdd vss inner*" $text]
+} -result {1 1 0 1}
+
+tcltest::test study-extracted-ports {extracted ports in another order fail} -body {
+    ramp_study::replace_subckt [extracted_case design.spice] inner [extracted_case swapped.spice]
+} -returnCodes error -result {the ports of inner differ: b a vdd vss, not a b vdd vss}
+
+tcltest::test study-extracted-missing {an extracted netlist without the subcircuit fails} -body {
+    ramp_study::replace_subckt [extracted_case design.spice] top [extracted_case inner.spice]
+} -returnCodes error -result {the netlist has no .subckt top}
+
+tcltest::test study-extracted-capacitance {capacitors are summed per net with their suffixes and continuations} -body {
+    lmap pair [ramp_study::net_capacitance [extracted_case inner.spice] inner] {
+        format "%s %.3f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e15}]
+    }
+} -result {{vss 4.500} {b 2.750} {a 2.250}}
+
+tcltest::test study-extracted-garbled {a garbled capacitor value fails} -body {
+    ramp_study::net_capacitance [extracted_case garbled.spice] inner
+} -returnCodes error -match glob -result {*1.5x*}
+
+tcltest::test study-extracted-no-file {a cell with no extracted netlist fails before any run} -setup {
+    set saved $ramp_study::root
+    set ramp_study::root [file normalize [file join build test ramp_study no_extraction]]
+    file delete -force $ramp_study::root
+    file mkdir [file join $ramp_study::root design ramp]
+    file copy [file join $::cases extracted design.spice] \
+        [file join $ramp_study::root design ramp ramp.spice]
+} -body {
+    ramp_study::extracted_netlist inner
+} -cleanup {
+    set ramp_study::root $saved
+} -returnCodes error -match glob -result {*build/extracted/inner.spice is missing*}
+
+tcltest::test study-extracted-without {the capacitors of one net are taken out, the others kept} -body {
+    set text [ramp_study::without_net [extracted_case inner.spice] inner b]
+    lsort [lmap pair [ramp_study::net_capacitance $text inner] {
+        format "%s %.3f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e15}]
+    }]
+} -result {{a 2.000} {vss 2.000}}
+
+tcltest::test study-extracted-without-none {a net without capacitors fails} -body {
+    ramp_study::without_net [extracted_case inner.spice] inner vdd
+} -returnCodes error -result {inner has no capacitor on vdd}
+
+# Worst of five inputs at each condition, in both orders of two values
+proc losses {first second} {
+    set design [dict create]
+    set other [dict create]
+    foreach condition [ramp_study::condition_names] {
+        foreach vin $ramp_study::inputs value {1 1 1 1 1} {
+            dict set design ${condition}_$vin $value
+            dict set other ${condition}_$vin $value
+        }
+    }
+    dict set design tt_-0.25 $first
+    dict set other tt_0.25 $second
+    lindex [ramp_study::margin_losses $design $other] 0
+}
+
+tcltest::test study-extracted-loss {the loss is the extracted worst less the design's worst} -body {
+    losses 2.5 4.0
+} -result {tt 2.5 4.0 1.5}
+
+tcltest::test study-extracted-loss-swapped {a smaller extracted worst gives a gain} -body {
+    losses 4.0 2.5
+} -result {tt 4.0 2.5 -1.5}
+
 tcltest::cleanupTests

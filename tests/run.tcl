@@ -16,9 +16,11 @@ namespace eval testrun {
         tests/leakage.test        tclsh
         tests/ramp_study.test     tclsh
         tests/stress.test         tclsh
+        tests/phase.test          tclsh
         tests/check_layout.test   tclsh
         tests/guard.test          tclsh
         tests/dummies.test        tclsh
+        tests/ramp_cells.test     tclsh
         tests/xcheck/pins.py      python
         tests/xcheck/guard.py     python
         tests/xcheck/caparray.py  python

@@ -41,9 +41,9 @@ tcltest::test sweep-names-empty {an empty cells array fails} -body {
     fails {sweep::names [case_text sweep_empty.toml]}
 } -result 1
 
-tcltest::test sweep-names-project {the project's sweep holds 68 cells} -body {
+tcltest::test sweep-names-project {the project's sweep holds 77 cells} -body {
     llength [sweep::names [case_text ../../signoff/sweep.toml]]
-} -result 68
+} -result 77
 
 # ---------------------------------------------------------------------------
 # Names of cells
@@ -76,6 +76,34 @@ tcltest::test sweep-parse-kind {an unknown kind fails} -body {
 tcltest::test sweep-parse-inverter-short {an inverter name without its PMOS width fails} -body {
     fails {sweep::parse inv_n0p15_l0p13_nf1}
 } -result 1
+
+tcltest::test sweep-parse-gate {a gate name gives kind, widths of each device and length} -body {
+    sweep::parse nand3_n0p6_p0p6_l0p13
+} -result {kind gate gate nand3 wn 0.6 wp 0.6 l 0.13 nfn 1 nfp 1}
+
+tcltest::test sweep-parse-gate-inverter {a gate inverter name gives its own finger counts} -body {
+    sweep::parse ginv_n1_p4_l0p13_nfn1_nfp4
+} -result {kind gate gate inv wn 1 wp 4 l 0.13 nfn 1 nfp 4}
+
+tcltest::test sweep-parse-gate-nfn-zero {a gate inverter with nfn of zero fails} -body {
+    fails {sweep::parse ginv_n1_p4_l0p13_nfn0_nfp4}
+} -result 1
+
+tcltest::test sweep-parse-gate-kind {a gate the library does not draw fails} -body {
+    fails {sweep::parse nand4_n0p6_p0p6_l0p13}
+} -result 1
+
+tcltest::test sweep-schematic-nand3 {a NAND3's NMOS stack runs from out through a, b and c to vss} -body {
+    lrange [split [sweep::schematic nand3_n0p6_p0p6_l0p13] "\n"] 1 4
+} -result {{.subckt nand3_n0p6_p0p6_l0p13 a b c out vdd vss} {XSa out a n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1} {XSb n1 b n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1} {XSc n2 c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1}}
+
+tcltest::test sweep-schematic-nor2 {a NOR2's PMOS stack runs from vdd through a and b to out} -body {
+    lrange [split [sweep::schematic nor2_n0p3_p1p2_l0p13] "\n"] 2 3
+} -result {{XSa vdd a n1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1} {XSb n1 b out vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1}}
+
+tcltest::test sweep-script-gate-inverter {a gate inverter's script passes its finger counts} -body {
+    sweep::script ginv_n2_p2_l0p13_nfn2_nfp1
+} -result {betra::gate -kind inv -wn 2 -wp 2 -l 0.13 -nfn 2 -nfp 1 -name ginv_n2_p2_l0p13_nfn2_nfp1}
 
 tcltest::test sweep-parse-pair {a pair name gives type, pattern and dummies} -body {
     sweep::parse pairp_w1p2_l0p15_nf4_abab_d2

@@ -5,9 +5,12 @@
 # Run from the project root as
 #   CHECK=guard LAYOUT=build/gds/inv_guarded.gds CELL=inv_guarded \
 #       magic -dnull -noconsole -rcfile MAGICRC tools/check_layout.tcl
-# with CHECK=guard for the psub guard ring or CHECK=dummies for the dummy
-# ring of a MIM capacitor array. Prints one line per check, PASS or FAIL,
-# and exits 1 on any failure. A missing layout, cell or layer fails.
+# with CHECK=guard for the psub guard ring, CHECK=dummies for the dummy
+# ring of a MIM capacitor array, CHECK=mim for MIM.i alone on any cell
+# that holds a MIM, or CHECK=wells for the spacing of separate n-wells.
+# Prints one line per check, PASS or FAIL, and exits 1 on any failure. A
+# missing layout, cell or layer fails, and so does a cell without MIM under
+# CHECK=mim.
 
 namespace eval check {
     variable failed 0
@@ -28,6 +31,10 @@ namespace eval check {
         TopMetal2 {metal7 via6}
     }
     variable dummy_layers {mimcap mimcapcontact metal5 via5 metal6 via6 metal7 via4}
+
+    # NW.b1, the kit's spacing of n-wells on different nets in nm, which
+    # Magic's tech does not state
+    variable well_spacing 1800
 }
 
 proc check::line {verdict what text} {
@@ -873,6 +880,50 @@ proc check::mim_via4 {cell rects unit spacing} {
     }
 }
 
+# NW.b1: separate n-wells at least SPACING apart. Wells on one net are
+# expected joined, so every pair of separate wells is held to the rule for
+# different nets. Corners are measured by Euclidean distance.
+proc check::wells {cell rects unit spacing} {
+    set pieces [gather $rects nwell]
+    set roots [union_find [llength $pieces] [touching $pieces]]
+    set wells [dict create]
+    foreach rect $pieces root $roots {
+        dict lappend wells $root $rect
+    }
+    set groups [dict values $wells]
+    set count [llength $groups]
+    set limit [um $spacing $unit]
+    if {$count < 2} {
+        line PASS "well spacing" "$cell: $count n-well, no pair to space"
+        return
+    }
+    set least ""
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            foreach first [lindex $groups $a] {
+                lassign $first x0 y0 x1 y1
+                foreach second [lindex $groups $b] {
+                    lassign $second u0 v0 u1 v1
+                    set dx [expr {max(0, $u0 - $x1, $x0 - $u1)}]
+                    set dy [expr {max(0, $v0 - $y1, $y0 - $v1)}]
+                    set distance [expr {sqrt($dx * double($dx) + $dy * double($dy))}]
+                    if {$least eq "" || $distance < $least} {
+                        set least $distance
+                        set place [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}]]
+                    }
+                }
+            }
+        }
+    }
+    set text "$cell: $count separate n-wells, the closest [um $least $unit] um apart"
+    if {$least >= $spacing} {
+        line PASS "well spacing" "$text, at least $limit um"
+    } else {
+        line FAIL "well spacing" "$text near ([um [lindex $place 0] $unit],\
+                  [um [lindex $place 1] $unit]) um, under $limit um"
+    }
+}
+
 # Those of the unit INDICES whose kind is KIND.
 proc check::of_kind {units indices kind} {
     set found {}
@@ -920,7 +971,7 @@ proc check::main {} {
     set layout $::env(LAYOUT)
     set cell $::env(CELL)
     set layers [dict create guard [concat $check::tap_layers $check::contact_layers $check::gate_layers] \
-                    dummies $check::dummy_layers]
+                    dummies $check::dummy_layers mim [concat $check::mim_layers via4] wells nwell]
     if {![dict exists $layers $what]} {
         stop "check_layout" "CHECK=$what is not a check; the checks are: [join [dict keys $layers] {, }]"
     }
@@ -946,11 +997,24 @@ proc check::main {} {
         guard $cell $rects 1
         return
     }
+    if {$what eq "wells"} {
+        wells $cell $rects 1 $check::well_spacing
+        return
+    }
     set spacing [tech drc spacing mimcap via4]
     if {![string is double -strict $spacing] || $spacing <= 0} {
         stop "check_layout" "the spacing of via4 to mimcap could not be read from tech [tech name]"
     }
-    dummies $cell $rects 1 [expr {round($spacing * 1000.0)}]
+    set spacing [expr {round($spacing * 1000.0)}]
+    if {$what eq "mim"} {
+        if {[llength [gather $rects $check::mim_layers]] == 0} {
+            line FAIL "mim via4" "$cell: the cell holds no MIM"
+            return
+        }
+        mim_via4 $cell $rects 1 $spacing
+        return
+    }
+    dummies $cell $rects 1 $spacing
 }
 
 if {[catch {check::main} message]} {

@@ -5,6 +5,7 @@
 
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
 source [file join [file dirname [file normalize [info script]]] stress.tcl]
+source [file join [file dirname [file normalize [info script]]] phase.tcl]
 
 namespace eval ramp_study {
     variable root    $spicerun::root
@@ -23,6 +24,11 @@ namespace eval ramp_study {
     # Largest difference in V between a stress figure and its second
     # reading by ngspice's own meas
     variable stress_agreement 0.005
+
+    # Loss of row-1 margin in mV over which an extracted cell's wiring is
+    # traced, net by net for this many nets of each cell
+    variable trace_loss 1
+    variable trace_nets 6
 
     # Branch resistances of the sweep, in ohms
     variable sweep {100 150 200 300 450 600 900 1350 2000}
@@ -58,11 +64,7 @@ proc ramp_study::variant {study replacements {cell ""}} {
 
 # Instance lines replaced inside one subcircuit only
 proc ramp_study::substitute_cell {text cell replacements} {
-    set pattern "(?w)^\\.subckt\\s+[string map {. \\.} $cell]\\s.*?^\\.ends\\M"
-    if {![regexp -indices $pattern $text span]} {
-        error "the netlist has no .subckt $cell"
-    }
-    lassign $span first last
+    lassign [subckt_span $text $cell] first last
     set body [spicerun::substitute [string range $text $first $last] $replacements]
     return [string replace $text $first $last $body]
 }
@@ -317,7 +319,7 @@ proc ramp_study::branch_ron {} {
     return $ron
 }
 
-proc ramp_study::band_study {{alternative ""}} {
+proc ramp_study::band_study {{alternative ""} {only ""}} {
     variable inputs
     variable sweep
     variable ripple_limit
@@ -336,10 +338,19 @@ proc ramp_study::band_study {{alternative ""}} {
 .model ramp_study_sw sw vt=0.5 vh=0.05 ron=1m roff=1e12"
     dict set replacements XSCA $replacement
     set net [variant band $replacements]
+    set conditions {}
+    foreach {condition process vdd temp} $spicerun::conditions {
+        if {$only eq "" || $condition in $only} {
+            lappend conditions $condition $process $vdd $temp
+        }
+    }
+    if {[llength $conditions] == 0} {
+        error "no condition of the band is one of $only"
+    }
 
     set entries {}
     foreach resistance $sweep {
-        foreach {condition process vdd temp} $spicerun::conditions {
+        foreach {condition process vdd temp} $conditions {
             foreach vin $inputs {
                 lappend entries [list r${resistance}_${condition}_$vin $condition $vin \
                     [list rbranch $resistance] ""]
@@ -350,14 +361,14 @@ proc ramp_study::band_study {{alternative ""}} {
 
     puts "C_A branch resistor sweep: worst ripple_mv (err_mv) of five inputs"
     puts -nonewline [format "  %-8s" ohm]
-    foreach {condition process vdd temp} $spicerun::conditions {
+    foreach {condition process vdd temp} $conditions {
         puts -nonewline [format " %18s" $condition]
     }
     puts ""
     set flags [dict create]
     foreach resistance $sweep {
         puts -nonewline [format "  %-8s" $resistance]
-        foreach {condition process vdd temp} $spicerun::conditions {
+        foreach {condition process vdd temp} $conditions {
             set labels [lmap vin $inputs {string cat r${resistance}_${condition}_$vin}]
             set ripple [worst $results $labels ripple_mv]
             set err    [worst $results $labels err_mv]
@@ -371,7 +382,7 @@ proc ramp_study::band_study {{alternative ""}} {
     puts "Band against the bootstrapped switch, factor $band_factor to both edges"
     puts [format "  %-8s %8s %8s %8s %8s %8s  %s" condition ron_ohm low high to_low to_high verdict]
     set holds 1
-    foreach {condition process vdd temp} $spicerun::conditions {
+    foreach {condition process vdd temp} $conditions {
         set branch [dict get $ron $condition]
         set edges [band $sweep [dict get $flags $condition] $branch]
         if {[llength $edges] == 0} {
@@ -908,7 +919,7 @@ proc ramp_study::compare_study {other} {
         dict set largest $figure [print_comparison [dict get $results design $figure] \
             [dict get $results other $figure] $digits $unit]
     }
-    return $largest
+    return [dict create largest $largest results $results]
 }
 
 # Oxide and well voltages of every bootstrapped device, in steady
@@ -1401,6 +1412,288 @@ proc ramp_study::times_study {folder} {
     puts "  slowest run: [lindex $slowest 1], [lindex $slowest 0] s"
 }
 
+# Phase order of ramp_phase at every condition given, and the saturation
+# current of the device that drives the stage of the hand check, at tt
+proc ramp_study::phase_runs {net conditions} {
+    variable root
+    variable build
+    set load [phase::load $net $phase::cell $phase::node]
+    set driver [phase::driver $load nmos]
+
+    set bench [file join $root benches study phase.sp]
+    set folders [lmap condition $conditions {
+        prepare_run [file join $root $build phase $condition] $bench $condition $net
+    }]
+    set deck [file join $root $build phase device.sp]
+    write_file $deck [phase::device_deck nmos {*}$driver]
+    set device [prepare_run [file join $root $build phase device_tt] $deck tt $net]
+
+    set start [clock milliseconds]
+    spicerun::run_all [concat $folders [list $device]] [spicerun::jobs]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set results [dict create]
+    foreach condition $conditions folder $folders {
+        if {[catch {phase::figures [spicerun::log $folder]} figures]} {
+            error "$condition: $figures"
+        }
+        dict set results $condition $figures
+    }
+    set current [dict get [spicerun::figures $device idsat_a] idsat_a]
+    return [dict create results $results load $load driver $driver current $current seconds $seconds]
+}
+
+# Prints the table and the hand check, and returns whether every margin
+# is positive and the hand figure lies within the band
+proc ramp_study::phase_report {runs} {
+    set results [dict get $runs results]
+    puts "Phase order on the third fall of P1, delays in ns at the 50 % points"
+    puts "  (copies from the fall of P1, p2i from the fall of p1v)"
+    puts [join [phase::table $results] \n]
+
+    if {![dict exists $results tt]} {
+        error "the hand check needs the run at tt"
+    }
+    lassign [spicerun::condition tt] process vdd temp
+    set load [dict get $runs load]
+    lassign [dict get $runs driver] width length count
+    set current [dict get $runs current]
+    set hand [phase::hand [dict get $load total] $vdd $current]
+    set simulated [expr {[dict get $results tt $phase::delay] * 1e-9}]
+    lassign [phase::agrees $hand $simulated] ratio inside
+
+    puts "Hand check at tt: fall of $phase::node in $phase::cell, C * VDD/2 / I"
+    puts [format "  C          %8.3f fF, capacitors %.3f fF, gates %.3f fF (NMOS %.3f um2, PMOS %.3f um2)" \
+        [expr {[dict get $load total] * 1e15}] [expr {[dict get $load capacitors] * 1e15}] \
+        [expr {[dict get $load gate] * 1e15}] [expr {[dict get $load nmos] * 1e12}] \
+        [expr {[dict get $load pmos] * 1e12}]]
+    puts [format "  I          %8.2f uA, NMOS w %g um l %g um m %g at |Vgs| = |Vds| = %.2f V" \
+        [expr {$current * 1e6}] [expr {$width * 1e6}] [expr {$length * 1e6}] $count $vdd]
+    puts [format "  hand       %8.4f ns" [expr {$hand * 1e9}]]
+    puts [format "  simulated  %8.4f ns" [expr {$simulated * 1e9}]]
+    puts [format "  ratio      %8.3f, %s %g to %g" $ratio [expr {$inside ? "inside" : "outside"}] \
+        $phase::lowest $phase::highest]
+    puts [format "Runs took %.1f s" [dict get $runs seconds]]
+    return [expr {[llength [phase::broken $results]] == 0 && $inside}]
+}
+
+proc ramp_study::phase_study {{net ""}} {
+    variable root
+    variable netlist
+    if {$net eq ""} {
+        set net [file join $root $netlist]
+    }
+    return [phase_report [phase_runs [file normalize $net] [condition_names]]]
+}
+
+# ---------------------------------------------------------------------------
+# Extracted cells
+# ---------------------------------------------------------------------------
+
+# Span of subcircuit CELL in TEXT, from .subckt to the end of its .ends
+# line. The start and the end are found apart, because Tcl takes the
+# greediness of a whole pattern from its first quantifier.
+proc ramp_study::subckt_span {text cell} {
+    set name [string map {. \\.} $cell]
+    if {![regexp -indices -line "^\\.subckt\\s+${name}(\\s|\$)" $text start]
+            || ![regexp -indices -line -start [lindex $start 1] {^\.ends\M.*$} $text end]} {
+        error "the netlist has no .subckt $cell"
+    }
+    return [list [lindex $start 0] [lindex $end 1]]
+}
+
+# Ports of the subcircuit whose text BODY starts with its .subckt line
+proc ramp_study::subckt_ports {body} {
+    set joined [regsub -all {\n\+} $body " "]
+    set header [lindex [split $joined "\n"] 0]
+    return [lrange [regexp -all -inline {\S+} $header] 2 end]
+}
+
+# TEXT with subcircuit CELL taken from OTHER. The ports must agree in name
+# and order, or the instances of CELL would be wired wrongly.
+proc ramp_study::replace_subckt {text cell other} {
+    lassign [subckt_span $text $cell] first last
+    lassign [subckt_span $other $cell] from to
+    set body [string range $other $from $to]
+    set ports [subckt_ports [string range $text $first $last]]
+    set found [subckt_ports $body]
+    if {$ports ne $found} {
+        error "the ports of $cell differ: $found, not $ports"
+    }
+    return [string replace $text $first $last $body]
+}
+
+# A copy of the schematic in which CELLS come from their extracted
+# netlists in build/extracted
+proc ramp_study::extracted_netlist {cells} {
+    variable root
+    variable netlist
+    variable build
+    set text [spicerun::read_file [file join $root $netlist]]
+    foreach cell $cells {
+        set path [file join $root build extracted $cell.spice]
+        if {![file readable $path]} {
+            error "$path is missing: run signoff extract signoff/ramp.toml $cell"
+        }
+        set text [replace_subckt $text $cell [spicerun::read_file $path]]
+    }
+    set path [file join $root $build extracted ramp.spice]
+    write_file $path $text
+    return $path
+}
+
+# Capacitance on each net of subcircuit CELL of TEXT in F, from its
+# capacitor lines, largest first as {net value}
+proc ramp_study::net_capacitance {text cell} {
+    lassign [subckt_span $text $cell] first last
+    set body [regsub -all {\n\+} [string range $text $first $last] " "]
+    set totals [dict create]
+    foreach line [split $body "\n"] {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value]} {
+            continue
+        }
+        set farads [phase::value $value]
+        foreach net [list $one $two] {
+            if {![dict exists $totals $net]} {
+                dict set totals $net 0.0
+            }
+            dict set totals $net [expr {[dict get $totals $net] + $farads}]
+        }
+    }
+    set pairs [lmap {net value} $totals {list $net $value}]
+    return [lsort -real -decreasing -index 1 $pairs]
+}
+
+# TEXT with the capacitor lines of subcircuit CELL that touch NET taken out
+proc ramp_study::without_net {text cell net} {
+    lassign [subckt_span $text $cell] first last
+    set body [regsub -all {\n\+} [string range $text $first $last] " "]
+    set kept {}
+    set removed 0
+    foreach line [split $body "\n"] {
+        if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s} $line -> one two] && $net in [list $one $two]} {
+            incr removed
+            continue
+        }
+        lappend kept $line
+    }
+    if {$removed == 0} {
+        error "$cell has no capacitor on $net"
+    }
+    return [string replace $text $first $last [join $kept "\n"]]
+}
+
+# Row 1 at CONDITION with the capacitors of one net at a time taken out of
+# the extracted CELLS in NET, for the COUNT nets of each cell with the most
+# capacitance, supplies left out. Returns {cell net fF worst} per net.
+proc ramp_study::trace_runs {net cells condition count} {
+    variable root
+    variable build
+    variable inputs
+    set text [spicerun::read_file $net]
+    set bench [file join $root $ramp_study::bench]
+    set cases {}
+    set folders {}
+    foreach cell $cells {
+        set pairs [lsearch -all -inline -not -regexp -index 0 [net_capacitance $text $cell] \
+                       {(?i)^(vdd|vss)$}]
+        foreach pair [lrange $pairs 0 [expr {$count - 1}]] {
+            lassign $pair name farads
+            set path [file join [file dirname $net] trace_${cell}_$name.spice]
+            write_file $path [without_net $text $cell $name]
+            set runs {}
+            foreach vin $inputs {
+                lappend runs [prepare_run [file join $root $build trace ${cell}_${name}_$vin] \
+                                  $bench $condition $path [list vin $vin]]
+            }
+            lappend folders {*}$runs
+            lappend cases [list $cell $name [expr {$farads * 1e15}] $runs]
+        }
+    }
+    spicerun::run_all $folders [spicerun::jobs]
+
+    set rows {}
+    foreach entry $cases {
+        lassign $entry cell name farads runs
+        set values [lmap folder $runs {dict get [spicerun::figures $folder err_mv] err_mv}]
+        lappend rows [list $cell $name $farads [tcl::mathfunc::max {*}$values]]
+    }
+    return $rows
+}
+
+# Worst of the five inputs per condition of DESIGN and OTHER, dicts of
+# label to figure, as {condition design other loss}
+proc ramp_study::margin_losses {design other} {
+    variable inputs
+    set rows {}
+    foreach condition [condition_names] {
+        set labels [lmap vin $inputs {string cat ${condition}_$vin}]
+        set first [worst [dict map {label value} $design {list figure $value}] $labels figure]
+        set second [worst [dict map {label value} $other {list figure $value}] $labels figure]
+        lappend rows [list $condition $first $second [expr {$second - $first}]]
+    }
+    return $rows
+}
+
+# amp, wake and off with the extracted CELLS against the schematic, the
+# margins of rows 1 and 3, and the band of the C_A branch at ss and -40 C
+proc ramp_study::extracted_study {cells} {
+    variable netlist
+    variable err_limit
+    variable trace_loss
+    variable trace_nets
+    set net [extracted_netlist $cells]
+    set results [dict get [compare_study $net] results]
+
+    puts ""
+    puts "Loss of margin to the $err_limit mV of rows 1 and 3, worst of five inputs (mV)"
+    puts [format "  %-4s %-9s %9s %9s %9s" row condition design extracted loss]
+    set traced ""
+    foreach {row figure} {1 amp_err_mv 3 wake_err_mv} {
+        foreach entry [margin_losses [dict get $results design $figure] \
+                           [dict get $results other $figure]] {
+            lassign $entry condition first second loss
+            puts [format "  %-4s %-9s %9.3f %9.3f %9.3f" $row $condition $first $second $loss]
+            if {$row == 1 && $loss > $trace_loss
+                    && ($traced eq "" || $loss > [lindex $traced 1])} {
+                set traced [list $condition [format %.3f $loss] $first]
+            }
+        }
+    }
+
+    puts ""
+    puts "Largest wiring capacitance of each extracted cell (fF)"
+    set text [spicerun::read_file $net]
+    foreach cell $cells {
+        set pairs [net_capacitance $text $cell]
+        puts "  $cell: [join [lmap pair [lrange $pairs 0 7] {
+            format "%s %.2f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e15}]
+        }] {, }]"
+    }
+    if {$traced ne ""} {
+        lassign $traced condition loss first
+        puts ""
+        puts "Row 1 at $condition, where it lost $loss mV, with the capacitance of one net taken out"
+        puts [format "  %-11s %-8s %8s %10s %10s" cell net fF worst_mv recovered]
+        foreach row [trace_runs $net $cells $condition $trace_nets] {
+            lassign $row cell name farads worst
+            set extracted [expr {$first + $loss}]
+            puts [format "  %-11s %-8s %8.2f %10.3f %10.3f" $cell $name $farads $worst \
+                      [expr {$extracted - $worst}]]
+        }
+    }
+
+    puts ""
+    set saved $netlist
+    set netlist $net
+    set failed [catch {band_study "" ss_cold} holds]
+    set netlist $saved
+    if {$failed} {
+        error $holds
+    }
+    return $holds
+}
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -1410,7 +1703,7 @@ proc ramp_study::main {arguments} {
     variable netlist
     set usage "usage: ramp_study.tcl corners | band ?ALTERNATIVE? | mc CONDITION SAMPLES | trips SAMPLES |\
         offset SIGMA_MV | check VIN | warmup | powerdown | hold | wakesizes | fast | times FOLDER |\
-        variants | compare NETLIST | stress ?NETLIST?"
+        variants | compare NETLIST | extracted ?CELL ...? | stress ?NETLIST? | phase ?NETLIST?"
     set command [lindex $arguments 0]
     switch -- $command {
         corners {
@@ -1485,12 +1778,25 @@ proc ramp_study::main {arguments} {
             }
             return [expr {[stress_study [lindex $arguments 1]] ? 0 : 1}]
         }
+        phase {
+            if {[llength $arguments] > 2} {
+                error $usage
+            }
+            return [expr {[phase_study [lindex $arguments 1]] ? 0 : 1}]
+        }
         compare {
             if {[llength $arguments] != 2} {
                 error $usage
             }
             compare_study [lindex $arguments 1]
             return 0
+        }
+        extracted {
+            set cells [lrange $arguments 1 end]
+            if {[llength $cells] == 0} {
+                set cells {ramp_phase ramp_boot}
+            }
+            return [expr {[extracted_study $cells] ? 0 : 1}]
         }
         times {
             if {[llength $arguments] != 2} {

@@ -19,7 +19,7 @@ CELLS = ["inv_a1", "inv_l05_nf3", "tgate_w1", "tgate_w20", "tgate_w40",
          "tgate_l05", "nmos_w1", "pmos_w2", "pair_abba", "pair_abab_p",
          "inv_guarded", "nmos_nwell", "caparray_ca30cb20", "caparray_a1b4c4",
          "caparray_noring"]
-LAYERS = {"metal1": "Metal1", "metal2": "Metal2", "metal5": "Metal5", "metal6": "TopMetal1"}
+LAYERS = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal5": "Metal5", "metal6": "TopMetal1"}
 
 
 # ---------------------------------------------------------------------------

@@ -1,18 +1,20 @@
 # Betra
 
 Betra is a Magic Tcl library of layout primitives for the IHP SG13G2 1.2 V CMOS process.
-It draws inverters, switches, matched pairs, common-centroid MIM capacitor arrays and guard
-rings from the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), places and
+It draws inverters, logic gates, switches, matched pairs, common-centroid MIM capacitor arrays
+and guard rings from the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), places and
 wires them on Metal1 and Metal2, the capacitors on Metal5 and the two top metals, and labels
 every port on metal in the top cell. The library
 is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage with a gain of
 1.5, which is signed off after extraction at three corners and under mismatch.
 
-All five primitives are built, with the guard-ring and dummy-ring checks of
-tools/check_layout.tcl. The showcase array caparray_ca30cb20 draws C_A and C_B of ramp.
+All six primitives are built, with the guard-ring, dummy-ring, MIM.i and well-spacing checks
+of tools/check_layout.tcl. The showcase array caparray_ca30cb20 draws C_A and C_B of ramp.
 ramp exists as a transistor-level schematic, design/ramp/ramp.spice, which signoff holds to
-every row of the specification as ROW/schematic. The ramp layout follows, and every row of
-ramp stands open in signoff/pending until the extracted block meets it.
+every row of the specification as ROW/schematic. Of its layout, the phase logic (ramp_phase)
+and the bootstrap (ramp_boot) are drawn by the scripts of design/ramp and signed off as cells
+of ramp. The analog core and the whole block follow, and every row of ramp stands open in
+signoff/pending until the extracted block meets it.
 
 ## 1. Tools
 
@@ -41,8 +43,8 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | Command | Action |
 |---|---|
 | `make` | Build all cells, then `signoff run` on both configurations and the sweep |
-| `make sweep` | Build the 60 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
-| `make check-layout` | tools/check_layout.tcl on the showcase cells: the guard ring of inv_guarded, the dummy rings of the capacitor arrays |
+| `make sweep` | Build the 77 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
+| `make check-layout` | tools/check_layout.tcl on the built cells: the guard ring of inv_guarded, the dummy rings of the capacitor arrays, the n-well spacing of ramp_phase and ramp_boot and MIM.i on ramp_boot |
 | `make test` | tcltest suites in Magic and tclsh, the planted guard-ring and dummy-ring copies, GDS cross-checks in KLayout Python |
 | `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
 | `make lvs CONFIG=betra` | The same for LVS |
@@ -53,6 +55,8 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, described in doc/studies.md |
 | `tclsh tools/ramp_study.tcl stress` | Oxide voltages and n-well bias of every bootstrapped device, at each condition |
 | `tclsh tools/ramp_study.tcl compare NETLIST` | amp, wake and off on the schematic and on another netlist, run by run |
+| `tclsh tools/ramp_study.tcl extracted` | The same with ramp_phase and ramp_boot taken from build/extracted, the margins of rows 1 and 3, and the band of the C_A branch at ss and -40 C |
+| `tclsh tools/ramp_study.tcl phase ?NETLIST?` | Delays of the copies of P1 and of P2 inside, their order margins and a hand check |
 
 ## 3. Using the library
 
@@ -61,18 +65,19 @@ Magic is started with the kit's magicrc, and the library is sourced from the pro
     magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     % source betra/betra.tcl
 
-The five primitives are called as below. The generated device cells are saved into a
+The six primitives are called as below. The generated device cells are saved into a
 folder of their own, by default under TMPDIR, which `betra::celldir FOLDER` changes.
 
     betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_a1
     betra::pair -type nmos -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1
     betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring
     betra::switch -kind tgate -w 1.0
+    betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.13
     betra::guardring -cell ramp_core -tap psub
 
 Each primitive draws one cell and returns `{name CELL bbox {x0 y0 x1 y1} pins {NET {layer L
 box {x0 y0 x1 y1}} ...}}` in um, and the capacitor array adds the side of its unit as
-`unit`. The bbox includes the implants that the GDS output grows
+`unit` and a gate its n-well as `well`. The bbox includes the implants that the GDS output grows
 around taps. A bad option gives one error that names the option and the rule, and nothing
 is drawn. Every primitive refuses any tech but ihp-sg13g2. The cells, their options and
 their measured figures are described in doc/betra.md.
@@ -85,7 +90,7 @@ The folders hold the following.
 |---|---|
 | betra/ | The library, and build.tcl, the batch build of one cell |
 | cells/ | One Magic Tcl script and one hand-written SPICE schematic per showcase cell |
-| design/ramp/ | The hand-written ramp schematic |
+| design/ramp/ | The hand-written ramp schematic and the layout scripts of ramp_phase and ramp_boot |
 | benches/ | ngspice decks of the showcase cells and of ramp, and study/ for studies |
 | signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
 | tests/ | tcltest suites, xcheck/ (KLayout Python), cases/, faults/ (planted patches) |

@@ -148,7 +148,44 @@ The default name is caparray_ followed by each name and count in lower case
 a MIM), and the array uses no Via4, so the rule holds by construction.
 tools/check_layout.tcl checks it on the built arrays (section 9).
 
-### 2.6 Options
+### 2.6 Gate
+
+`betra::gate -kind inv|nand2|nand3|nor2 -wn W -wp W -l L [-nfn N] [-nfp N] [-name CELL]`
+draws the logic gates of a phase generator on the same rows as the inverter. Each input is
+one finger of the NMOS row and one finger of the PMOS row, in the order a, b, c from the
+left, so the NMOS and PMOS gate contacts of an input lie on one column and are joined by
+Metal1 across the midline. -wn and -wp are the widths of each device, and an inverter (-kind
+inv) splits them over -nfn and -nfp fingers, which may differ (a driver with its PMOS in two
+fingers). The series devices of a NAND's NMOS and of a NOR's PMOS are fingers of one
+generated device, so they share their diffusion. The stripes between them keep the
+generator's contacts and are left unwired. Input a lies next to the output in a NAND stack
+and next to VDD in a NOR stack.
+
+The stacks are drawn by the library rather than in a layout script, because every gate of
+ramp_phase then comes from one tested generator, the size sweep can hold each kind, and the
+pitch of fingers, the access to the inputs and the output trunk are solved once. The kit's
+standard cells are neither instanced nor copied.
+
+Each input rises through Via1 and Via2 to a Metal3 pad at the midline. The drain bars of
+both rows run right to a Metal2 trunk placed one Metal3 pitch (0.41 um) to the right of the
+last input, and the trunk rises through Via2 to a Metal3 pad at the PMOS drain bar. A row of
+gates can therefore be wired over the top in Metal3 and Metal4 without touching the Metal1
+and Metal2 inside. The ports are given in the table below.
+
+| Port | Layer | Function |
+|---|---|---|
+| in, or a, b and c | Metal3 | Input pad over the gate column |
+| out | Metal3 | Output pad over the trunk |
+| vdd | Metal1 | n-well tap rail, PMOS source and body |
+| vss | Metal1 | p+ tap rail, NMOS source and body |
+
+Besides name, bbox and pins, the result holds the n-well as `well`, so a row of gates can
+join the wells of its neighbours. A NAND or NOR needs fingers of equal pitch in both rows.
+Fingers under 0.3 um get a wider diffusion at their contacts and a larger pitch, so
+-wn 0.2 with -wp 0.3 is refused. The default name is the kind followed by -wn and -wp, and
+by the length where it is over the minimum (inv_1_2, nand3_0p6_0p6_l0p5).
+
+### 2.7 Options
 
 The checks below are made before anything is drawn. A failing check gives one error that
 names the option and the rule.
@@ -159,7 +196,8 @@ names the option and the rule.
 | Finger width (W/N) | At least the generator's wmin, and on the grid |
 | Length | At least the generator's lmin |
 | -nf | A whole number of at least 1, and for a pair a multiple of twice the A in -pattern |
-| -kind | nmos, pmos or tgate |
+| -kind | nmos, pmos or tgate for a switch, inv, nand2, nand3 or nor2 for a gate |
+| -nfn, -nfp | A whole number of at least 1, for -kind inv only |
 | -type | nmos or pmos |
 | -pattern | Only the letters A and B, as many of one as of the other |
 | -dummies | A whole number, 0 allowed |
@@ -195,6 +233,11 @@ by that run.
 | inv_guarded | `betra::inverter -wn 0.5 -wp 1.6 -l 0.13 -name inv_core`, then `betra::guardring -cell inv_core -tap psub -name inv_guarded` | 19.57 |
 | caparray_ca30cb20 | `betra::caparray -unit 50f -groups {CA 30 CB 20} -centroid -dummyring` | 5279 |
 | caparray_a1b4c4 | `betra::caparray -unit 20f -groups {A 1 B 4 C 4} -centroid -dummyring` | 1746 |
+| gate_nand3 | `betra::gate -kind nand3 -wn 0.6 -wp 0.6 -l 0.13 -name gate_nand3` | 11.25 |
+| gate_nand2 | `betra::gate -kind nand2 -wn 1 -wp 1 -l 0.13 -name gate_nand2` | 11.23 |
+| gate_nor2 | `betra::gate -kind nor2 -wn 0.3 -wp 1.2 -l 0.13 -name gate_nor2` | 10.02 |
+| gate_drv | `betra::gate -kind inv -wn 1 -wp 2 -nfp 2 -l 0.13 -name gate_drv` | 11.23 |
+| gate_dly | `betra::gate -kind inv -wn 0.3 -wp 0.6 -l 0.5 -name gate_dly` | 8.071 |
 
 The size sweep of signoff/sweep.toml draws the inverter and the three switches at twelve
 sets of sizes, from the kit's minimum width to L = 1 um and four fingers, eight pairs from
@@ -203,9 +246,11 @@ BAAB and 0 to 3 dummies, four rings, psub and nwell, 0.3 um to 1 um wide, and ei
 capacitor arrays. The arrays run from the kit's smallest unit (6.32 fF, 2 um square) to
 units of 1 pF, with one to three groups, in whole rows and in mirrored places, with and
 without -centroid and -dummyring. Each array's name states the unit's side worked by hand
-from the kit's model, and LVS holds the drawn units to it. That is 68 cells.
+from the kit's model, and LVS holds the drawn units to it. Nine gates run from NAND2 and NOR2
+at the kit's minimum width to a NAND3 of 5 um at L = 1 um, with gate inverters whose NMOS or
+PMOS has more fingers than the other. That is 77 cells.
 tools/sweep.tcl writes each cell's script and schematic from its name, and `make sweep`
-builds them and runs `signoff run signoff/sweep.toml --only drc,lvs,pex`, in which all 68
+builds them and runs `signoff run signoff/sweep.toml --only drc,lvs,pex`, in which all 77
 passed DRC, LVS and extraction. The first build of inv_l05 showed that narrow fingers bring the generator's
 diffusion contacts within the Metal1 spacing of its gate contacts, which is why the gate
 bar meets the gate contacts from the midline side.

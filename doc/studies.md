@@ -703,6 +703,67 @@ a 2 um MB2 shortened them in two of the three bootstraps but raised row 1 at ss 
 from 2.3 mV to 3.2 mV, so neither was kept. The spikes stand on the row tests:study-stress-ss-cold of
 signoff/pending.
 
+### 2.13 Phase timing
+
+ramp_phase makes four copies of P1, which must fall in order: p1x (the V_X reset, through
+xon), p1a (auto-zero), p1h (the C2 and C3 holds) and p1v (the VIN switch and the VOUT reset).
+Each copy follows the one before through two ramp_dly stages, long-channel inverters with an
+NMOS of 0.3/0.5 µm and a PMOS of 0.6/0.5 µm. P2 inside (p2i) is gated by p1vb, so it rises
+only after p1v has fallen.
+
+benches/study/phase.sp applies the stimulus of amp at vin = 0.02 V. On the third fall of P1
+(124.5 ns) it measures, at the 50 % points, the delay from P1 to each copy and the delay from
+the fall of p1v to the rise of p2i. `tclsh tools/ramp_study.tcl phase` runs the deck at the
+four conditions in parallel, each run single-threaded in its own folder under
+build/study/ramp/phase, and takes three order margins between successive copies. The delay
+from p1v to p2i counts as a fourth margin. The study exits with 1 when any margin is zero or
+negative, when a figure is missing or not a number, or when the hand check below falls
+outside 0.5 to 1.25 times the simulated delay. The band is narrow enough that a hand figure
+doubled or halved by a slip leaves it. A netlist of ramp given as an argument replaces
+the schematic.
+
+The table below gives the delays and margins in ns on the schematic, as printed by `tclsh
+tools/ramp_study.tcl phase`.
+
+| Condition | p1x | p1a | p1h | p1v | p2i after p1v | p1a - p1x | p1h - p1a | p1v - p1h |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 °C   | 0.142 | 0.510 | 0.938 | 1.299 | 0.375 | 0.369 | 0.428 | 0.361 |
+| ss, 1.08 V, 85 °C  | 0.210 | 0.753 | 1.395 | 1.940 | 0.605 | 0.543 | 0.642 | 0.546 |
+| ff, 1.32 V, -40 °C | 0.102 | 0.357 | 0.647 | 0.891 | 0.248 | 0.256 | 0.290 | 0.244 |
+| ss, 1.08 V, -40 °C | 0.213 | 0.641 | 1.136 | 1.556 | 0.587 | 0.428 | 0.494 | 0.421 |
+
+The order holds at every condition. The least margin is 0.244 ns, between p1h and p1v at ff,
+where the delay stages are fastest. p1v falls after P2 rises at 125.0 ns at every condition,
+so the rise of p2i is set by p1v and not by P2.
+
+One ramp_dly stage is checked by hand at tt. The stage is XD1, whose output d1 falls when p1x
+rises on the third rise of P1 (100.5 ns), because its input comes from a driver and its only
+load is the next stage, XD2. The estimate is t = C (VDD/2) / I. I is the drain current of
+XD1's NMOS at Vgs = Vds = VDD, from an operating point of that device alone. C is the sum of
+the capacitors on d1 in the netlist plus the gate area of XD2 times the oxide capacitance of
+the kit's LV MOS models, 15.41 fF/µm² for the NMOS (toxo 2.2404 nm) and 17.52 fF/µm² for the
+PMOS (toxo 1.9704 nm). The schematic has no capacitors, so C is the gate term alone. The same
+command printed the figures in the table below.
+
+| Quantity | Value |
+|---|---|
+| C, gates of XD2 (NMOS 0.150 µm², PMOS 0.300 µm²) | 7.569 fF |
+| I, NMOS 0.3/0.5 µm at 1.2 V | 67.51 µA |
+| Hand estimate | 0.0673 ns |
+| Simulated delay | 0.0891 ns |
+| Ratio | 0.755 |
+
+The estimate is short because C leaves out the drain junctions and overlaps of XD1 and the
+gate-drain coupling of XD2, and because the NMOS is not fully on during the first part of the
+p1x edge. C is read from the capacitor lines on the node inside ramp_phase, so an extracted
+ramp_phase that keeps the schematic's net names (a net x1/n becomes x1_n) adds its wiring
+capacitance to the same check. A node split by a resistor, or one that carries a device whose
+load is not read, fails the check.
+
+The five runs, the four conditions and the device at tt, took 13.5 s to 13.8 s of wall time
+on eight cores. The case phase-study-tt of the phase test suite runs the study at tt alone on
+the schematic in about 13 s as part of `make test`.
+
 
 ## 3. Switch resistance
 
