@@ -421,11 +421,11 @@ of its repairs raised, are given in the table below.
    * - D3, bootstrap bottom plate below ground at turn-on
      - Charging the switch gate from the boosted plate pulls the floating
        bottom plate to about -0.2 V, so MH1 and MH2 hold up to VDD + 0.28 V.
-     - low
-     - None now. The spikes last 0.03 ns to 0.098 ns at the locked corners
-       and up to 0.105 ns at ss and -40 °C.
-     - ``tclsh tools/ramp_study.tcl stress``, with the row
-       ``tests:study-stress-ss-cold`` in ``signoff/pending``.
+     - medium
+     - None yet. Spikes last up to 0.098 ns at the locked corners, 0.105 ns
+       at ss and -40 °C, and 0.137 ns at ss with the extracted bootstrap.
+     - ``tclsh tools/ramp_study.tcl stress`` (Betra studies, sections 2.12
+       and 2.14), with the row ``tests:study-stress-ss-cold``.
 
 
 8. Review of the first layout part

@@ -38,7 +38,7 @@ tcltest::test stress-subckt-missing {a missing subcircuit fails} -body {
 
 tcltest::test stress-devices {bootstrap devices and the switches they drive, as vectors} -body {
     stress::devices [case_text netlist.spice] [case_text bench.sp] block boot g
-} -result {{XBA.XMB nmos {xdut.xba.b xdut.enb 0 0}} {XBA.XMT pmos {xdut.xba.t xdut.ga supply xdut.xba.t}} {XBB.XMB nmos {xdut.xbb.b xdut.enb 0 0}} {XBB.XMT pmos {xdut.xbb.t xdut.gb supply xdut.xbb.t}} {XSA nmos {out xdut.ga cm 0}} {XSB nmos {xdut.vx xdut.gb cm 0}}}
+} -result {{XBA.XMB nmos {xdut.xba.b xdut.enb 0 0} {}} {XBA.XMT pmos {xdut.xba.t xdut.ga supply xdut.xba.t} precharge} {XBB.XMB nmos {xdut.xbb.b xdut.enb 0 0} {}} {XBB.XMT pmos {xdut.xbb.t xdut.gb supply xdut.xbb.t} precharge} {XSA nmos {out xdut.ga cm 0} {}} {XSB nmos {xdut.vx xdut.gb cm 0} {}}}
 
 tcltest::test stress-pin-case {a pin is found whatever its case, as in SPICE} -body {
     stress::block_vector vdd {VDD VSS} {supply 0}
@@ -49,11 +49,28 @@ tcltest::test stress-devices-design {the design has three bootstraps of eight de
         [case_text ../../../benches/amp.sp]]
     list [llength $devices] [lsearch -inline -index 0 $devices XSO] \
         [lsearch -inline -index 0 $devices XBO.XMB2]
-} -result {27 {XSO nmos {vout xdut.gos vcm vss}} {XBO.XMB2 nmos {xdut.xbo.b xdut.go vcm vss}}}
+} -result {27 {XSO nmos {vout xdut.gos vcm vss} {}} {XBO.XMB2 nmos {xdut.xbo.b xdut.go vcm vss} {}}}
+
+tcltest::test stress-precharge-design {each bootstrap of the design has one precharge PMOS, MT1} -body {
+    set devices [stress::devices [case_text ../../../design/ramp/ramp.spice] \
+        [case_text ../../../benches/amp.sp]]
+    lmap device [lsearch -all -inline -index 3 $devices precharge] {lindex $device 0}
+} -result {XBCA.XMT1 XBX.XMT1 XBO.XMT1}
+
+tcltest::test stress-precharge-extracted {the precharge PMOS is found by its nodes under another name} -body {
+    set text [string map {XMT X0 XMB X1} [case_text netlist.spice]]
+    lmap device [lsearch -all -inline -index 3 [stress::devices $text [case_text bench.sp] block boot g] \
+                     precharge] {lindex $device 0}
+} -result {XBA.X0 XBB.X0}
+
+tcltest::test stress-precharge-figure {a precharge device carries the mark into its figures} -body {
+    set table [dict create time {0 1e-9} supply {1.2 1.2} t {1.0 1.1} g {0 0}]
+    dict get [stress::device_stress $table {{XB.X0 pmos {t g supply t} precharge}} supply] XB.X0 precharge
+} -result 1
 
 tcltest::test stress-devices-resistor {a boost passed on through two resistors still marks the switch} -body {
     lindex [stress::devices [case_text gate_resistor.spice] [case_text bench.sp] block boot g] end
-} -result {XSA nmos {out xdut.gt cm 0}}
+} -result {XSA nmos {out xdut.gt cm 0} {}}
 
 tcltest::test stress-devices-no-xdut {a bench without xdut fails} -body {
     stress::devices [case_text netlist.spice] "* bench\nx1 a b c block\n.end" block boot g

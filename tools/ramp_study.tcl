@@ -1085,7 +1085,7 @@ proc ramp_study::stress_report {runs} {
                             dict set wells $condition $part $device \
                                 [list $value [dict get $device_figures fwd_supply]]
                         }
-                        if {[string match *.XMT1 $device]} {
+                        if {[dict exists $device_figures precharge]} {
                             set precharge [expr {max($precharge, $value)}]
                         }
                     }

@@ -96,7 +96,10 @@ proc stress::bench_nodes {text block} {
 
 # MOS devices that hold a boosted node: every device of each bootstrap
 # instance, and each device of the block whose gate a bootstrap drives.
-# Each entry is {label type {drain gate source bulk}}, nodes as vectors.
+# Each entry is {label type {drain gate source bulk} role}, nodes as
+# vectors. The role is "precharge" for a bootstrap's PMOS that joins its
+# pin vdd to a floating n-well, found by its nodes so that an extracted
+# netlist with other device names serves as well, and "" otherwise.
 proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
     variable mos
     variable resistor
@@ -138,7 +141,13 @@ proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
                     string tolower "xdut.$instance.$node"
                 }
             }]
-            lappend devices [list $instance.[lindex $device 0] $type $vectors]
+            lassign [string tolower $terminals] drain - source bulk
+            set role ""
+            if {$type eq "pmos" && [lsearch -exact -nocase $boot_pins $bulk] < 0
+                    && "vdd" in [list $drain $source]} {
+                set role precharge
+            }
+            lappend devices [list $instance.[lindex $device 0] $type $vectors $role]
         }
     }
     if {[llength $boosted] == 0} {
@@ -170,7 +179,7 @@ proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
             continue
         }
         set vectors [lmap node $terminals {block_vector $node $pins $outside}]
-        lappend devices [list [lindex $words 0] $type $vectors]
+        lappend devices [list [lindex $words 0] $type $vectors ""]
     }
     return $devices
 }
@@ -317,8 +326,11 @@ proc stress::device_stress {table devices supply} {
     set limits [lmap value [dict get $table $supply] {expr {$value + $margin}}]
     set result [dict create]
     foreach device $devices {
-        lassign $device label type vectors
+        lassign $device label type vectors role
         lassign $vectors drain gate source bulk
+        if {$role eq "precharge"} {
+            dict set result $label precharge 1
+        }
         set longest 0.0
         foreach {name first second} [list gd $gate $drain gs $gate $source ds $drain $source] {
             lassign [excursion $times [difference $table $first $second] $limits] largest time

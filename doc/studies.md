@@ -760,10 +760,142 @@ ramp_phase that keeps the schematic's net names (a net x1/n becomes x1_n) adds i
 capacitance to the same check. A node split by a resistor, or one that carries a device whose
 load is not read, fails the check.
 
+With the extracted ramp_phase and ramp_boot of section 2.14 in place of their subcircuits, the
+same study (`tclsh tools/ramp_study.tcl phase build/study/ramp/extracted/ramp.spice`, the
+netlist that `tclsh tools/ramp_study.tcl extracted` writes) printed the table below.
+
+| Condition | p1x | p1a | p1h | p1v | p2i after p1v | p1a - p1x | p1h - p1a | p1v - p1h |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 °C   | 0.207 | 0.773 | 1.454 | 2.006 | 0.622 | 0.565 | 0.682 | 0.552 |
+| ss, 1.08 V, 85 °C  | 0.320 | 1.180 | 2.239 | 3.104 | 1.033 | 0.860 | 1.059 | 0.865 |
+| ff, 1.32 V, -40 °C | 0.140 | 0.521 | 0.969 | 1.329 | 0.401 | 0.380 | 0.448 | 0.360 |
+| ss, 1.08 V, -40 °C | 0.326 | 1.013 | 1.833 | 2.507 | 1.022 | 0.687 | 0.820 | 0.674 |
+
+The order holds at every condition, and the least margin grows to 0.360 ns, again between
+p1h and p1v at ff. Every delay grows by about half, because the wiring of each stage's output
+(a Metal3 riser, a Metal4 track and the pads of the gate) is about half of the next gate's
+input capacitance. P2 inside therefore rises 0.6 ns (ff) to 1.6 ns (ss) later, which takes
+as much from the 25 ns amplify phase.
+With the extracted cell the hand check reads 3.827 fF of wiring on d1 beside the 7.569 fF of
+gates, and gives 0.1013 ns against 0.1500 ns simulated, a ratio of 0.675.
+
 The five runs, the four conditions and the device at tt, took 13.5 s to 13.8 s of wall time
 on eight cores. The case phase-study-tt of the phase test suite runs the study at tt alone on
 the schematic in about 13 s as part of `make test`.
 
+
+### 2.14 Drawn phase logic and bootstrap
+
+The phase logic and the bootstrap are the first parts of ramp to be drawn. Each is a cell of
+its own, listed in signoff/ramp.toml beside ramp, whose layout is not drawn yet, and each is
+checked in `signoff run signoff/ramp.toml` against its subcircuit of design/ramp/ramp.spice.
+
+design/ramp/ramp_phase.tcl draws ramp_phase as one row of the 26 gates of the schematic, in
+its order, from six cells of betra::gate sized as the subcircuits ramp_inv, ramp_drv,
+ramp_dly, ramp_nand3, ramp_nand2 and ramp_nor2 (Betra primitives datasheet, section 2.6).
+Neighbouring gates abut, their n-wells are joined, and each gate's rails are widened out to
+a VSS rail and a VDD rail along the row. Every input and output rises in Metal3 from its gate's
+pad to a Metal4 track of its net in a channel above the VDD rail. Nets whose spans do not
+meet share a track. The ports are labelled on their tracks, VDD and VSS on the rails.
+
+design/ramp/ramp_boot.tcl draws ramp_boot with its eight transistors in two rows under the two
+50 fF units, whose Metal5 bottom plate sets the cell's height. MT1 and MTG sit in an n-well of
+their own, tied to t by an n-tap and drawn 1.8 um from the well of MH1 on vdd (the kit's
+NW.b1, which neither Magic's rules nor, in this cell, the KLayout deck report, Design review,
+section 8, L1). The top plate comes down through TopVia1 onto a Metal5 island left of the
+bottom plate, and the bottom plate through Via4 placed 0.81 um beyond the units, so MIM.i
+holds by construction. `make check-layout` checks both spacings with tools/check_layout.tcl
+(CHECK=wells and CHECK=mim), and tests/ramp_cells.test builds a copy with each spacing
+broken, which must fail.
+
+The table below gives the two cells as printed by `signoff run signoff/ramp.toml`, clean in
+DRC, in LVS and in extraction.
+
+| Cell | Outline (um) | Area (um2) | Wiring (fF) | Transistors and capacitors |
+|---|---|---|---|---|
+| ramp_phase | 62.59 x 7.985 | 499.8 | 112.8 | 26 gates, 79 transistor fingers |
+| ramp_boot | 14.78 x 6.95 | 102.7 | 17.2 | 8 MOS, 2 cap_cmim units of 50 fF |
+
+Both matched their subcircuits uniquely in LVS with no property error, the area is signoff's
+figure and the wiring is the capacitance that `signoff extract` adds. The run took 8.5 minutes
+of wall time on eight cores. In Magic's own full rules ramp_boot shows 8 tiles of MIM.e, which
+the KLayout deck does not report (Design review, section 8, L3).
+
+`tclsh tools/ramp_study.tcl extracted` takes the netlists that `signoff extract
+signoff/ramp.toml ramp_phase ramp_boot` writes into build/extracted, puts them in place of the
+two subcircuits in a copy of the schematic, and runs amp, wake and off on it and on the
+schematic at the four conditions and five inputs. The extracted netlists carry the wiring
+capacitance and the junction areas that the schematic leaves out, and no wire resistance.
+The table below gives the worst of the five inputs of rows 1 and 3 in mV, as that command
+printed them.
+
+| Condition | Row 1, schematic | Row 1, extracted | Loss of margin | Row 3, schematic | Row 3, extracted | Loss of margin |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 °C   | 1.172 | 2.436 | 1.264 | 1.640 | 1.869 | 0.230 |
+| ss, 1.08 V, 85 °C  | 2.328 | 2.323 | -0.006 | 2.737 | 1.986 | -0.751 |
+| ff, 1.32 V, -40 °C | 3.199 | 4.091 | 0.892 | 2.445 | 3.323 | 0.879 |
+| ss, 1.08 V, -40 °C | 2.293 | 3.004 | 0.711 | 2.614 | 3.334 | 0.720 |
+
+Row 1 stays at 4.1 mV or less against its 10 mV at every condition. At tt and ss the error
+grows at the negative inputs and shrinks at the positive ones by about the same amount, a shift
+of the output offset by about 1 mV rather than a change of gain. At ff and at the crossing it
+grows at every input. The ripple changed by at
+most 0.092 mV, the current of row 4 rose by 3.2 uA to 4.9 uA, and the off-current changed by at
+most 0.0013 uA. The extracted cells hold 112.8 fF of wiring in ramp_phase and 17.2 fF in each of
+the three bootstraps, and charging these 164 fF to 1.2 V once per 50 ns period takes 3.9 uA,
+close to the rise of row 4.
+
+At tt row 1 lost 1.264 mV, more than 1 mV. The same command then takes out the capacitors of
+one net at a time, for the six nets of each cell with the most capacitance, and runs row 1 at
+tt again. The table below gives what it printed, the worst error with that net's capacitors
+taken out and the part of the loss that this recovers.
+
+| Cell | Net | Capacitance (fF) | Row 1 (mV) | Recovered (mV) |
+|---|---|---|---|---|
+| ramp_phase | p1vb | 22.73 | 2.401 | 0.036 |
+| ramp_phase | EN | 17.88 | 2.440 | -0.003 |
+| ramp_phase | enb | 15.19 | 2.383 | 0.054 |
+| ramp_phase | p2ib | 14.13 | 2.436 | 0.000 |
+| ramp_phase | p1x | 10.80 | 2.079 | 0.357 |
+| ramp_phase | p1h | 7.98 | 2.472 | -0.036 |
+| ramp_boot | b | 5.81 | 2.414 | 0.023 |
+| ramp_boot | t | 5.07 | 2.038 | 0.399 |
+| ramp_boot | g | 2.51 | 1.837 | 0.600 |
+| ramp_boot | h | 2.33 | 2.288 | 0.148 |
+| ramp_boot | on | 1.77 | 2.337 | 0.099 |
+| ramp_boot | onb | 1.33 | 2.470 | -0.034 |
+
+The loss comes from the boosted plate t and the switch gate g of the bootstraps, and from p1x.
+The capacitance on t and g shares the charge of the 100 fF bootstrap capacitor, so the gates of
+the C_A plate switch and of the V_X and VOUT resets are boosted about 7.6/107.6 of VDD, some
+80 mV, less. The V_X reset then injects less charge when it opens, which moves the offset. p1x
+starts the delay chain of the copies of P1, whose load delays every later copy (section 2.13).
+Taken one at a time, g, t and p1x recover 1.36 mV, about the whole loss. They will be weighed
+again with the analog core, when the V_X dummy is sized on the extracted block.
+
+The extracted bootstrap also lengthens the turn-on spikes of finding D3 (section 2.12).
+`tclsh tools/ramp_study.tcl stress` on the netlist with both extracted cells finds no device
+over VDD + 10 mV for longer than 0.1 ns at tt and ff, but at ss MG1 and MB1 of each bootstrap
+hold 1.117 V for 0.137 ns, and at ss and -40 °C 1.146 V for 0.176 ns, where the schematic held
+up to 1.36 V for at most 0.105 ns. The largest VDD - t after EN rises grows from 0.26 V to
+0.31 V on the schematic to 0.38 V to 0.55 V, the most at ss and -40 °C. The study finds the
+precharge PMOS of each bootstrap by its nodes, so the extracted device names serve. The row
+tests:study-stress-ss-cold of signoff/pending carries these figures until D3 is repaired.
+
+The lower boost also raises the resistance of the C_A plate switch. The same command repeats
+the resistor sweep of section 2.4 at ss and -40 °C on the netlist with both extracted cells,
+and printed the table below, worst ripple in mV with the worst error in mV in parentheses.
+
+| Ohm | 100 | 150 | 200 | 300 | 450 | 600 | 900 | 1350 | 2000 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 °C | 112.256 (63.98) | 46.078 (11.73) | 0.688 (5.43) | 0.130 (3.11) | 0.009 (2.48) | 0.070 (3.85) | 0.199 (4.16) | 116.763 (37.53) | 200.942 (97.62) |
+
+The band is 200 ohm to 900 ohm, against 300 ohm to 900 ohm on the schematic, and the switch
+measures 525.7 ohm against 460.3 ohm. It lies inside with factors of 2.63 to the lower edge
+and 1.71 to the upper one, against 1.53 and 1.96 on the schematic, so the rule's 1.5 holds at
+both edges. The switch's overdrive at this crossing is about 0.5 V, so 80 mV less of it
+raises the resistance by about 16 %, close to the 14 % measured. The whole command, with the
+trace and the sweep, took about 25 minutes with six runs at a time on eight cores.
 
 ## 3. Switch resistance
 
