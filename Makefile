@@ -11,6 +11,8 @@ RAMP_CELLS := ramp_phase ramp_boot
 GUARDED   := inv_guarded
 CAPARRAYS := caparray_ca30cb20 caparray_a1b4c4
 MIMCELLS  := ramp_boot
+LAYOUT_CHECKS := $(GUARDED:%=guard:%) $(CAPARRAYS:%=dummies:%) $(RAMP_CELLS:%=wells:%) \
+                 $(MIMCELLS:%=mim:%)
 LIBRARY   := $(wildcard betra/*.tcl)
 CONFIG    ?= ramp
 CORNER    ?= tt
@@ -89,25 +91,12 @@ spec: layouts
 # Guard rings, capacitor dummy rings, well spacing and MIM.i of the built
 # cells, by tools/check_layout.tcl
 check-layout: layouts
-	@status=0; for cell in $(GUARDED); do \
-	    CHECK=guard LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
-	        > build/log/check_$$cell.log 2>&1 || status=1; \
-	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
-	done; \
-	for cell in $(CAPARRAYS); do \
-	    CHECK=dummies LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
-	        > build/log/check_$$cell.log 2>&1 || status=1; \
-	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
-	done; \
-	for cell in $(RAMP_CELLS); do \
-	    CHECK=wells LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
-	        > build/log/wells_$$cell.log 2>&1 || status=1; \
-	    grep -E '^(PASS|FAIL) ' build/log/wells_$$cell.log; \
-	done; \
-	for cell in $(MIMCELLS); do \
-	    CHECK=mim LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
-	        > build/log/check_$$cell.log 2>&1 || status=1; \
-	    grep -E '^(PASS|FAIL) ' build/log/check_$$cell.log; \
+	@mkdir -p build/log
+	@status=0; for item in $(LAYOUT_CHECKS); do \
+	    check=$${item%%:*}; cell=$${item#*:}; \
+	    CHECK=$$check LAYOUT=build/gds/$$cell.gds CELL=$$cell $(MAGIC) tools/check_layout.tcl \
+	        > build/log/$${check}_$$cell.log 2>&1 || status=1; \
+	    grep -E '^(PASS|FAIL) ' build/log/$${check}_$$cell.log; \
 	done; exit $$status
 
 # ---------------------------------------------------------------------------

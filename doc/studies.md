@@ -842,8 +842,9 @@ of the output offset by about 1 mV rather than a change of gain. At ff and at th
 grows at every input. The ripple changed by at
 most 0.092 mV, the current of row 4 rose by 3.2 uA to 4.9 uA, and the off-current changed by at
 most 0.0013 uA. The extracted cells hold 112.8 fF of wiring in ramp_phase and 17.2 fF in each of
-the three bootstraps, and charging these 164 fF to 1.2 V once per 50 ns period takes 3.9 uA,
-close to the rise of row 4.
+the three bootstraps, the sums of their capacitor lines, which equal the wiring figures of
+112.770 fF and 17.157 fF that `signoff run signoff/ramp.toml` reports. Charging these 164 fF
+to 1.2 V once per 50 ns period takes 3.9 uA, close to the rise of row 4.
 
 At tt row 1 lost 1.264 mV, more than 1 mV. The same command then takes out the capacitors of
 one net at a time, for the six nets of each cell with the most capacitance, and runs row 1 at
