@@ -21,6 +21,7 @@ namespace eval testrun {
         tests/guard.test          tclsh
         tests/dummies.test        tclsh
         tests/ramp_cells.test     tclsh
+        tests/gate_bench.test     tclsh
         tests/xcheck/pins.py      python
         tests/xcheck/guard.py     python
         tests/xcheck/caparray.py  python

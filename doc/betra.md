@@ -3,7 +3,8 @@
 ## 1. Design
 
 Every primitive draws one Magic cell from the kit's device generators (sg13g2::sg13_lv_nmos
-and sg13_lv_pmos, with viasrc, viadrn and viagate at 0) and wires it on Metal1 and Metal2.
+and sg13_lv_pmos, with viasrc, viadrn and viagate at 0) and wires it on Metal1 and Metal2,
+with the gate's pins raised to Metal3.
 The capacitor array is the exception. It draws sg13g2::cap_cmim units and wires them on
 Metal5, TopMetal1 and TopMetal2, above the transistors.
 A transistor is drawn as a row of fingers facing a midline. The NMOS row lies below the
@@ -278,15 +279,28 @@ dVout/dVin. On-resistance is measured with 10 mV across the closed switch, centr
 | pmos_w2 ron | 9.555 | 12.30 | 7.866 | kΩ |
 | pair_abba σ(ΔV_T), 40 samples | 8.445 | | | mV |
 | pair_abab_p σ(ΔV_T), 40 samples | 4.149 | | | mV |
+| gate logic error | 7.03e-5 | 1.32e-4 | 4.07e-5 | of VDD |
+| gate_nand3 fall, a last | 78.24 | 122.4 | 55.97 | ps |
+| gate_nor2 rise | 65.22 | 97.91 | 45.00 | ps |
+| gate_drv fall | 31.50 | 43.88 | 24.76 | ps |
+| gate_dly fall | 102.4 | 158.6 | 69.46 | ps |
 
 The threshold difference of a pair is taken at a constant current. benches/pair.sp
 diode-connects A and B, feeds each 100 nA times its W/L and prints the gate-voltage difference
 A - B. The rows hold the spread of 40 fixed mismatch samples at tt, which signoff runs at the
 typical corner only.
 
+benches/gate.sp counts a, b and c up in binary, one state every 2 ns, and reads every output
+of the five showcase gates 1.5 ns into each of the eight states. The logic error is the
+largest distance of an output from its expected level as a fraction of VDD, and its row
+allows 0.1. tests/gate_bench.test runs the deck on the schematics of the showcase gates and
+requires a NOR2 put in place of the NAND2, and a driver that does not invert, to give more
+than 0.9. The delays are
+taken at the 50 % points with 5 fF on each output, and gate nothing.
+
 The peak gains of inv_a1 and inv_l05 at tt, 17 and 36, agree with the figures of the plan's
-error budget for L = 0.13 um and 0.5 um (Betra architecture, section 3.4). Only the
-on-resistance of the two wide tgates is bound, to the 2.3 kΩ that the plan's sizing
+error budget for L = 0.13 um and 0.5 um (Betra architecture, section 3.4). Besides the gates'
+logic, only the on-resistance of the two wide tgates is bound, to the 2.3 kΩ that the plan's sizing
 step 2 sets for the VIN and C_A plate switches of ramp (Betra architecture, section 3.3).
 The other rows are printed and gate nothing. The 40 um gate measures half the 20 um gate at
 every corner to four digits, as its doubled width predicts.
