@@ -6,7 +6,8 @@
 * a, b and c count up in binary, a state every 2 ns, and every output is
 * read 1.5 ns into each state. The logic error is the largest distance of an
 * output from its expected level, as a fraction of VDD. Delays are taken at
-* the 50 % points with 5 fF on every output.
+* the 50 % points with 5 fF on every output. An output whose level was not
+* measured counts as a whole VDD off.
 
 .param tstate = 2n
 
@@ -43,12 +44,13 @@ let logic_error = 0
 let state = 0
 while state < 8
   let at = (state * 2 + 1.5) * 1n
+  unlet l_n3 l_n2 l_r2 l_dv l_dl
   meas tran l_n3 find v(n3) at=$&at
   meas tran l_n2 find v(n2) at=$&at
   meas tran l_r2 find v(r2) at=$&at
   meas tran l_dv find v(dv) at=$&at
   meas tran l_dl find v(dl) at=$&at
-  let errors = vector(5)
+  let errors = vector(5) * 0 + 1
   let errors[0] = abs(l_n3 / full - want_n3[state])
   let errors[1] = abs(l_n2 / full - want_n2[state])
   let errors[2] = abs(l_r2 / full - want_r2[state])

@@ -459,8 +459,8 @@ are given in the table below.
      - ``make check-layout`` (CHECK=mim) and tests/faults/mim_via4_boot.patch,
        with the row ``drc:mim_i``.
    * - L3, Magic's MIM.e on TopMetal1 straps
-     - Magic's full rules flag every TopMetal1 strap that leaves a unit,
-       8 tiles in ramp_boot, 16 in caparray_a1b4c4.
+     - Magic's ``drc check`` in style drc(full) on the built GDS flags the
+       TopMetal1 by each unit, 8 tiles in ramp_boot, 109 in caparray_a1b4c4.
      - low
      - None. The KLayout deck measures MIM.e on the drawn shapes and passes.
      - ``signoff run signoff/ramp.toml``, DRC of ramp_boot.

@@ -44,6 +44,12 @@ xdv2 dv_in dv vdd vss gate_drv}}]
     expr {[dict get $figures logic_error] > 0.9}
 } -result 1
 
+tcltest::test gate-bench-unread {a run whose outputs were not saved gives no passing logic error} -body {
+    set failed [catch {bench_figures unread {cdl {cdl dl 0 5f
+.save v(a) v(b) v(c) v(n3) v(n2) v(r2) v(dv)}}} figures]
+    expr {$failed || [dict get $figures logic_error] > 0.9}
+} -result 1
+
 tcltest::test gate-bench-missing {a run with a gate that no netlist holds prints no figure, which fails} -body {
     bench_figures missing {xn3 {xn3 a b c n3 vdd vss gate_nand4}}
 } -returnCodes error -result {missing: no value for logic_error}

@@ -1502,25 +1502,17 @@ proc ramp_study::subckt_span {text cell} {
     return [list [lindex $start 0] [lindex $end 1]]
 }
 
-# Ports of the subcircuit whose text BODY starts with its .subckt line
-proc ramp_study::subckt_ports {body} {
-    set joined [regsub -all {\n\+} $body " "]
-    set header [lindex [split $joined "\n"] 0]
-    return [lrange [regexp -all -inline {\S+} $header] 2 end]
-}
-
 # TEXT with subcircuit CELL taken from OTHER. The ports must agree in name
 # and order, or the instances of CELL would be wired wrongly.
 proc ramp_study::replace_subckt {text cell other} {
     lassign [subckt_span $text $cell] first last
     lassign [subckt_span $other $cell] from to
-    set body [string range $other $from $to]
-    set ports [subckt_ports [string range $text $first $last]]
-    set found [subckt_ports $body]
+    set ports [lindex [stress::subckt $text $cell] 0]
+    set found [lindex [stress::subckt $other $cell] 0]
     if {$ports ne $found} {
         error "the ports of $cell differ: $found, not $ports"
     }
-    return [string replace $text $first $last $body]
+    return [string replace $text $first $last [string range $other $from $to]]
 }
 
 # A copy of the schematic in which CELLS come from their extracted
@@ -1545,13 +1537,12 @@ proc ramp_study::extracted_netlist {cells} {
 # Capacitance on each net of subcircuit CELL of TEXT in F, from its
 # capacitor lines, largest first as {net value}
 proc ramp_study::net_capacitance {text cell} {
-    lassign [subckt_span $text $cell] first last
-    set body [regsub -all {\n\+} [string range $text $first $last] " "]
     set totals [dict create]
-    foreach line [split $body "\n"] {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value]} {
+    foreach words [lindex [stress::subckt $text $cell] 1] {
+        if {![string match -nocase C* [lindex $words 0]] || [llength $words] < 4} {
             continue
         }
+        lassign $words - one two value
         set farads [phase::value $value]
         foreach net [list $one $two] {
             if {![dict exists $totals $net]} {

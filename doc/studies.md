@@ -818,8 +818,9 @@ DRC, in LVS and in extraction.
 
 Both matched their subcircuits uniquely in LVS with no property error, the area is signoff's
 figure and the wiring is the capacitance that `signoff extract` adds. The run took 8.5 minutes
-of wall time on eight cores. In Magic's own full rules ramp_boot shows 8 tiles of MIM.e, which
-the KLayout deck does not report (Design review, section 8, L3).
+of wall time on eight cores. Magic's own `drc check` in style drc(full), run on the built GDS,
+shows 8 tiles of MIM.e in ramp_boot, which the KLayout deck does not report (Design review,
+section 8, L3).
 
 `tclsh tools/ramp_study.tcl extracted` takes the netlists that `signoff extract
 signoff/ramp.toml ramp_phase ramp_boot` writes into build/extracted, puts them in place of the
