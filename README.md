@@ -52,7 +52,7 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | `make spec CONFIG=betra CORNER=ss` | `signoff sim` of each bench at tt, ss, ff or all |
 | `make lock` | Copy the locked limits from ../shared/lock for a developer (CI never calls it) |
 | `make spec CONFIG=ramp CORNER=all` | The ramp benches on the schematic, at every corner and at the crossing rows |
-| `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, described in doc/studies.md |
+| `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, one file each in tools/study, described in doc/studies.md |
 | `tclsh tools/ramp_study.tcl stress` | Oxide voltages and n-well bias of every bootstrapped device, at each condition |
 | `tclsh tools/ramp_study.tcl compare NETLIST` | amp, wake and off on the schematic and on another netlist, run by run |
 | `tclsh tools/ramp_study.tcl extracted` | The same with ramp_phase and ramp_boot taken from build/extracted, the margins of rows 1 and 3, and the band of the C_A branch at ss and -40 C |
@@ -94,6 +94,6 @@ The folders hold the following.
 | benches/ | ngspice decks of the showcase cells and of ramp, and study/ for studies |
 | signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
 | tests/ | tcltest suites, xcheck/ (KLayout Python), cases/, faults/ (planted patches) |
-| tools/ | Analysis tools and the layout check |
+| tools/ | Analysis tools and the layout check, and study/ for the ramp studies |
 | doc/ | The library datasheet, design_review.rst and studies.md |
 | build/ | Every generated file, never committed |

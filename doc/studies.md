@@ -611,6 +611,20 @@ extracted run takes at most 1.11 times as long as a schematic run, and inside th
 limit at 1.36 times, so the ramp layout part must measure the extracted runs before it relies
 on the budget.
 
+The studies are kept in tools/study, one file per command, beside common.tcl with the shared
+runs, netlist helpers and reductions and alternatives.tcl with the tables of sizing
+alternatives. tools/ramp_study.tcl keeps the namespace, the sourcing of these files and the
+command line. Their lengths by `wc -l` are: ramp_study.tcl 185, common.tcl 353, corners.tcl 33,
+band.tcl 115, mc.tcl 40, trips.tcl 108, offset.tcl 100, check.tcl 63, warmup.tcl 47,
+powerdown.tcl 47, hold.tcl 49, wakesizes.tcl 32, fast.tcl 31, variants.tcl 22, times.tcl 48,
+compare.tcl 37, stress.tcl 260, phase.tcl 77, extracted.tcl 173 and alternatives.tcl 69. The
+split changed no printed figure. `tclsh tools/ramp_study.tcl phase`, `trips 4`, `corners`,
+`check 0.25` and `mc ss_cold 1` were run with JOBS=2 before and after it, and `diff` of the
+outputs differs only in the run time that phase prints. The procs of both versions, loaded into
+two interpreters, have the same names, arguments, defaults and bodies. `tclsh tests/run.tcl`
+gave 547 passed, 1 failed both times, the failure being the listed miss
+tests:study-stress-ss-cold.
+
 ### 2.12 Phase logic and bootstrap repairs
 
 The phase logic was first moved into the subcircuit ramp_phase with no other change. `tclsh
