@@ -25,7 +25,9 @@ cload vout 0 0.2p
 * Shunt and nodeset as in amp
 .option reltol=1e-4 rshunt=1e10 noopiter
 .nodeset v(xdut.vx)=0.6 v(vout)=0.6 v(xdut.ca_l)={vcm + vin}
-+ v(xdut.ostm)=0.3 v(xdut.osbm)=0.3
++ v(xdut.xcore.ostm1)=0 v(xdut.xcore.ostm2)=0 v(xdut.xcore.ostm3)=0 v(xdut.xcore.ostm4)=0
++ v(xdut.xcore.ostm5)=0 v(xdut.xcore.osbm1)=0 v(xdut.xcore.osbm2)=0 v(xdut.xcore.osbm3)=0
++ v(xdut.xcore.osbm4)=0 v(xdut.xcore.osbm5)=0
 
 .tran 10p 400n 0 50p
 

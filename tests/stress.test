@@ -49,7 +49,7 @@ tcltest::test stress-devices-design {the design has three bootstraps of eight de
         [case_text ../../../benches/amp.sp]]
     list [llength $devices] [lsearch -inline -index 0 $devices XSO] \
         [lsearch -inline -index 0 $devices XBO.XMB2]
-} -result {27 {XSO nmos {vout xdut.gos vcm vss} {}} {XBO.XMB2 nmos {xdut.xbo.b xdut.go vcm vss} {}}}
+} -result {27 {XSO nmos {vout xdut.xcore.gos vcm vss} {}} {XBO.XMB2 nmos {xdut.xcore.xbo.b xdut.xcore.go vcm vss} {}}}
 
 tcltest::test stress-precharge-design {each bootstrap of the design has one precharge PMOS, MT1} -body {
     set devices [stress::devices [case_text ../../../design/ramp/ramp.spice] \
@@ -71,6 +71,14 @@ tcltest::test stress-precharge-figure {a precharge device carries the mark into 
 tcltest::test stress-devices-resistor {a boost passed on through two resistors still marks the switch} -body {
     lindex [stress::devices [case_text gate_resistor.spice] [case_text bench.sp] block boot g] end
 } -result {XSA nmos {out xdut.gt cm 0} {}}
+
+tcltest::test stress-devices-nested {a bootstrap inside a core is found, its nodes named through the core} -body {
+    stress::devices [case_text nested.spice] [case_text bench.sp] block boot g
+} -result {{XBA.XMB nmos {xdut.xc.xba.b xdut.xc.onb 0 0} {}} {XBA.XMT pmos {xdut.xc.xba.t xdut.ga supply xdut.xc.xba.t} precharge} {XSA nmos {out xdut.ga cm 0} {}}}
+
+tcltest::test stress-devices-repeated {a device name that repeats once the core is opened fails} -body {
+    stress::devices [string map {XSA XMN} [case_text nested.spice]] [case_text bench.sp] block boot g
+} -returnCodes error -result {an instance name repeats once the subcircuits of the block are opened}
 
 tcltest::test stress-devices-no-xdut {a bench without xdut fails} -body {
     stress::devices [case_text netlist.spice] "* bench\nx1 a b c block\n.end" block boot g

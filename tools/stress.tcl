@@ -94,6 +94,91 @@ proc stress::bench_nodes {text block} {
     error "the bench has no xdut line"
 }
 
+# Statements of a block with the instances of its own subcircuits that
+# hold a cell named in KEEP opened in place. An opened instance prefixes
+# its inner nodes with its name, as ngspice names them, and its pins take
+# the nodes of the instance line. Devices keep their own names, which
+# must then stay unique.
+proc stress::flatten {text body keep} {
+    set defined [dict create]
+    foreach words [statements $text] {
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            dict set defined [lindex $words 1] 1
+        }
+    }
+    set flat {}
+    foreach words $body {
+        set name [lindex $words 0]
+        if {![string match -nocase x* $name]} {
+            lappend flat $words
+            continue
+        }
+        lassign [connection $words] nodes model
+        if {$model in $keep || ![dict exists $defined $model] || ![holds $text $model $keep]} {
+            lappend flat $words
+            continue
+        }
+        lassign [subckt $text $model] pins inner
+        if {[llength $nodes] != [llength $pins]} {
+            error "$name has [llength $nodes] nodes for the [llength $pins] pins of $model"
+        }
+        set map [dict create]
+        foreach pin $pins node $nodes {
+            dict set map [string tolower $pin] $node
+        }
+        foreach line [flatten $text $inner $keep] {
+            set renamed [list [lindex $line 0]]
+            set path [string tolower $name].[instance_path $line]
+            foreach word [lrange $line 1 end] {
+                if {[string match path=* $word]} {
+                    continue
+                }
+                if {[string first = $word] >= 0 || $word eq [lindex [connection $line] 1]} {
+                    lappend renamed $word
+                } elseif {[dict exists $map [string tolower $word]]} {
+                    lappend renamed [dict get $map [string tolower $word]]
+                } else {
+                    lappend renamed [string tolower $name].$word
+                }
+            }
+            lappend flat [concat $renamed [list path=$path]]
+        }
+    }
+    set names [lmap words $flat {string tolower [lindex $words 0]}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "an instance name repeats once the subcircuits of the block are opened"
+    }
+    return $flat
+}
+
+# Name of an instance in ngspice's vectors, with the instances around it
+proc stress::instance_path {words} {
+    set found [lsearch -inline [lrange $words 1 end] path=*]
+    if {$found ne ""} {
+        return [string range $found 5 end]
+    }
+    return [string tolower [lindex $words 0]]
+}
+
+# True where subcircuit CELL holds an instance of a cell named in KEEP, at
+# any depth
+proc stress::holds {text cell keep} {
+    foreach words [lindex [subckt $text $cell] 1] {
+        if {![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set model [lindex [connection $words] 1]
+        if {$model in $keep} {
+            return 1
+        }
+        if {$model ne $cell && [regexp -line "^\\.subckt\\s+$model\\s" $text]
+                && [holds $text $model $keep]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # MOS devices that hold a boosted node: every device of each bootstrap
 # instance, and each device of the block whose gate a bootstrap drives.
 # Each entry is {label type {drain gate source bulk} role}, nodes as
@@ -104,6 +189,7 @@ proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
     variable mos
     variable resistor
     lassign [subckt $netlist $block] pins body
+    set body [flatten $netlist $body $boot]
     lassign [subckt $netlist $boot] boot_pins boot_body
     if {[lsearch -exact -nocase $boot_pins $output] < 0} {
         error "$boot has no pin $output"
@@ -138,7 +224,7 @@ proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
                 if {[dict exists $map [string tolower $node]]} {
                     block_vector [dict get $map [string tolower $node]] $pins $outside
                 } else {
-                    string tolower "xdut.$instance.$node"
+                    string tolower "xdut.[instance_path $words].$node"
                 }
             }]
             lassign [string tolower $terminals] drain - source bulk

@@ -24,7 +24,7 @@ op
 let vx_mv   = (v(xdut.vx) - v(vcm)) * 1000
 let vout_mv = (v(vout) - v(vcm)) * 1000
 let ca_mv   = (v(xdut.ca_l) - v(vcm)) * 1000
-let gate_v  = v(xdut.gx)
+let gate_v  = v(xdut.xcore.gx)
 print vx_mv vout_mv ca_mv gate_v
 .endc
 

@@ -30,36 +30,36 @@ cload vout 0 0.2p
 
 .control
 run
-let fwd_ca = v(vdd) - v(xdut.xbca.t)
-let fwd_x  = v(vdd) - v(xdut.xbx.t)
-let fwd_o  = v(vdd) - v(xdut.xbo.t)
+let fwd_ca = v(vdd) - v(xdut.xcore.xbca.t)
+let fwd_x  = v(vdd) - v(xdut.xcore.xbx.t)
+let fwd_o  = v(vdd) - v(xdut.xcore.xbo.t)
 meas tran fwd_ca_max max fwd_ca from=0 to=400n
 meas tran fwd_x_max  max fwd_x  from=0 to=400n
 meas tran fwd_o_max  max fwd_o  from=0 to=400n
-meas tran vout_end find v(vout) at=399.95n
-meas tran vin_end  find v(vin)  at=399.95n
-meas tran vcm_end  find v(vcm)  at=399.95n
+meas tran vout_end find v(vout)                 at=399.95n
+meas tran vin_end  find v(vin)                  at=399.95n
+meas tran vcm_end  find v(vcm)                  at=399.95n
 let err_mv = abs(vout_end - vcm_end - 1.5 * (vin_end - vcm_end)) * 1000
 let fwd_v  = max(max(fwd_ca_max, fwd_x_max), fwd_o_max)
 print err_mv fwd_v
 
 * Power-down levels
-meas tran off_vx   find v(xdut.vx)   at=320n
-meas tran off_vout find v(vout)      at=320n
-meas tran off_ca   find v(xdut.ca_l) at=320n
-meas tran off_vcm  find v(vcm)       at=320n
-meas tran off_a1in find v(xdut.a1in) at=320n
-meas tran off_va   find v(xdut.va)   at=320n
-meas tran off_a2t  find v(xdut.a2t)  at=320n
-meas tran off_a2b  find v(xdut.a2b)  at=320n
-meas tran off_vbp  find v(xdut.vbp)  at=320n
-meas tran off_vbn  find v(xdut.vbn)  at=320n
-meas tran off_tca  find v(xdut.xbca.t) at=320n
-meas tran off_tx   find v(xdut.xbx.t)  at=320n
-meas tran off_to   find v(xdut.xbo.t)  at=320n
-meas tran off_gca  find v(xdut.gca)  at=320n
-meas tran off_gx   find v(xdut.gx)   at=320n
-meas tran off_go   find v(xdut.go)   at=320n
+meas tran off_vx   find v(xdut.vx)              at=320n
+meas tran off_vout find v(vout)                 at=320n
+meas tran off_ca   find v(xdut.ca_l)            at=320n
+meas tran off_vcm  find v(vcm)                  at=320n
+meas tran off_a1in find v(xdut.a1in)            at=320n
+meas tran off_va   find v(xdut.xcore.va)        at=320n
+meas tran off_a2t  find v(xdut.xcore.a2t)       at=320n
+meas tran off_a2b  find v(xdut.xcore.a2b)       at=320n
+meas tran off_vbp  find v(xdut.xcore.vbp)       at=320n
+meas tran off_vbn  find v(xdut.xcore.vbn)       at=320n
+meas tran off_tca  find v(xdut.xcore.xbca.t)    at=320n
+meas tran off_tx   find v(xdut.xcore.xbx.t)     at=320n
+meas tran off_to   find v(xdut.xcore.xbo.t)     at=320n
+meas tran off_gca  find v(xdut.xcore.gca)       at=320n
+meas tran off_gx   find v(xdut.xcore.gx)        at=320n
+meas tran off_go   find v(xdut.xcore.go)        at=320n
 let level_vx_mv   = (off_vx - off_vcm) * 1000
 let level_vout_mv = (off_vout - off_vcm) * 1000
 let level_ca_mv   = (off_ca - off_vcm) * 1000

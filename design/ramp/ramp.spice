@@ -110,14 +110,14 @@ XCB  t   b   cap_cmim w=5.72u l=5.72u m=2
 .ends
 
 * ---------------------------------------------------------------------------
-* Gain stage
+* Analog core
 * ---------------------------------------------------------------------------
 
-.subckt ramp VDD VSS EN P1 P2 VIN VCM VOUT
-
-* Phases, copies and power-down gates
-XPH EN P1 P2 enb p1a p1ab p1vb p1vd p2i p2b ser serb
-+ xon xonb oon oonb con conb hon honb VDD VSS ramp_phase
+* Every device of the stage outside the phase logic, with the three
+* bootstraps beside the switches that they drive. C_A, C_B and C1 stay
+* with the capacitor array of ramp.
+.subckt ramp_core VIN VCM VOUT vx ca_l a1in EN enb p1a p1ab p1vb p1vd p2i p2b ser serb
++ xon xonb oon oonb con conb hon honb VDD VSS
 
 * VIN switch
 XSIN ca_l p1vd VIN VSS sg13_lv_nmos w=40u l=0.13u ng=20
@@ -147,11 +147,6 @@ XPOP VOUT EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPCN ca_l enb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPCP ca_l EN  VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* Sampling and feedback capacitors, 50 fF units
-XCA  ca_l vx cap_cmim w=5.72u l=5.72u m=30
-XCB  VOUT vx cap_cmim w=5.72u l=5.72u m=20
-XC1  a1in vx cap_cmim w=5.72u l=5.72u m=6
-
 * A1, degenerated, with its auto-zero switch and half-size dummies
 XA1N va   a1in a1ns VSS sg13_lv_nmos w=3u  l=0.2u ng=2
 XA1P va   a1in a1ps VDD sg13_lv_pmos w=12u l=0.2u ng=4
@@ -170,12 +165,21 @@ XHTP a2t honb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XHBN a2b hon  va VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XHBP a2b honb va VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* Offset capacitors, each two minimum units in series, switched between
-* VCM and VSS at the start of P2
-XOST1 a2t  ostm cap_cmim w=1.14u l=1.14u
-XOST2 ostm ost  cap_cmim w=1.14u l=1.14u
-XOSB1 a2b  osbm cap_cmim w=1.14u l=1.14u
-XOSB2 osbm osb  cap_cmim w=1.14u l=1.14u
+* Offset capacitors, each six 2 um units in series, switched between VCM
+* and VSS at the start of P2. A unit under 2 um is not drawn by the kit's
+* generator, and six in series keep the offset of two 1.14 um units.
+XOST1 a2t   ostm1 cap_cmim w=2u l=2u
+XOST2 ostm1 ostm2 cap_cmim w=2u l=2u
+XOST3 ostm2 ostm3 cap_cmim w=2u l=2u
+XOST4 ostm3 ostm4 cap_cmim w=2u l=2u
+XOST5 ostm4 ostm5 cap_cmim w=2u l=2u
+XOST6 ostm5 ost   cap_cmim w=2u l=2u
+XOSB1 a2b   osbm1 cap_cmim w=2u l=2u
+XOSB2 osbm1 osbm2 cap_cmim w=2u l=2u
+XOSB3 osbm2 osbm3 cap_cmim w=2u l=2u
+XOSB4 osbm3 osbm4 cap_cmim w=2u l=2u
+XOSB5 osbm4 osbm5 cap_cmim w=2u l=2u
+XOSB6 osbm5 osb   cap_cmim w=2u l=2u
 XOTN  ost p2i VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOTM  ost p2b VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOTP  ost p2i VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -204,3 +208,25 @@ XMCN VOUT vbn VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
 XPDA a1in enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends
+
+* ---------------------------------------------------------------------------
+* Gain stage
+* ---------------------------------------------------------------------------
+
+.subckt ramp VDD VSS EN P1 P2 VIN VCM VOUT
+
+* Phases, copies and power-down gates
+XPH EN P1 P2 enb p1a p1ab p1vb p1vd p2i p2b ser serb
++ xon xonb oon oonb con conb hon honb VDD VSS ramp_phase
+
+* Analog core
+XCORE VIN VCM VOUT vx ca_l a1in EN enb p1a p1ab p1vb p1vd p2i p2b ser serb
++ xon xonb oon oonb con conb hon honb VDD VSS ramp_core
+
+* Sampling and feedback capacitors, 50 fF units
+XCA  ca_l vx cap_cmim w=5.72u l=5.72u m=30
+XCB  VOUT vx cap_cmim w=5.72u l=5.72u m=20
+XC1  a1in vx cap_cmim w=5.72u l=5.72u m=6
+
+.ends
+

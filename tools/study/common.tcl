@@ -128,14 +128,20 @@ proc ramp_study::moved {bench moves} {
 # Netlists
 # ---------------------------------------------------------------------------
 
-# Lines of the ramp subcircuit alone, so an instance name that a cell
-# inside also uses (XCB of ramp_boot) is not taken for ramp's own
+# Lines of the ramp subcircuit and of its analog core, so an instance name
+# that a cell inside also uses (XCB of ramp_boot) is not taken for the
+# block's own
 proc ramp_study::ramp_body {text} {
     if {![regexp -line -indices {^\.subckt ramp\s.*$} $text start]
             || ![regexp -line -indices -start [lindex $start 1] {^\.ends\y.*$} $text end]} {
         error "the netlist has no .subckt ramp ... .ends"
     }
-    return [string range $text [lindex $start 0] [lindex $end 1]]
+    set body [string range $text [lindex $start 0] [lindex $end 1]]
+    if {[regexp -line {^\.subckt\s+ramp_core\s} $text]} {
+        lassign [subckt_span $text ramp_core] first last
+        append body \n [string range $text $first $last]
+    }
+    return $body
 }
 
 # Capacitance of one cap_cmim instance line of the netlist at tt, from its

@@ -14,7 +14,7 @@ proc ramp_study::hold_study {} {
     set path [file join $root build study ramp hold off_boot.sp]
     write_file $path [moved $off {
         "print ioff_ua"
-        "print ioff_ua\nlet fwd = v(vdd) - min(min(v(xdut.xbca.t), v(xdut.xbx.t)), v(xdut.xbo.t))\nlet gates = max(max(v(xdut.gca), v(xdut.gx)), v(xdut.gos))\nmeas tran fwd_max max fwd from=328n to=828n\nmeas tran gate_max max gates from=328n to=828n\nlet fwd_v = fwd_max\nlet gate_v = gate_max\nprint fwd_v gate_v"
+        "print ioff_ua\nlet fwd = v(vdd) - min(min(v(xdut.xcore.xbca.t), v(xdut.xcore.xbx.t)), v(xdut.xcore.xbo.t))\nlet gates = max(max(v(xdut.xcore.gca), v(xdut.xcore.gx)), v(xdut.xcore.gos))\nmeas tran fwd_max max fwd from=328n to=828n\nmeas tran gate_max max gates from=328n to=828n\nlet fwd_v = fwd_max\nlet gate_v = gate_max\nprint fwd_v gate_v"
     }]
     set boot [dict get [series_runs hold/boot $path ff_hot $net {fwd_v gate_v} 2] ff_hot]
     puts [format "Bootstraps at ff_hot from 328 ns to 828 ns: VDD above the boosted plates by at most %.4f and %.4f V" \

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 # Offset capacitor constructions: each a list of unit sides in series,
-# in um. The design's is two minimum units.
+# in um. The design's is read from the netlist, a chain of equal units.
 proc ramp_study::offset_study {sigma} {
     variable root
     variable netlist
@@ -12,22 +12,27 @@ proc ramp_study::offset_study {sigma} {
     variable ripple_limit
     set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
     set c2 [capacitance $text XC2]
-    if {![regexp -line {^XOST1\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u} $text -> unit]} {
-        error "no XOST1 line in $netlist"
+    set chain {}
+    foreach {line width} [regexp -all -line -inline {^XOST\d+\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u.*$} $text] {
+        lappend chain $width
     }
+    if {[llength $chain] == 0} {
+        error "no XOST line in $netlist"
+    }
+    if {[llength [lsort -unique $chain]] != 1} {
+        error "the units of the offset chain differ: $chain"
+    }
+    set unit [lindex $chain 0]
+    set count [llength $chain]
+    set design chain$count
     lassign [cap_constants] area perimeter
 
     # label  sides  sense. A reversed construction swaps the phases of the
     # offset switches, so A2T's input steps up and A2B's down.
-    set constructions [list \
-        reversed [list $unit $unit $unit] -1 \
-        none     {}                       1 \
-        three    [list $unit $unit $unit]  1 \
-        two      [list $unit $unit]        1 \
-        one      [list $unit]              1 \
-        one13    [list 1.3]                1 \
-        one16    [list 1.6]                1 \
-        one20    [list 2.0]                1]
+    set constructions [list reversed $chain -1 none {} 1]
+    foreach length [lsort -integer -decreasing -unique [list 8 $count 4 3 2 1]] {
+        lappend constructions chain$length [lrepeat $length $unit] 1
+    }
 
     set rows {}
     foreach {label sides sense} $constructions {
@@ -43,7 +48,9 @@ proc ramp_study::offset_study {sigma} {
                 set previous $next
             }
             dict set replacements XOS${side}1 [join $lines \n]
-            dict set replacements XOS${side}2 ""
+            for {set index 2} {$index <= $count} {incr index} {
+                dict set replacements XOS$side$index ""
+            }
         }
         if {$sense < 0} {
             foreach instance {XOTN XOTM XOTP XOBN XOBM XOBP} {
@@ -85,7 +92,7 @@ proc ramp_study::offset_study {sigma} {
             lappend met $vos
         }
     }
-    set design [lindex [lsearch -index 0 -inline $rows two] 2]
+    set design [lindex [lsearch -index 0 -inline $rows $design] 2]
     if {[llength $met] == 0} {
         puts "  no construction meets rows 1 and 2 at every condition"
         return 0
