@@ -80,6 +80,19 @@ tcltest::test stress-devices-repeated {a device name that repeats once the core 
     stress::devices [string map {XSA XMN} [case_text nested.spice]] [case_text bench.sp] block boot g
 } -returnCodes error -result {an instance name repeats once the subcircuits of the block are opened}
 
+tcltest::test stress-flat-devices {a flat core gives the devices of the schematic, found by their nodes} -body {
+    stress::flat_devices [case_text flat.spice] [case_text nested.spice] [case_text bench.sp] block core boot g
+} -result {{XBA.XMB nmos {0 xdut.xc.onb xdut.xc.xba_b 0} {}} {XBA.XMT pmos {xdut.xc.xba_t xdut.ga supply xdut.xc.xba_t} precharge} {XSA nmos {cm xdut.ga out 0} {}}}
+
+tcltest::test stress-flat-missing {a device of the schematic missing from the flat core fails} -body {
+    stress::flat_devices [string map {"X1 xba_t ga" "X1 xba_t onb"} [case_text flat.spice]] \
+        [case_text nested.spice] [case_text bench.sp] block core boot g
+} -returnCodes error -result {no device of the flat core has the nodes of XBA.XMT: xdut.xc.xba_t xdut.ga supply xdut.xc.xba_t}
+
+tcltest::test stress-flat-hierarchical {a core that still holds a bootstrap is no flat core} -body {
+    stress::flat_devices [case_text nested.spice] [case_text nested.spice] [case_text bench.sp] block core boot g
+} -returnCodes error -result {core of the netlist still holds an instance of boot}
+
 tcltest::test stress-devices-no-xdut {a bench without xdut fails} -body {
     stress::devices [case_text netlist.spice] "* bench\nx1 a b c block\n.end" block boot g
 } -returnCodes error -result {the bench has no xdut line}

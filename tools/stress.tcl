@@ -270,6 +270,82 @@ proc stress::devices {netlist bench {block ramp} {boot ramp_boot} {output g}} {
     return $devices
 }
 
+# The devices of stress::devices, found in a netlist whose core cell is
+# flat, as an extracted core is. Each device of SCHEMATIC is matched by its
+# type and nodes to a MOS line of the flat core, whose nets keep the
+# schematic's names with the instance path joined by underscores (x1/n
+# becomes x1_n). Parallel fingers share their nodes, so the first stands
+# for all. A device with no match fails.
+proc stress::flat_devices {netlist schematic bench {block ramp} {core ramp_core} {boot ramp_boot} {output g}} {
+    variable mos
+    lassign [subckt $netlist $block] pins body
+    set outside [bench_nodes $bench $block]
+    set instance ""
+    foreach words $body {
+        lassign [connection $words] nodes model
+        if {$model eq $core} {
+            set instance [string tolower [lindex $words 0]]
+            set ramp_nodes $nodes
+        }
+    }
+    if {$instance eq ""} {
+        error "$block holds no instance of $core"
+    }
+    lassign [subckt $netlist $core] core_pins core_body
+    if {[llength $core_pins] != [llength $ramp_nodes]} {
+        error "$instance has [llength $ramp_nodes] nodes for the [llength $core_pins] pins of $core"
+    }
+    set map [dict create]
+    foreach pin $core_pins node $ramp_nodes {
+        dict set map [string tolower $pin] [block_vector $node $pins $outside]
+    }
+
+    # flat lines as {type vectors line}
+    set flat {}
+    foreach words $core_body {
+        lassign [connection $words] terminals model
+        if {[string tolower $model] eq $boot} {
+            error "$core of the netlist still holds an instance of $boot"
+        }
+        if {![regexp $mos $model -> - type]} {
+            continue
+        }
+        set vectors [lmap node [string tolower $terminals] {
+            expr {[dict exists $map $node] ? [dict get $map $node] : "xdut.$instance.$node"}
+        }]
+        lappend flat [list $type $vectors [lindex $words 0]]
+    }
+
+    set prefix xdut.$instance.
+    set found {}
+    foreach device [devices $schematic $bench $block $boot $output] {
+        lassign $device label type vectors role
+        set wanted [lmap vector $vectors {
+            if {[string first $prefix $vector] == 0} {
+                string cat $prefix [string map {. _} [string range $vector [string length $prefix] end]]
+            } else {
+                set vector
+            }
+        }]
+        lassign $wanted drain gate source bulk
+        set match ""
+        foreach candidate $flat {
+            lassign $candidate kind nodes
+            lassign $nodes d g s b
+            if {$kind eq $type && $g eq $gate && $b eq $bulk
+                    && [lsort [list $d $s]] eq [lsort [list $drain $source]]} {
+                set match $nodes
+                break
+            }
+        }
+        if {$match eq ""} {
+            error "no device of the flat $core has the nodes of $label: $wanted"
+        }
+        lappend found [list $label $type $match $role]
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Waveforms
 # ---------------------------------------------------------------------------

@@ -16,6 +16,12 @@ XMN out in vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XMP out in vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=2
 .ends
 
+* Driver of the bootstraps and of the VIN switch's PMOS, twice ramp_drv
+.subckt ramp_drv_wide in out vdd vss
+XMN out in vss vss sg13_lv_nmos w=2u   l=0.13u ng=2
+XMP out in vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=4
+.ends
+
 * Long-channel inverter, a delay step between the copies of P1
 .subckt ramp_dly in out vdd vss
 XMN out in vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1
@@ -23,12 +29,12 @@ XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ng=1
 .ends
 
 .subckt ramp_nand3 a b c out vdd vss
-XMPA out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPB out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPC out c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNA out a n1  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMNB n1  b n2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMNC n2  c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPA out a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPB out b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPC out c vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMNA out a n1  vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNB n1  b n2  vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNC n2  c vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends
 
 .subckt ramp_nand2 a b out vdd vss
@@ -68,7 +74,7 @@ XD4   d3   p1h        VDD VSS ramp_dly
 XP1HB p1h  p1hb       VDD VSS ramp_drv
 XD5   p1h  d5         VDD VSS ramp_dly
 XD6   d5   p1v        VDD VSS ramp_dly
-XP1VB p1v  p1vb       VDD VSS ramp_drv
+XP1VB p1v  p1vb       VDD VSS ramp_drv_wide
 XP1VD p1vb p1vd       VDD VSS ramp_drv
 XSER  p1x  enb  ser   VDD VSS ramp_nor2
 XSERB ser  serb       VDD VSS ramp_drv
@@ -77,12 +83,12 @@ XSERB ser  serb       VDD VSS ramp_drv
 * bootstrap precharged and off. A bootstrap left on through a power-up was
 * never precharged, and at the first EN rise its boosted plate fell far
 * enough below VDD to forward-bias the precharge PMOS into its n-well.
-XXON  p1xb xon        VDD VSS ramp_drv
-XXONB xon  xonb       VDD VSS ramp_drv
-XOON  p1vb oon        VDD VSS ramp_drv
-XOONB oon  oonb       VDD VSS ramp_drv
-XCON  p2ib con        VDD VSS ramp_drv
-XCONB con  conb       VDD VSS ramp_drv
+XXON  p1xb xon        VDD VSS ramp_drv_wide
+XXONB xon  xonb       VDD VSS ramp_drv_wide
+XOON  p1vb oon        VDD VSS ramp_drv_wide
+XOONB oon  oonb       VDD VSS ramp_drv_wide
+XCON  p2ib con        VDD VSS ramp_drv_wide
+XCONB con  conb       VDD VSS ramp_drv_wide
 
 * EN low closes the C2 and C3 holds, so A2's inputs follow V_A, which A1
 * pulls to VDD

@@ -8,42 +8,43 @@
 
 namespace eval ramp_phase {
     variable gates {
-        ramp_inv   {-kind inv   -wn 0.3 -wp 0.6 -l 0.13}
-        ramp_drv   {-kind inv   -wn 1   -wp 2   -l 0.13 -nfp 2}
-        ramp_dly   {-kind inv   -wn 0.3 -wp 0.6 -l 0.5}
-        ramp_nand3 {-kind nand3 -wn 0.6 -wp 0.6 -l 0.13}
-        ramp_nand2 {-kind nand2 -wn 1   -wp 1   -l 0.13}
-        ramp_nor2  {-kind nor2  -wn 0.3 -wp 1.2 -l 0.13}
+        ramp_inv      {-kind inv   -wn 0.3 -wp 0.6 -l 0.13}
+        ramp_drv      {-kind inv   -wn 1   -wp 2   -l 0.13 -nfp 2}
+        ramp_drv_wide {-kind inv   -wn 2   -wp 4   -l 0.13 -nfn 2 -nfp 4}
+        ramp_dly      {-kind inv   -wn 0.3 -wp 0.6 -l 0.5}
+        ramp_nand3    {-kind nand3 -wn 1.2 -wp 1.2 -l 0.13}
+        ramp_nand2    {-kind nand2 -wn 1   -wp 1   -l 0.13}
+        ramp_nor2     {-kind nor2  -wn 0.3 -wp 1.2 -l 0.13}
     }
 
     # instance, gate, nets of its inputs in pin order, output
     variable instances {
-        XENB  ramp_inv   {EN}            enb
-        XP2N  ramp_nand3 {P2 EN p1vb}    p2ib
-        XP2I  ramp_drv   {p2ib}          p2i
-        XP2B  ramp_drv   {p2i}           p2b
-        XCON  ramp_drv   {p2ib}          con
-        XCONB ramp_drv   {con}           conb
-        XP1N  ramp_nand3 {P1 EN p2ib}    p1xb
-        XP1X  ramp_drv   {p1xb}          p1x
-        XXON  ramp_drv   {p1xb}          xon
-        XXONB ramp_drv   {xon}           xonb
-        XSER  ramp_nor2  {p1x enb}       ser
-        XSERB ramp_drv   {ser}           serb
-        XD1   ramp_dly   {p1x}           d1
-        XD2   ramp_dly   {d1}            p1a
-        XP1AB ramp_drv   {p1a}           p1ab
-        XD3   ramp_dly   {p1a}           d3
-        XD4   ramp_dly   {d3}            p1h
-        XP1HB ramp_drv   {p1h}           p1hb
-        XHON  ramp_nand2 {p1hb EN}       hon
-        XHONB ramp_drv   {hon}           honb
-        XD5   ramp_dly   {p1h}           d5
-        XD6   ramp_dly   {d5}            p1v
-        XP1VB ramp_drv   {p1v}           p1vb
-        XP1VD ramp_drv   {p1vb}          p1vd
-        XOON  ramp_drv   {p1vb}          oon
-        XOONB ramp_drv   {oon}           oonb
+        XENB  ramp_inv      {EN}            enb
+        XP2N  ramp_nand3    {P2 EN p1vb}    p2ib
+        XP2I  ramp_drv      {p2ib}          p2i
+        XP2B  ramp_drv      {p2i}           p2b
+        XCON  ramp_drv_wide {p2ib}          con
+        XCONB ramp_drv_wide {con}           conb
+        XP1N  ramp_nand3    {P1 EN p2ib}    p1xb
+        XP1X  ramp_drv      {p1xb}          p1x
+        XXON  ramp_drv_wide {p1xb}          xon
+        XXONB ramp_drv_wide {xon}           xonb
+        XSER  ramp_nor2     {p1x enb}       ser
+        XSERB ramp_drv      {ser}           serb
+        XD1   ramp_dly      {p1x}           d1
+        XD2   ramp_dly      {d1}            p1a
+        XP1AB ramp_drv      {p1a}           p1ab
+        XD3   ramp_dly      {p1a}           d3
+        XD4   ramp_dly      {d3}            p1h
+        XP1HB ramp_drv      {p1h}           p1hb
+        XHON  ramp_nand2    {p1hb EN}       hon
+        XHONB ramp_drv      {hon}           honb
+        XD5   ramp_dly      {p1h}           d5
+        XD6   ramp_dly      {d5}            p1v
+        XP1VB ramp_drv_wide {p1v}           p1vb
+        XP1VD ramp_drv      {p1vb}          p1vd
+        XOON  ramp_drv_wide {p1vb}          oon
+        XOONB ramp_drv_wide {oon}           oonb
     }
 
     variable ports {EN P1 P2 enb p1a p1ab p1vb p1vd p2i p2b ser serb

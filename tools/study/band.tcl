@@ -2,21 +2,16 @@
 # band.tcl  Stable band of the C_A branch resistance
 # ---------------------------------------------------------------------------
 
-# On-resistance of the C_A branch at 0.6 V, from its bootstrap and switch
+# On-resistance of the C_A branch at 0.6 V, measured inside the core of
+# the study's netlist, so an extracted core brings its own wiring
 proc ramp_study::branch_ron {} {
     variable root
     variable netlist
     variable build
-    set text [ramp_body [spicerun::read_file [file join $root $netlist]]]
-    if {![regexp -line {^XSCA\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)} \
-              $text -> width length]} {
-        error "no XSCA switch in $netlist"
-    }
     set folders {}
     foreach {condition process vdd temp} $spicerun::conditions {
-        set deck [spicerun::deck [file join $root benches study ca_switch.sp] \
-            [spicerun::header $process $vdd $temp] \
-            [list wsw $width lsw $length] [file join $root $netlist]]
+        set deck [spicerun::deck [file join $root benches study ca_branch.sp] \
+            [spicerun::header $process $vdd $temp] {} [file join $root $netlist]]
         set folder [file join $root $build band ron_$condition]
         spicerun::prepare $folder $deck
         lappend folders $folder
@@ -27,6 +22,53 @@ proc ramp_study::branch_ron {} {
         dict set ron $condition [dict get [spicerun::figures $folder ron_ohm] ron_ohm]
     }
     return $ron
+}
+
+# Nets that a bootstrap of the schematic's core drives
+proc ramp_study::boosted_nets {} {
+    variable root
+    set schematic [spicerun::read_file [file join $root design ramp ramp.spice]]
+    set output [lsearch -exact [lindex [stress::subckt $schematic ramp_boot] 0] g]
+    set nets {}
+    foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
+        lassign [stress::connection $words] nodes model
+        if {$model eq "ramp_boot"} {
+            lappend nets [lindex $nodes $output]
+        }
+    }
+    if {$output < 0 || [llength $nets] == 0} {
+        error "the schematic's core holds no bootstrap"
+    }
+    return $nets
+}
+
+# TEXT with the C_A plate switch of its core replaced by REPLACEMENT. The
+# switch is every MOS line whose channel joins ca_l and VCM and whose gate
+# a bootstrap drives, so the fingers of an extracted switch are found too.
+proc ramp_study::replace_branch {text replacement} {
+    set boosted [string tolower [boosted_nets]]
+    lassign [subckt_span $text ramp_core] first last
+    set body [regsub -all {\n\+} [string range $text $first $last] " "]
+    set kept {}
+    set found 0
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [llength $words] > 5
+                && [regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $words 5]]} {
+            lassign [string tolower [lrange $words 1 3]] drain gate source
+            if {$gate in $boosted && [lsort [list $drain $source]] eq {ca_l vcm}} {
+                incr found
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    if {$found == 0} {
+        error "the core has no switch from ca_l to VCM driven by a bootstrap"
+    }
+    set at [lsearch -regexp $kept {^\.ends}]
+    set kept [linsert $kept $at $replacement]
+    return [string replace $text $first $last [join $kept \n]]
 }
 
 proc ramp_study::band_study {{alternative ""} {only ""}} {
@@ -44,10 +86,10 @@ proc ramp_study::band_study {{alternative ""} {only ""}} {
         }
         set replacements [dict get $known $alternative]
     }
-    set replacement "RBR ca_l cabr {rbranch}\nSBR cabr VCM p2i VSS ramp_study_sw\n\
-.model ramp_study_sw sw vt=0.5 vh=0.05 ron=1m roff=1e12"
-    dict set replacements XSCA $replacement
+    set replacement "RBR ca_l cabr {rbranch}\nSBR cabr VCM p2i VSS ramp_study_sw"
     set net [variant band $replacements]
+    write_file $net "[replace_branch [spicerun::read_file $net] $replacement]\n\
+.model ramp_study_sw sw vt=0.5 vh=0.05 ron=1m roff=1e12"
     set conditions {}
     foreach {condition process vdd temp} $spicerun::conditions {
         if {$only eq "" || $condition in $only} {

@@ -55,7 +55,14 @@ proc ramp_study::stress_runs {net {simulate 1} {conditions ""} {vins ""} {only "
     dict for {name setting} $benches {
         lassign $setting bench from to ramp
         set bench_text [spicerun::read_file $bench]
-        set devices [stress::devices $text $bench_text]
+        set flat [flat_core $text]
+        if {$flat} {
+            set bench_text [regsub -all {xdut\.xcore\.(\w+)\.(\w+)} $bench_text {xdut.xcore.\1_\2}]
+            set devices [stress::flat_devices $text \
+                [spicerun::read_file [file join $root design ramp ramp.spice]] $bench_text]
+        } else {
+            set devices [stress::devices $text $bench_text]
+        }
         set supply [stress::block_vector VDD [lindex [stress::subckt $text ramp] 0] \
             [stress::bench_nodes $bench_text ramp]]
         set vectors [lsort -unique [concat $supply {*}[lmap device $devices {lindex $device 2}]]]
@@ -94,6 +101,15 @@ proc ramp_study::stress_runs {net {simulate 1} {conditions ""} {vins ""} {only "
         dict set runs $name [list $devices $supply $results $folder]
     }
     return $runs
+}
+
+# True where the netlist's core is flat, as an extracted core is: it holds
+# no bootstrap instance, and its nested nets are named x1_n
+proc ramp_study::flat_core {text} {
+    if {![regexp -line {^\.subckt\s+ramp_core\s} $text]} {
+        return 0
+    }
+    return [expr {![stress::holds $text ramp_core ramp_boot]}]
 }
 
 # Levels that benches/study/powerup.sp reads before EN rises
