@@ -422,10 +422,11 @@ of its repairs raised, are given in the table below.
      - Charging the switch gate from the boosted plate pulls the floating
        bottom plate to about -0.2 V, so MH1 and MH2 hold up to VDD + 0.28 V.
      - medium
-     - None yet. Spikes last up to 0.098 ns at the locked corners, 0.105 ns
-       at ss and -40 °C, and 0.137 ns at ss with the extracted bootstrap.
+     - Bootstrap drives and NAND3 gates of the phases widened, so the
+       gates' own edges no longer add stays. Six other repairs were tried
+       and made it worse. Stays of MH1 and MH2 remain at ss and -40 °C.
      - ``tclsh tools/ramp_study.tcl stress`` (Betra studies, sections 2.12
-       and 2.14), with the row ``tests:study-stress-ss-cold``.
+       and 2.15), with the row ``tests:study-stress-ss-cold``.
 
 
 8. Review of the first layout part
@@ -472,3 +473,57 @@ are given in the table below.
      - The span ends at the cell's own ``.ends``. The one use, ramp_dly in
        the fast study, names XMN and XMP, found once in the span, so it stands.
      - tests/ramp_study.test, study-substitute-cell-first.
+
+
+9. Review of the block layout plan
+==================================
+
+The findings of the review of the plan for the analog core, the whole block
+and the spec faults are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1, offset units under MIM.f
+     - The four offset units of 1.14 µm hold 1.2996 µm², under the 1.3 µm²
+       of MIM.f, and the kit's generator draws no unit under 2 µm.
+     - high
+     - Each offset capacitor is six 2 µm units in series, 1.053 fF against
+       1.066 fF, so V_OS moves from 12.53 mV to 12.38 mV.
+     - ``tclsh tools/ramp_study.tcl offset 5.55``, window open, and the
+       rows on the schematic (Betra studies, section 2.15).
+   * - B2, guard ring drawn in a cell of another name
+     - ``betra::guardring -cell ramp_core`` names its cell ramp_core_guard,
+       so the check of ramp_core would fail on a clean build.
+     - high
+     - The body is drawn as ramp_core_body and ringed into ramp_core.
+     - ``make check-layout`` (guard:ramp_core) and the [[fault]] guard_cut.
+   * - B3, little band left for the C_A branch at ss and -40 °C
+     - 7.6 fF on the boosted gate and plate already raised the switch's
+       resistance by 14 %, with about 14 % more to the band's edge.
+     - high
+     - The bootstraps sit in the core beside their switches. The band study
+       measures the branch inside the core and finds the switch by its nets.
+     - ``tclsh tools/ramp_study.tcl extracted`` (Betra studies, section
+       2.15).
+   * - B4, D3 repaired after the cells it changes
+     - A repair inside ramp_boot after the core is drawn breaks the core's
+       LVS and its measured figures.
+     - medium
+     - D3 was taken first, on the schematic. The repair kept changes to
+       ramp_phase, which was drawn and signed off again.
+     - ``signoff run signoff/ramp.toml``, DRC and LVS of ramp_phase.
+   * - B5, nodesets that no longer reach their nets
+     - After the split the benches set nets that moved into the core, and a
+       nodeset on a missing net is ignored by ngspice with a warning.
+     - medium
+     - The nodesets name the core's nets through xcore, and the split and
+       pre-split netlists were compared run by run with their own benches.
+     - ``tclsh tools/ramp_study.tcl compare`` (Betra studies, section 2.15).
+

@@ -521,4 +521,54 @@ tcltest::test study-extracted-loss-swapped {a smaller extracted worst gives a ga
     losses 4.0 2.5
 } -result {tt 4.0 2.5 -1.5}
 
+# ---------------------------------------------------------------------------
+# C_A branch found by its nets
+# ---------------------------------------------------------------------------
+
+set schematic [spicerun::read_file [file join $here .. design ramp ramp.spice]]
+
+# The schematic with its core written flat, as an extraction names it, and
+# the C_A plate switch drawn in two fingers
+proc flat_core {text} {
+    lassign [ramp_study::subckt_span $text ramp_core] first last
+    set core [string range $text $first $last]
+    set core [regsub -line {^XSCA .*$} $core \
+        "X7 VCM gca ca_l VSS sg13_lv_nmos w=1.5u l=0.13u\nX8 ca_l gca VCM VSS sg13_lv_nmos w=1.5u l=0.13u"]
+    set core [regsub -all -line {^XB(CA|X|O) .*$} $core ""]
+    return [string replace $text $first $last $core]
+}
+
+tcltest::test study-branch-nodes {the C_A switch's gate and its bootstrap's plate, by their nets} -body {
+    ramp_study::branch_nodes
+} -result {gca xbca_t}
+
+tcltest::test study-branch-schematic {the schematic's C_A switch is replaced inside the core} -body {
+    set text [ramp_study::replace_branch $schematic "RBR ca_l cabr {rbranch}"]
+    lassign [ramp_study::subckt_span $text ramp_core] first last
+    set core [string range $text $first $last]
+    list [regexp -line {^XSCA\s} $text] [regexp -line {^RBR ca_l cabr} $core]
+} -result {0 1}
+
+tcltest::test study-branch-fingers {every finger of a flat switch goes, whatever its sense} -body {
+    set text [ramp_study::replace_branch [flat_core $schematic] "RBR ca_l cabr {rbranch}"]
+    list [regexp -line {^X[78]\s} $text] [regexp -line {^RBR\s} $text]
+} -result {0 1}
+
+tcltest::test study-branch-missing {a core without a boosted switch from ca_l to VCM fails} -body {
+    ramp_study::replace_branch [string map {"XSCA ca_l gca VCM" "XSCA ca_l vx VCM"} $schematic] R
+} -returnCodes error -result {the core has no switch from ca_l to VCM driven by a bootstrap}
+
+tcltest::test study-branch-hold {the power-down holds on the same nets stay} -body {
+    set text [ramp_study::replace_branch $schematic R]
+    list [regexp -line {^XPCN\s} $text] [regexp -line {^XPCP\s} $text]
+} -result {1 1}
+
+tcltest::test study-run-seconds-missing {a run without its log fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] run_nolog]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder run.sp] w]
+    ramp_study::run_seconds $folder
+} -returnCodes error -result {run_nolog has no run.sp and run.log}
+
 tcltest::cleanupTests

@@ -158,7 +158,7 @@ proc ramp_study::main {arguments} {
         extracted {
             set cells [lrange $arguments 1 end]
             if {[llength $cells] == 0} {
-                set cells {ramp_phase ramp_boot}
+                set cells {ramp_phase ramp_core}
             }
             return [expr {[extracted_study $cells] ? 0 : 1}]
         }

@@ -42,6 +42,29 @@ proc ramp_study::boosted_nets {} {
     return $nets
 }
 
+# The boosted gate of the C_A plate switch and the boosted plate of its
+# bootstrap, as a flat core names them
+proc ramp_study::branch_nodes {} {
+    variable root
+    set schematic [spicerun::read_file [file join $root design ramp ramp.spice]]
+    set output [lsearch -exact [lindex [stress::subckt $schematic ramp_boot] 0] g]
+    set gates {}
+    foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
+        lassign [stress::connection $words] nodes model
+        if {[regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model]
+                && [lsort [string tolower [lreplace [lrange $nodes 0 2] 1 1]]] eq {ca_l vcm}} {
+            lappend gates [lindex $nodes 1]
+        }
+    }
+    foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
+        lassign [stress::connection $words] nodes model
+        if {$model eq "ramp_boot" && [lindex $nodes $output] in $gates} {
+            return [list [lindex $nodes $output] [string tolower [lindex $words 0]]_t]
+        }
+    }
+    error "no bootstrap of the schematic's core drives a switch from ca_l to VCM"
+}
+
 # TEXT with the C_A plate switch of its core replaced by REPLACEMENT. The
 # switch is every MOS line whose channel joins ca_l and VCM and whose gate
 # a bootstrap drives, so the fingers of an extracted switch are found too.

@@ -99,6 +99,16 @@ proc ramp_study::trace_runs {net cells condition count} {
     return $rows
 }
 
+# Seconds from the deck of a run to its log, both written by the run
+proc ramp_study::run_seconds {folder} {
+    set deck [file join $folder run.sp]
+    set log  [file join $folder run.log]
+    if {![file exists $deck] || ![file exists $log]} {
+        error "[file tail $folder] has no run.sp and run.log"
+    }
+    return [expr {[file mtime $log] - [file mtime $deck]}]
+}
+
 # Worst of the five inputs per condition of DESIGN and OTHER, dicts of
 # label to figure, as {condition design other loss}
 proc ramp_study::margin_losses {design other} {
@@ -116,6 +126,9 @@ proc ramp_study::margin_losses {design other} {
 # amp, wake and off with the extracted CELLS against the schematic, the
 # margins of rows 1 and 3, and the band of the C_A branch at ss and -40 C
 proc ramp_study::extracted_study {cells} {
+    variable root
+    variable build
+    variable inputs
     variable netlist
     variable err_limit
     variable trace_loss
@@ -160,6 +173,43 @@ proc ramp_study::extracted_study {cells} {
                       [expr {$extracted - $worst}]]
         }
     }
+
+    if {"ramp_core" in $cells} {
+        puts ""
+        puts "Wiring capacitance of the extracted core on the C_A branch (fF)"
+        set capacitances [dict create {*}[concat {*}[net_capacitance $text ramp_core]]]
+        foreach name [concat vx ca_l [branch_nodes]] {
+            set value 0.0
+            foreach {found farads} $capacitances {
+                if {[string equal -nocase $found $name]} {
+                    set value $farads
+                }
+            }
+            puts [format "  %-8s %8.2f" $name [expr {$value * 1e15}]]
+        }
+        puts "  (MIM array probe, section 5: up to 100 fF on V_X and on the C_A plate moved no row,\
+            200 fF on V_X raised the ripple to 0.64 mV at ss and -40 C)"
+    }
+
+    puts ""
+    puts "Wall time of the amp runs, median of five inputs (s)"
+    puts [format "  %-9s %9s %9s %7s" condition schematic extracted factor]
+    set totals {0 0}
+    foreach condition [condition_names] {
+        set medians {}
+        foreach side {design other} {
+            set times [lmap vin $inputs {
+                run_seconds [file join $root $build compare ${side}_amp ${condition}_$vin]
+            }]
+            lappend medians [lindex [lsort -real $times] 2]
+            lset totals [expr {$side eq "other"}] \
+                [expr {[lindex $totals [expr {$side eq "other"}]] + [tcl::mathop::+ {*}$times]}]
+        }
+        lassign $medians first second
+        puts [format "  %-9s %9.1f %9.1f %7.2f" $condition $first $second [expr {$second / $first}]]
+    }
+    puts [format "  all twenty runs: %.0f s against %.0f s, factor %.2f" {*}[lreverse $totals] \
+        [expr {double([lindex $totals 1]) / [lindex $totals 0]}]]
 
     puts ""
     set saved $netlist
