@@ -569,6 +569,8 @@ tcltest::test study-run-seconds-missing {a run without its log fails} -body {
     file mkdir $folder
     close [open [file join $folder run.sp] w]
     ramp_study::run_seconds $folder
+} -cleanup {
+    file delete -force $folder
 } -returnCodes error -result {run_nolog has no run.sp and run.log}
 
 tcltest::cleanupTests
