@@ -7,7 +7,7 @@ MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_w1 pmos_w2 \
              pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4 \
              gate_nand3 gate_nand2 gate_nor2 gate_drv gate_dly
-RAMP_CELLS := ramp_phase ramp_boot
+RAMP_CELLS := ramp_phase ramp_boot ramp_core
 GUARDED   := inv_guarded
 CAPARRAYS := caparray_ca30cb20 caparray_a1b4c4
 MIMCELLS  := ramp_boot
@@ -50,6 +50,9 @@ build/gds/ramp_%.gds: design/ramp/ramp_%.tcl design/ramp/ramp.spice $(LIBRARY)
 	rm -rf build/mag/ramp_$*
 	CELL=ramp_$* CELL_SCRIPT=$< $(MAGIC) betra/build.tcl > build/log/ramp_$*.log 2>&1 \
 	    || { cat build/log/ramp_$*.log; exit 1; }
+
+# ramp_core places three instances of ramp_boot, drawn by its own script
+build/gds/ramp_core.gds: design/ramp/ramp_boot.tcl
 
 signoff: layouts
 	signoff run signoff/betra.toml

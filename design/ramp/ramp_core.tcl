@@ -1,0 +1,1538 @@
+# ---------------------------------------------------------------------------
+# ramp_core.tcl  Analog core of ramp inside a guard ring
+# ---------------------------------------------------------------------------
+
+# Two rows of devices face a channel of Metal4 tracks, one track per net.
+# Pins of the lower row rise to it in Metal3 and pins of the upper row drop
+# to it in Metal5, so the wires of the two rows never meet. C2, C3 and the
+# offset chains lie above the upper row over a channel of their own, and
+# XRO runs along the bottom edge from XBO to XSO.
+
+namespace eval ramp_core {
+    variable folder [file dirname [file normalize [info script]]]
+    variable body   ramp_core_body
+    variable name   ramp_core
+
+    # items of each row from the left, the lower row first
+    variable rows {
+        {
+            boot  XBO
+            nmos  XSCA
+            boot  XBCA
+            tgate {XPCN XPCP}
+            tgate {XSIN XSIP}
+            nmos  XSO
+            tgate {XPON XPOP}
+            stage {XMCN XMCP}
+            pmos  XKP
+            nmos  XKN
+        }
+        {
+            tgate {XPXN XPXP}
+            nmos  XSXD
+            nmos  XSX
+            boot  XBX
+            tgate {XOTM XOTP}
+            nmos  XOTN
+            tgate {XHTN XHTP}
+            nmos  XA2TS
+            stage {XA2TN XA2TP}
+            stage {XA1N XA1P}
+            stage {XA2BN XA2BP}
+            pmos  XA2BS
+            res   {XRA1N XRA1P}
+            tgate {XAZN XAZP}
+            tgate {XAZDN XAZDP}
+            nmos  XPDA
+            tgate {XHBN XHBP}
+            tgate {XOBM XOBP}
+            nmos  XOBN
+        }
+    }
+
+    # the resistor of the VOUT reset's gate and the switches it joins
+    variable gate_resistor XRO
+
+    # ports at the ends of the channel tracks
+    variable left_ports  {VIN VCM EN enb p1a p1ab p1vb p1vd p2i p2b ser serb
+                          xon xonb oon oonb con conb hon honb}
+    variable right_ports {vx ca_l a1in VOUT}
+
+    # clearances in nm
+    variable margin      300
+    variable least_gap   400
+    variable track_clear 500
+    variable head_reach  300
+    variable rail_width  300
+    variable res_pitch   1400
+    variable res_drop    600
+    variable resistor_clear 600
+    variable rail_gap    250
+}
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+# The devices of SUBCKT in the SPICE file PATH, as a dict of instance to
+# {nodes NODES model MODEL NAME VALUE ...}, lengths and widths in nm.
+proc ramp_core::netlist {path subckt} {
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+
+    set devices [dict create]
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match {[Xx]*} $first]} {
+            continue
+        }
+        set nodes {}
+        set values [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] [spice_value $value]
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        dict set devices [lindex $words 0] [dict merge $values \
+            [dict create nodes [lrange $nodes 0 end-1] model $model]]
+    }
+    if {[dict size $devices] == 0} {
+        error "ramp_core: $path holds no devices of .subckt $subckt"
+    }
+    return $devices
+}
+
+# A length in um with an optional u, as nm, or a plain count.
+proc ramp_core::spice_value {text} {
+    if {[regexp {^([0-9]*\.?[0-9]+)u$} $text -> number]} {
+        return [expr {round($number * 1000.0)}]
+    }
+    if {[string is integer -strict $text]} {
+        return $text
+    }
+    error "ramp_core: value $text is neither a length in um nor a count"
+}
+
+proc ramp_core::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "ramp_core: $name is not a device of .subckt ramp_core"
+    }
+    return [dict get $devices $name]
+}
+
+# Drain, gate, source and body of a MOS device, checked against its kind.
+proc ramp_core::mos {name type} {
+    set entry [device $name]
+    set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
+    if {[dict get $entry model] ne $model} {
+        error "ramp_core: $name is a [dict get $entry model], the floorplan takes it for $model"
+    }
+    lassign [dict get $entry nodes] drain gate source bulk
+    set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    if {$bulk ne $rail} {
+        error "ramp_core: the body of $name is $bulk, a drawn $type sits on $rail"
+    }
+    foreach key {w l ng} {
+        if {![dict exists $entry $key]} {
+            error "ramp_core: $name has no $key"
+        }
+    }
+    return [dict create drain $drain gate $gate source $source w [dict get $entry w] \
+                l [dict get $entry l] ng [dict get $entry ng]]
+}
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+proc ramp_core::nm {rect} {
+    return [lmap value $rect {expr {round($value * 1000.0)}}]
+}
+
+proc ramp_core::middle {rect} {
+    lassign [betra::normal $rect] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+proc ramp_core::snap {value} {
+    set grid [betra::grid_nm]
+    return [expr {int(round($value / double($grid))) * $grid}]
+}
+
+# A vertical strip of WIDTH centred on X from Y0 to Y1.
+proc ramp_core::strip {x y0 y1 width} {
+    set half [expr {$width / 2}]
+    return [betra::normal [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]]
+}
+
+# A horizontal line of WIDTH centred on Y from X0 to X1.
+proc ramp_core::line {x0 x1 y width} {
+    set half [expr {$width / 2}]
+    return [betra::normal [list $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]]
+}
+
+# The nwell rectangles painted in CELL, in nm.
+proc ramp_core::wells {cell} {
+    set rects [betra::mag_rects [betra::saved_text $cell]]
+    return [expr {[dict exists $rects nwell] ? [dict get $rects nwell] : {}}]
+}
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+
+# A switch from betra::switch, one cell for each kind and size.
+proc ramp_core::switch_cell {kind width length fingers} {
+    variable made
+    set lmin [expr {round([dict get [::sg13g2::sg13_lv_nmos_defaults] lmin] * 1000.0)}]
+    set name ${kind}_w[string map {. p} [regsub {\.?0+$} [betra::um $width] ""]]
+    if {$fingers > 1} {
+        append name _f$fingers
+    }
+    if {$length != $lmin} {
+        append name _l[string map {. p} [regsub {\.?0+$} [betra::um $length] ""]]
+    }
+    if {![dict exists $made $name]} {
+        dict set made $name [betra::switch -kind $kind -w [betra::um $width] \
+                                 -l [betra::um $length] -nf $fingers -name $name]
+    }
+    return [dict get $made $name]
+}
+
+# An NMOS and a PMOS row facing a midline with their drains joined, as
+# betra::inverter draws them, where a source may sit on a bar of its own
+# and the gates may stay apart. Pins: in or gn and gp, out, ns and ps
+# where a source is on a bar, vdd and vss.
+proc ramp_core::stage_cell {name nmos pmos} {
+    variable made
+    if {[dict exists $made $name]} {
+        return [dict get $made $name]
+    }
+    set devices {}
+    foreach spec [list $nmos $pmos] type {sg13_lv_nmos sg13_lv_pmos} {
+        dict with spec {}
+        set finger [betra::check_device ramp_core $type w $w $ng $l]
+        lappend devices [betra::row_device $type $finger $l $ng]
+    }
+    lassign $devices ndevice pdevice
+    lassign [betra::row_origins $ndevice $pdevice] yn yp
+    set dx [betra::drain_offset $ndevice $pdevice]
+    set span [betra::device_span $devices [list 0 $dx]]
+
+    betra::new_cell ramp_core $name
+    set nrow [betra::draw_row $ndevice mn [list 0 $yn] $span [dict get $nmos source]]
+    set prow [betra::draw_row $pdevice mp [list $dx $yp] $span [dict get $pmos source]]
+    betra::row_well $prow
+
+    if {[dict get $nmos gate] eq [dict get $pmos gate]} {
+        set gate [betra::union [dict get $nrow gate_bar] [dict get $prow gate_bar]]
+        betra::paint_nm metal1 $gate
+        betra::pin_nm in metal1 $gate
+    } else {
+        betra::pin_nm gn metal1 [dict get $nrow gate_bar]
+        betra::pin_nm gp metal1 [dict get $prow gate_bar]
+    }
+
+    set x [lindex [dict get $nrow drain_x] 0]
+    set width [dict get [betra::contact_rule v1] size]
+    set trunk [list [expr {$x - $width / 2}] [lindex [dict get $nrow drain_bar] 1] \
+                    [expr {$x + $width / 2}] [lindex [dict get $prow drain_bar] 3]]
+    betra::paint_nm metal2 $trunk
+    betra::pin_nm out metal2 $trunk
+
+    foreach row [list $nrow $prow] pin {ns ps} {
+        if {[dict get $row source_bar] ne ""} {
+            betra::pin_nm $pin metal1 [dict get $row source_bar]
+        }
+    }
+    betra::pin_nm vdd metal1 [dict get $prow rail]
+    betra::pin_nm vss metal1 [dict get $nrow rail]
+    dict set made $name [betra::result $name]
+    return [dict get $made $name]
+}
+
+# One kit rppd with its via stacks, guard ring and bar contacts off.
+# Returns the cell with its poly and the two head contacts, in nm.
+proc ramp_core::rppd_cell {width length} {
+    variable made
+    set key rppd_${width}_$length
+    if {[dict exists $made $key]} {
+        return [dict get $made $key]
+    }
+    set parameters [dict merge [::sg13g2::rppd_defaults] \
+        [list w [betra::um $width] l [betra::um $length] guard 0 vias 0 bar 0 doports 0]]
+    box values 0 0 0 0
+    set cell [magic::gencell_makecell ::sg13g2::rppd {*}$parameters]
+    set rects [betra::mag_rects [betra::saved_text $cell]]
+    foreach layer {poly polycont ppolyres} {
+        if {![dict exists $rects $layer]} {
+            error "ramp_core: generated rppd $cell has no $layer"
+        }
+    }
+    set heads [lsort -integer -index 1 [dict get $rects polycont]]
+    if {[llength $heads] != 2} {
+        error "ramp_core: generated rppd $cell has [llength $heads] head contacts, not 2"
+    }
+    set entry [dict create cell $cell poly [betra::union {*}[dict get $rects poly]] \
+                   body [betra::union {*}[dict get $rects ppolyres]] heads $heads]
+    dict set made $key $entry
+    return $entry
+}
+
+# ---------------------------------------------------------------------------
+# Items
+# ---------------------------------------------------------------------------
+
+# An item is one placed cell of a row: its cell, its outline and pins in
+# the cell's own nm, the net of each pin, and how each pin is reached.
+# An access is {pin where} with where one of cell (a Metal2 pin reached
+# in place), left or right (a Metal1 pin carried out into the gap beside
+# the cell), or a rail jumper.
+
+proc ramp_core::pins_nm {made} {
+    set pins [dict create]
+    dict for {pin entry} [dict get $made pins] {
+        dict set pins $pin [dict create layer [dict get $entry layer] rect [nm [dict get $entry box]]]
+    }
+    return $pins
+}
+
+proc ramp_core::item {kind instances} {
+    set item [dict create kind $kind instances $instances dy 0 jumpers {} links {}]
+    ::switch $kind {
+        tgate {
+            lassign $instances nname pname
+            set n [mos $nname nmos]
+            set p [mos $pname pmos]
+            foreach key {drain source w l ng} {
+                if {[dict get $n $key] ne [dict get $p $key]} {
+                    error "ramp_core: $nname and $pname differ in $key, a tgate needs them equal"
+                }
+            }
+            set made [switch_cell tgate [dict get $n w] [dict get $n l] [dict get $n ng]]
+            dict set item nets [dict create a [dict get $n drain] b [dict get $n source] \
+                                    ctl [dict get $n gate] ctlb [dict get $p gate]]
+            dict set item access {a cell b cell ctl left ctlb left}
+        }
+        nmos - pmos {
+            set m [mos $instances $kind]
+            set made [switch_cell $kind [dict get $m w] [dict get $m l] [dict get $m ng]]
+            dict set item nets [dict create a [dict get $m drain] b [dict get $m source] \
+                                    ctl [dict get $m gate]]
+            dict set item access {a cell ctl left}
+            set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+            if {[dict get $m source] eq [string toupper $rail]} {
+                dict lappend item jumpers b $rail
+            } else {
+                dict lappend item access b right
+            }
+        }
+        stage {
+            lassign $instances nname pname
+            set n [mos $nname nmos]
+            set p [mos $pname pmos]
+            if {[dict get $n drain] ne [dict get $p drain]} {
+                error "ramp_core: $nname and $pname do not share a drain, a stage needs them joined"
+            }
+            set specs {}
+            foreach m [list $n $p] rail {VSS VDD} {
+                lappend specs [dict create w [dict get $m w] l [dict get $m l] ng [dict get $m ng] \
+                                   gate [dict get $m gate] \
+                                   source [expr {[dict get $m source] eq $rail ? "rail" : "bar"}]]
+            }
+            set made [stage_cell stage_[string tolower [string range $nname 1 end]] {*}$specs]
+            set nets [dict create out [dict get $n drain]]
+            set access {out cell}
+            if {[dict get $n gate] eq [dict get $p gate]} {
+                dict set nets in [dict get $n gate]
+                lappend access in left
+            } else {
+                dict set nets gn [dict get $n gate]
+                dict set nets gp [dict get $p gate]
+                lappend access gn left gp left
+            }
+            foreach m [list $n $p] pin {ns ps} rail {VSS VDD} {
+                if {[dict get $m source] ne $rail} {
+                    dict set nets $pin [dict get $m source]
+                    lappend access $pin right
+                }
+            }
+            dict set item nets $nets
+            dict set item access $access
+        }
+        boot {
+            variable boot
+            set entry [device $instances]
+            if {[dict get $entry model] ne "ramp_boot"} {
+                error "ramp_core: $instances is no ramp_boot"
+            }
+            lassign [dict get $entry nodes] on onb g vcm vdd vss
+            if {$vdd ne "VDD" || $vss ne "VSS"} {
+                error "ramp_core: $instances sits on $vdd and $vss, not VDD and VSS"
+            }
+            set made $boot
+            dict set item nets [dict create on $on onb $onb g $g vcm $vcm]
+            dict set item access {vcm left on left onb left}
+            dict set item wells [wells ramp_boot]
+        }
+        res {
+            return [res_item $instances]
+        }
+        default {
+            error "ramp_core: no item kind $kind"
+        }
+    }
+    dict set item cell [dict get $made name]
+    dict set item bbox [nm [dict get $made bbox]]
+    dict set item pins [pins_nm $made]
+    if {$kind ne "boot"} {
+        dict set item wells [wells [dict get $made name]]
+    }
+    return $item
+}
+
+# Kit rppd resistors lying one above the other, drawn straight into the
+# body. The lower one reaches VSS from its left head and the upper one VDD
+# from its right head, and the other head of each leaves outwards to a
+# via beyond its end.
+proc ramp_core::res_item {instances} {
+    variable res_pitch
+    variable res_drop
+    variable head_reach
+    set pins [dict create]
+    set nets [dict create]
+    set points [dict create]
+    set access {}
+    set jumpers {}
+    set parts {}
+    set outline {}
+    set index 0
+    foreach instance $instances rail {VSS VDD} {
+        set entry [device $instance]
+        if {[dict get $entry model] ne "rppd"} {
+            error "ramp_core: $instance is no rppd"
+        }
+        lassign [dict get $entry nodes] first second bulk
+        if {$bulk ne "VSS"} {
+            error "ramp_core: the body of $instance is $bulk, an rppd over the substrate sits on VSS"
+        }
+        if {[dict get $entry b] != 0} {
+            error "ramp_core: $instance has b=[dict get $entry b], only straight rppd are drawn"
+        }
+        if {$rail eq "" || $rail ni [list $first $second]} {
+            error "ramp_core: the resistors [join $instances {, }] do not run from VSS below and VDD above"
+        }
+        set cell [rppd_cell [dict get $entry w] [dict get $entry l]]
+        lassign [dict get $cell heads] low high
+        set reach [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
+        lassign $low hx0 hy0 hx1 hy1
+        set across [expr {($hx1 - $hx0) / 2}]
+        set along [expr {($hy1 - $hy0) / 2}]
+        set y [expr {$index * $res_pitch}]
+        set net [expr {$first eq $rail ? $second : $first}]
+        foreach side {left right} sign {-1 1} {
+            set x [expr {$sign * $reach}]
+            set pin $instance.$side
+            dict set pins $pin [dict create layer metal1 \
+                rect [list [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]]
+            if {($side eq "left") == ($rail eq "VSS")} {
+                lappend jumpers $pin [string tolower $rail]
+            } else {
+                dict set nets $pin $net
+                lappend access $pin cell
+                set point [expr {$x + $sign * $head_reach}]
+                dict set points $pin [list $point $y]
+                lappend outline [list [expr {$point - 205}] [expr {$y - 145}] [expr {$point + 205}] [expr {$y + 145}]]
+            }
+        }
+        lassign [dict get $cell poly] px0 py0 px1 py1
+        set poly [list $py0 [expr {$y + $px0}] $py1 [expr {$y + $px1}]]
+        lappend parts [dict create instance $instance cell [dict get $cell cell] y $y poly $poly]
+        lappend outline [betra::grow $poly 180]
+        incr index
+    }
+
+    # the bodies stay under the n-well of the row, over the substrate
+    set bbox [betra::union {*}$outline]
+    set dy [expr {-[lindex $bbox 3] - $res_drop}]
+    return [dict create kind res instances $instances dy $dy links {} nets $nets access $access \
+                jumpers $jumpers parts $parts pins $pins points $points bbox $bbox wells {}]
+}
+
+# Place CELL turned a quarter, centred on (X, Y), as instance NAME.
+proc ramp_core::place_turned {cell name x y} {
+    betra::box_nm [list $x $y $x $y]
+    getcell $cell 90 child 0 0 parent [betra::um $x] [betra::um $y]
+    identify $name
+    select clear
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+# The width of COUNT columns side by side.
+proc ramp_core::columns_width {count} {
+    variable pitch
+    variable wire
+    return [expr {$count == 0 ? 0 : $count * $pitch - ($pitch - $wire)}]
+}
+
+# The way a pin leaves its row, up or down. The upper row sends the nets
+# of the capacitors up to a channel of their own.
+proc ramp_core::way_of {item pin way} {
+    variable cap_nets
+    if {[dict exists $item nets $pin] && [dict get $item nets $pin] in $cap_nets} {
+        return up
+    }
+    return $way
+}
+
+# The pins of ITEM that leave into the gap on SIDE, from the cell
+# outwards. A pin nearer its channel takes a column nearer the cell, so
+# the line of each pin passes the other columns on their far side.
+proc ramp_core::gap_pins {item side way} {
+    set found {}
+    foreach {pin where} [dict get $item access] {
+        if {$where eq $side} {
+            set y [lindex [middle [dict get $item pins $pin rect]] 1]
+            lappend found [list $pin [expr {[way_of $item $pin $way] eq "up" ? -$y : $y}]]
+        }
+    }
+    foreach link [dict get $item links] {
+        if {[lindex $link 1] eq $side} {
+            lappend found [list [lindex $link 0] -1e12]
+        }
+    }
+    return [lmap entry [lsort -real -index 1 $found] {lindex $entry 0}]
+}
+
+# Place ITEMS from X0, each with its gap columns, and give every access
+# its column. WAY is the way from the row to the main channel. Returns the
+# placed items and the x where the row ends.
+proc ramp_core::place_row {items x0 way} {
+    variable margin
+    variable least_gap
+    variable pitch
+    variable wire
+    variable resistor
+
+    set placed {}
+    set x $x0
+    set before {}
+    foreach item $items {
+        set left [gap_pins $item left $way]
+        set right [gap_pins $item right $way]
+        set count [expr {[llength $before] + [llength $left]}]
+        if {[llength $placed] == 0} {
+            set gap [expr {$count == 0 ? 0 : $margin + [columns_width $count]}]
+        } else {
+            set gap [expr {$count == 0 ? $least_gap : 2 * $margin + [columns_width $count]}]
+        }
+        lassign [dict get $item bbox] bx0 -> bx1
+        set dx [expr {$x + $gap - $bx0}]
+
+        # XSO's gate column stands one resistor length from XBO's g column
+        if {[dict exists $item resistor_end]} {
+            set wanted [expr {[dict get $resistor start] + [dict get $resistor span] \
+                              + $margin + $wire / 2 - $bx0}]
+            if {$wanted < $dx} {
+                error "ramp_core: the row from [dict get $resistor boot] to\
+                       [dict get $item instances] is [betra::um [expr {$dx - $wanted}]] um\
+                       longer than [dict get $resistor instance]"
+            }
+            set dx $wanted
+        }
+
+        set columns [dict create]
+        set index 0
+        foreach pin $left {
+            dict set columns $pin [expr {$bx0 + $dx - $margin - $wire / 2 - $index * $pitch}]
+            incr index
+        }
+        set index 0
+        foreach pin $right {
+            dict set columns $pin [expr {$bx1 + $dx + $margin + $wire / 2 + $index * $pitch}]
+            incr index
+        }
+        foreach {pin where} [dict get $item access] {
+            if {$where ne "cell"} {
+            } elseif {[dict exists $item points $pin]} {
+                dict set columns $pin [expr {[lindex [dict get $item points $pin] 0] + $dx}]
+            } else {
+                set rect [betra::shift [dict get $item pins $pin rect] $dx 0]
+                dict set columns $pin [lindex [middle $rect] 0]
+            }
+        }
+        if {[dict exists $item resistor_start]} {
+            dict set resistor start [dict get $columns [dict get $item resistor_start]]
+        }
+        dict set item dx $dx
+        dict set item columns $columns
+        lappend placed $item
+        set before $right
+        set x [expr {$bx1 + $dx}]
+    }
+    if {[llength $before] > 0} {
+        set x [expr {$x + $margin + [columns_width [llength $before]]}]
+    }
+    return [list $placed $x]
+}
+
+# ---------------------------------------------------------------------------
+# Accesses
+# ---------------------------------------------------------------------------
+
+# Every access of the placed ITEMS, raised by SHIFT, as a list of dicts:
+# net, column x, via point y, the level of the pin's metal, the way to the
+# channel, and the line that carries a gap pin out to its column.
+proc ramp_core::accesses {items shift way} {
+    variable head_reach
+    set found {}
+    foreach item $items {
+        set dx [dict get $item dx]
+        set dy [expr {[dict get $item dy] + $shift}]
+        foreach {pin where} [dict get $item access] {
+            set net [dict get $item nets $pin]
+            set pin_way [way_of $item $pin $way]
+            set layer [dict get $item pins $pin layer]
+            set rect [betra::shift [dict get $item pins $pin rect] $dx $dy]
+            lassign $rect x0 y0 x1 y1
+            set x [dict get $item columns $pin]
+            set line ""
+            if {$where ne "cell"} {
+                set y [lindex [middle $rect] 1]
+                set end [expr {$layer eq "metal1" ? 105 : 100}]
+                if {$where eq "left"} {
+                    set line [list $layer [list [expr {$x - $end}] $y0 $x0 $y1]]
+                } else {
+                    set line [list $layer [list $x1 $y0 [expr {$x + $end}] $y1]]
+                }
+            } elseif {[dict exists $item points $pin]} {
+                set y [expr {[lindex [dict get $item points $pin] 1] + $dy}]
+                set head [lindex [middle $rect] 0]
+                set line [list metal1 [betra::normal [list $head [expr {$y - 230}] \
+                    [expr {$x + ($x > $head ? 105 : -105)}] [expr {$y + 230}]]]]
+            } elseif {$y1 - $y0 > $x1 - $x0} {
+                set y [expr {$pin_way eq "up" ? $y1 - 145 : $y0 + 145}]
+            } else {
+                set y [lindex [middle $rect] 1]
+            }
+            lappend found [dict create net $net x $x y $y level [level $layer] way $pin_way line $line]
+        }
+    }
+    return $found
+}
+
+proc ramp_core::level {layer} {
+    return [string index $layer end]
+}
+
+# Tracks for the nets of ACCESSES, packed from the left so nets whose
+# spans do not meet share a track. Nets of LEFT and RIGHT reach the edge
+# at 0 or at WIDTH. Returns net -> {index x0 x1}.
+proc ramp_core::assign_tracks {accesses width left right} {
+    set spans [dict create]
+    foreach access $accesses {
+        set net [dict get $access net]
+        set x [dict get $access x]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x - 145)}] [expr {max($b, $x + 145)}]]
+        } else {
+            dict set spans $net [list [expr {$x - 145}] [expr {$x + 145}]]
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span a b
+        if {$net in $left} {
+            set a 0
+        }
+        if {$net in $right} {
+            set b $width
+        }
+        set span [betra::fill_area metal4 [list $a 0 $b 200] x]
+        dict set spans $net [list [lindex $span 0] [lindex $span 2]]
+    }
+    foreach net [concat $left $right] {
+        if {![dict exists $spans $net]} {
+            error "ramp_core: port $net reaches no device"
+        }
+    }
+
+    set clear [betra::rule spacing metal4 metal4]
+    set order [lsort -integer -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    set ends {}
+    set tracks [dict create]
+    foreach entry $order {
+        lassign $entry net x0
+        set x1 [lindex [dict get $spans $net] 1]
+        set chosen -1
+        for {set index 0} {$index < [llength $ends]} {incr index} {
+            if {[lindex $ends $index] + $clear <= $x0} {
+                set chosen $index
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $x1
+        } else {
+            lset ends $chosen $x1
+        }
+        dict set tracks $net [list $chosen $x0 $x1]
+    }
+    return $tracks
+}
+
+# ---------------------------------------------------------------------------
+# Wiring
+# ---------------------------------------------------------------------------
+
+# Vias at (X, Y) from LOW to HIGH, pads 200 wide along y, and the pads of
+# the layers between grown towards WAY to the area rule.
+proc ramp_core::stack {x y low high way} {
+    variable wire
+    for {set level $low} {$level < $high} {incr level} {
+        betra::via_nm $level $x $y y
+    }
+    for {set level [expr {$low + 1}]} {$level < $high} {incr level} {
+        set length [snap [expr {ceil([betra::area_rule metal$level] / double($wire)) + 10}]]
+        if {$way eq "up"} {
+            set pad [strip $x [expr {$y - 145}] [expr {$y - 145 + $length}] $wire]
+        } else {
+            set pad [strip $x [expr {$y + 145 - $length}] [expr {$y + 145}] $wire]
+        }
+        betra::paint_nm metal$level $pad
+    }
+}
+
+# An access from its pin to the track at TRACK_Y on a vertical of metal
+# TOP, Metal3 below the main channel and Metal5 above it.
+proc ramp_core::wire_access {access track_y top} {
+    variable wire
+    dict with access {}
+    if {$line ne ""} {
+        betra::paint_nm {*}$line
+    }
+    stack $x $y $level $top $way
+    betra::paint_nm metal$top [strip $x [expr {min($y, $track_y) - 145}] \
+                                      [expr {max($y, $track_y) + 145}] $wire]
+    if {$top == 3} {
+        betra::via_nm 3 $x $track_y y x
+    } else {
+        betra::via_nm 4 $x $track_y x y
+    }
+}
+
+proc ramp_core::draw_track {x0 x1 y} {
+    variable wire
+    set rect [line $x0 $x1 $y $wire]
+    betra::paint_nm metal4 $rect
+    return $rect
+}
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+
+# A cap_cmim unit of the netlist's side, with the halves of its MIM, of
+# its TopMetal1 and of its Metal5 plate, in nm.
+proc ramp_core::cap_cell {instance} {
+    variable made
+    set entry [device $instance]
+    if {[dict get $entry w] != [dict get $entry l]} {
+        error "ramp_core: $instance is [betra::um [dict get $entry w]] x [betra::um [dict get $entry l]] um,\
+               only square units are drawn"
+    }
+    set side [dict get $entry w]
+    if {![dict exists $made cap_$side]} {
+        set unit [betra::cap_unit $side]
+        set rects [betra::mag_rects [betra::saved_text [dict get $unit cell]]]
+        set metal [dict get $unit top]
+        if {[dict exists $rects metal6]} {
+            set metal [betra::union $metal {*}[dict get $rects metal6]]
+        }
+        dict set made cap_$side [dict create cell [dict get $unit cell] \
+            mim [lindex [dict get $unit mim] 2] top [lindex $metal 2] plate [lindex [dict get $unit bottom] 2]]
+    }
+    return [dict get $made cap_$side]
+}
+
+# The two units that share a top plate, each with the chain of units that
+# hangs from its bottom plate, as {unit chain end_net} in netlist order.
+proc ramp_core::cap_groups {} {
+    variable devices
+    variable cap_nets
+    set caps [dict filter $devices script {instance entry} {
+        expr {[dict get $entry model] eq "cap_cmim"}
+    }]
+    set bigs {}
+    dict for {instance entry} $caps {
+        lassign [dict get $entry nodes] top bottom
+        if {$top in $cap_nets && $bottom in $cap_nets} {
+            lappend bigs $instance
+        }
+    }
+    set tops [lsort -unique [lmap instance $bigs {lindex [dict get $caps $instance nodes] 0}]]
+    if {[llength $bigs] != 2 || [llength $tops] != 1} {
+        error "ramp_core: the capacitors hold [llength $bigs] units between pins of the rows,\
+               not two on one top plate"
+    }
+    set groups {}
+    foreach big $bigs {
+        set net [lindex [dict get $caps $big nodes] 1]
+        set chain {}
+        while 1 {
+            set next [dict keys [dict filter $caps script {instance entry} {
+                expr {[lindex [dict get $entry nodes] 0] eq $net && $instance ni $bigs}
+            }]]
+            if {[llength $next] != 1} {
+                break
+            }
+            lappend chain [lindex $next 0]
+            set net [lindex [dict get $caps [lindex $next 0] nodes] 1]
+        }
+        if {[llength $chain] == 0 || $net ni $cap_nets} {
+            error "ramp_core: the chain under $big does not end on a pin of the rows"
+        }
+        lappend groups [list $big $chain $net]
+    }
+    return $groups
+}
+
+# The distance from a host unit to the unit whose top plate lands on the
+# host's Metal5: TopMetal1 spacing from the host's top plate, the TopVia1
+# with its pad, and the wide-metal spacing to the guest's plate.
+proc ramp_core::link_reach {host} {
+    set via [betra::contact_rule v5]
+    set cut [dict get $via size]
+    set pad [expr {$cut / 2 + [lindex [dict get $via m6] 0]}]
+    set centre [expr {[dict get $host top] + [betra::rule spacing metal6 metal6] + $pad}]
+    return [list $centre [expr {$centre + $cut / 2}]]
+}
+
+proc ramp_core::link_pitch {host guest} {
+    lassign [link_reach $host] centre end
+    return [expr {$end + [betra::wide_space metal5] + [dict get $guest plate]}]
+}
+
+# The shapes that join the bottom plate of HOST at HOST_XY to the top plate
+# of GUEST at GUEST_XY, which lies along one axis from it: a Metal5 tab of
+# the host, a TopVia1 on its end, and a TopMetal1 strap from the guest.
+proc ramp_core::link_shapes {host host_xy guest guest_xy} {
+    lassign [link_reach $host] centre end
+    set via [betra::contact_rule v5]
+    set half [expr {[dict get $via size] / 2}]
+    set pad [expr {$half + [lindex [dict get $via m6] 0]}]
+    lassign $host_xy hx hy
+    lassign $guest_xy gx gy
+    set shapes {}
+    if {$hy == $gy || abs($gx - $hx) > abs($gy - $hy)} {
+        set sign [expr {$gx > $hx ? 1 : -1}]
+        set vx [expr {$hx + $sign * $centre}]
+        set base [expr {$hx + $sign * ([dict get $host plate] - 10)}]
+        lappend shapes metal5 [list $base [expr {$gy - $half}] [expr {$hx + $sign * $end}] [expr {$gy + $half}]]
+        lappend shapes via5 [list [expr {$vx - $half}] [expr {$gy - $half}] [expr {$vx + $half}] [expr {$gy + $half}]]
+        set top [dict get $guest top]
+        lappend shapes metal6 [list [expr {$vx - $sign * $pad}] [expr {$gy - $top}] \
+                                    [expr {$gx - $sign * ($top - 10)}] [expr {$gy + $top}]]
+    } else {
+        set sign [expr {$gy > $hy ? 1 : -1}]
+        set vy [expr {$hy + $sign * $centre}]
+        set base [expr {$hy + $sign * ([dict get $host plate] - 10)}]
+        lappend shapes metal5 [list [expr {$gx - $half}] $base [expr {$gx + $half}] [expr {$hy + $sign * $end}]]
+        lappend shapes via5 [list [expr {$gx - $half}] [expr {$vy - $half}] [expr {$gx + $half}] [expr {$vy + $half}]]
+        set top [dict get $guest top]
+        lappend shapes metal6 [list [expr {$gx - $top}] [expr {$vy - $sign * $pad}] \
+                                    [expr {$gx + $top}] [expr {$gy - $sign * ($top - 10)}]]
+    }
+    return [lmap {layer rect} $shapes {list $layer [betra::normal $rect]}]
+}
+
+# The capacitor band about (CX, 0): the two units that share a top plate
+# side by side, and the chain under each folded into two lines beside it,
+# out along the upper line and back along the lower. Returns the units to
+# place as {cell x y}, the shapes as {layer rect}, and for each net that
+# the rows reach the span {x0 x1 y} along which its drop may leave the
+# bottom edge of a plate. The top net may leave under the first unit.
+proc ramp_core::cap_band {cx} {
+    set groups [cap_groups]
+    set first [cap_cell [lindex $groups 0 0]]
+    set second [cap_cell [lindex $groups 1 0]]
+    set spacing [expr {[dict get $first plate] + [dict get $second plate] + [betra::wide_space metal5]}]
+    set left [expr {$cx - $spacing / 2}]
+
+    set units {}
+    set shapes {}
+    set drops [dict create]
+    foreach group $groups ux [list $left [expr {$left + $spacing}]] side {-1 1} {
+        lassign $group name chain end
+        set unit [cap_cell $name]
+        set plate [dict get $unit plate]
+        lappend units [list [dict get $unit cell] $ux 0]
+        dict set drops [lindex [dict get [device $name] nodes] 1] \
+            [list [expr {$ux - $plate + 100}] [expr {$ux + $plate - 100}] [expr {-$plate}]]
+
+        set small [cap_cell [lindex $chain 0]]
+        set reach [link_pitch $unit $small]
+        set step [link_pitch $small $small]
+        set count [llength $chain]
+        set upper [expr {($count + 1) / 2}]
+        set places {}
+        for {set i 0} {$i < $count} {incr i} {
+            if {$i < $upper} {
+                lappend places [list [expr {$ux + $side * ($reach + $i * $step)}] [expr {$step / 2}]]
+            } else {
+                lappend places [list [lindex $places [expr {2 * $upper - 1 - $i}] 0] [expr {-$step / 2}]]
+            }
+        }
+
+        set host $unit
+        set host_xy [list $ux 0]
+        foreach instance $chain place $places {
+            set guest [cap_cell $instance]
+            if {[dict get $guest plate] != [dict get $small plate]} {
+                error "ramp_core: the units of the chain under $name differ in size"
+            }
+            lappend units [list [dict get $guest cell] {*}$place]
+            lappend shapes {*}[link_shapes $host $host_xy $guest $place]
+            set host $guest
+            set host_xy $place
+        }
+        lassign $host_xy x y
+        set plate [dict get $host plate]
+        dict set drops $end [list [expr {$x - $plate + 100}] [expr {$x + $plate - 100}] [expr {$y - $plate}]]
+    }
+
+    # top plates joined across the gap, at the height of the lower one
+    set top [expr {min([dict get $first top], [dict get $second top])}]
+    lappend shapes [list metal6 [list [expr {$left + [dict get $first top] - 10}] -$top \
+                                      [expr {$left + $spacing - [dict get $second top] + 10}] $top]]
+
+    # the top net leaves under the first unit, through TopMetal1 to an island
+    set half [expr {[betra::rule width metal6] / 2}]
+    set top_net [lindex [dict get [device [lindex $groups 0 0]] nodes] 0]
+    dict set drops $top_net [list [expr {$left - [dict get $first top] + $half}] \
+                                  [expr {$left + [dict get $first top] - $half}] island]
+    return [list $units $shapes $drops $first $left]
+}
+
+# The TopMetal1 strap, TopVia1 and Metal5 island that bring the top plate
+# of UNIT at (UX, 0) down at X. Returns the shapes and the island's bottom.
+proc ramp_core::top_island {unit x} {
+    set via [betra::contact_rule v5]
+    set half [expr {[dict get $via size] / 2}]
+    set pad [expr {$half + [lindex [dict get $via m6] 0]}]
+    set strap [expr {[betra::rule width metal6] / 2}]
+    set y [expr {-[dict get $unit plate] - [betra::wide_space metal5] - $half}]
+    set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    set shapes [list [list metal6 [list [expr {$x - $strap}] [expr {$y - $pad}] \
+                                        [expr {$x + $strap}] [expr {-[dict get $unit top] + 10}]]] \
+                     [list via5 $cut] [list metal5 $cut]]
+    return [list $shapes [expr {$y - $half}]]
+}
+
+# The x in LO..HI nearest PREFERRED that keeps a pitch from every x of
+# TAKEN, on the grid.
+proc ramp_core::free_x {lo hi preferred taken} {
+    variable pitch
+    set grid [betra::grid_nm]
+    set lo [expr {int(ceil($lo / double($grid))) * $grid}]
+    set hi [expr {int(floor($hi / double($grid))) * $grid}]
+    set start [expr {min(max([snap $preferred], $lo), $hi)}]
+    for {set step 0} {$step <= $hi - $lo} {incr step $grid} {
+        foreach x [list [expr {$start + $step}] [expr {$start - $step}]] {
+            if {$x < $lo || $x > $hi} {
+                continue
+            }
+            set clear 1
+            foreach other $taken {
+                if {abs($x - $other) < $pitch} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                return $x
+            }
+        }
+    }
+    error "ramp_core: no free column between [betra::um $lo] and [betra::um $hi] um"
+}
+
+# ---------------------------------------------------------------------------
+# Rows, rails and wells
+# ---------------------------------------------------------------------------
+
+# The rails of a row of ITEMS along WIDTH, a gap below and above every
+# rail of its cells, as {vss vdd}.
+proc ramp_core::row_rails {items width} {
+    variable rail_width
+    variable rail_gap
+    set low ""
+    set high ""
+    foreach item $items {
+        set pins [dict get $item pins]
+        set dy [dict get $item dy]
+        foreach {rail edge} {vss 1 vdd 3} {
+            if {[dict exists $pins $rail]} {
+                set y [expr {[lindex [dict get $pins $rail rect] $edge] + $dy}]
+                if {$rail eq "vss"} {
+                    set low [expr {$low eq "" ? $y : min($low, $y)}]
+                } else {
+                    set high [expr {$high eq "" ? $y : max($high, $y)}]
+                }
+            }
+        }
+    }
+    lassign [row_extent $items] bottom top
+    set low [expr {min($low - $rail_gap, $bottom)}]
+    set high [expr {max($high + $rail_gap, $top)}]
+    return [list [list 0 [expr {$low - $rail_width}] $width $low] \
+                 [list 0 $high $width [expr {$high + $rail_width}]]]
+}
+
+# Place the cells of ITEMS raised by SHIFT, join their rails to a rail of
+# each supply along the row, and cover each run of PMOS between the
+# bootstraps with one n-well. Returns the two rails.
+proc ramp_core::draw_row {items shift width} {
+    set well_gap $ramp_boot::well_gap
+    lassign [row_rails $items $width] vss vdd
+    set vss [betra::shift $vss 0 $shift]
+    set vdd [betra::shift $vdd 0 $shift]
+    set low [lindex $vss 3]
+    set high [lindex $vdd 1]
+    betra::paint_nm metal1 $vss
+    betra::paint_nm metal1 $vdd
+
+    foreach item $items {
+        set dx [dict get $item dx]
+        set dy [expr {[dict get $item dy] + $shift}]
+        set pins [dict get $item pins]
+        if {[dict get $item kind] eq "res"} {
+            foreach part [dict get $item parts] {
+                place_turned [dict get $part cell] [dict get $part instance] $dx \
+                    [expr {$dy + [dict get $part y]}]
+            }
+        } else {
+            betra::place_nm [dict get $item cell] [join [dict get $item instances] _] $dx $dy
+        }
+
+        # Own rails join the row's rails through narrow straps. A strap as
+        # wide as the rail would make a wide line of it, and the source
+        # bar beside it would then need the wide-metal spacing.
+        foreach rail {vss vdd} {
+            if {![dict exists $pins $rail]} {
+                continue
+            }
+            lassign [betra::shift [dict get $pins $rail rect] $dx $dy] x0 y0 x1 y1
+            set count [expr {max(1, ($x1 - $x0) / 2000)}]
+            for {set index 0} {$index < $count} {incr index} {
+                set x [snap [expr {$x0 + ($x1 - $x0) * (2 * $index + 1) / (2 * $count)}]]
+                if {$rail eq "vss"} {
+                    betra::paint_nm metal1 [strip $x $low $y0 200]
+                } else {
+                    betra::paint_nm metal1 [strip $x $y1 $high 200]
+                }
+            }
+        }
+
+        # sources on a rail
+        foreach {pin rail} [dict get $item jumpers] {
+            set rect [betra::shift [dict get $pins $pin rect] $dx $dy]
+            if {[dict get $item kind] eq "res"} {
+                lassign [middle $rect] x y
+                set end [expr {$rail eq "vss" ? $low : $high}]
+                betra::paint_nm metal1 [strip $x $y $end 280]
+                continue
+            }
+            lassign $rect x0 y0 x1 y1
+            lassign [betra::shift [dict get $pins $rail rect] $dx $dy] r0 s0 r1 s1
+            set a [expr {max($x0, $r0)}]
+            set b [expr {min($x1, $r1)}]
+            if {$rail eq "vss"} {
+                betra::paint_nm metal1 [list $a $s1 $b $y0]
+            } else {
+                betra::paint_nm metal1 [list $a $y1 $b $s0]
+            }
+        }
+    }
+
+    # n-wells, one over each run of items between bootstraps
+    set boots {}
+    set runs [list {}]
+    foreach item $items {
+        set dx [dict get $item dx]
+        set dy [expr {[dict get $item dy] + $shift}]
+        set wells [lmap rect [dict get $item wells] {betra::shift $rect $dx $dy}]
+        if {[dict get $item kind] eq "boot"} {
+            lappend boots {*}$wells
+            lappend runs {}
+        } elseif {[llength $wells] > 0} {
+            lset runs end [concat [lindex $runs end] $wells]
+        }
+    }
+    foreach run $runs {
+        if {[llength $run] == 0} {
+            continue
+        }
+        set band [betra::union {*}$run]
+        foreach well $boots {
+            if {[distance $band $well] < $well_gap} {
+                error "ramp_core: an n-well of the rows lies [betra::um [distance $band $well]] um\
+                       from a bootstrap's, under the [betra::um $well_gap] um of NW.b1"
+            }
+        }
+        foreach item $items {
+            if {[dict get $item kind] eq "res"} {
+                set rect [betra::shift [dict get $item bbox] [dict get $item dx] \
+                              [expr {[dict get $item dy] + $shift}]]
+                if {[distance $band $rect] == 0} {
+                    error "ramp_core: the n-well of the row covers [dict get $item instances]"
+                }
+            }
+        }
+        betra::paint_nm nwell $band
+    }
+    return [list $vss $vdd]
+}
+
+# The distance between two rectangles, 0 where they touch.
+proc ramp_core::distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {round(sqrt($dx * double($dx) + $dy * double($dy)))}]
+}
+
+# ---------------------------------------------------------------------------
+# Gate links
+# ---------------------------------------------------------------------------
+
+# The g line of each bootstrap straight into the gate bar of the switch
+# before it.
+proc ramp_core::draw_links {items shift linked} {
+    set previous ""
+    foreach item $items {
+        if {[dict get $item kind] eq "boot" && $previous ne "" && [dict get $item nets g] in $linked
+                && [dict exists $previous nets ctl] && [dict get $previous nets ctl] eq [dict get $item nets g]} {
+            set gate [betra::shift [dict get $previous pins ctl rect] [dict get $previous dx] \
+                          [expr {[dict get $previous dy] + $shift}]]
+            set g [betra::shift [dict get $item pins g rect] [dict get $item dx] \
+                       [expr {[dict get $item dy] + $shift}]]
+            betra::paint_nm metal1 [list [lindex $gate 2] [lindex $g 1] [lindex $g 0] [lindex $g 3]]
+        }
+        set previous $item
+    }
+}
+
+# XRO under the lower row, its heads straight below the g column of XBO
+# and the gate column of XSO, each joined by a Metal2 line. Returns the
+# EXTBlock rectangle of its body.
+proc ramp_core::draw_resistor {items rcell y} {
+    variable resistor
+    variable wire
+    set points {}
+    foreach item $items {
+        foreach {key pin} {resistor_start g resistor_end ctl} {
+            if {![dict exists $item $key]} {
+                continue
+            }
+            set x [dict get $item columns $pin]
+            set rect [betra::shift [dict get $item pins $pin rect] [dict get $item dx] [dict get $item dy]]
+            lassign $rect x0 y0 x1 y1
+            set line_y [lindex [middle $rect] 1]
+            betra::paint_nm metal1 [list [expr {$x - 145}] $y0 $x0 $y1]
+            betra::via_nm 1 $x $line_y x y
+            betra::paint_nm metal2 [strip $x [expr {$y - 145}] [expr {$line_y + 145}] $wire]
+            betra::via_nm 1 $x $y x y
+            lappend points $x
+        }
+    }
+    lassign [lsort -integer $points] left right
+    set centre [expr {($left + $right) / 2}]
+    place_turned [dict get $rcell cell] [dict get $resistor instance] $centre $y
+
+    # heads out to the vias
+    lassign [dict get $rcell heads] low high
+    set reach [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
+    set contact [expr {([lindex $high 3] - [lindex $high 1]) / 2}]
+    betra::paint_nm metal1 [list [expr {$left - 145}] [expr {$y - 230}] \
+                                 [expr {$centre - $reach + $contact}] [expr {$y + 230}]]
+    betra::paint_nm metal1 [list [expr {$centre + $reach - $contact}] [expr {$y - 230}] \
+                                 [expr {$right + 145}] [expr {$y + 230}]]
+    lassign [dict get $rcell poly] x0 y0 x1 y1
+    return [betra::grow [list [expr {$centre - $y1}] [expr {$y + $x0}] [expr {$centre - $y0}] [expr {$y + $x1}]] 180]
+}
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+proc ramp_core::draw {} {
+    variable folder
+    variable body
+    variable name
+    variable rows
+    variable devices
+    variable made
+    variable boot
+    variable cap_nets
+    variable resistor
+    variable gate_resistor
+    variable pitch
+    variable wire
+    variable margin
+    variable head_reach
+
+    betra::kit_check ramp_core
+    set devices [netlist [file join $folder ramp.spice] ramp_core]
+    set made [dict create]
+    set boot [source [file join $folder ramp_boot.tcl]]
+    set wire [betra::rule width metal3]
+    set pitch [expr {$wire + [betra::rule spacing metal3 metal3]}]
+
+    # nets between the capacitors and the rows
+    set cap_nodes {}
+    set row_nodes {}
+    dict for {instance entry} $devices {
+        if {[dict get $entry model] eq "cap_cmim"} {
+            lappend cap_nodes {*}[dict get $entry nodes]
+        } else {
+            lappend row_nodes {*}[dict get $entry nodes]
+        }
+    }
+    set cap_nets [lsort -unique [lmap net $cap_nodes {
+        if {$net ni $row_nodes} continue
+        set net
+    }]]
+
+    # items
+    set row_items [lmap row $rows {
+        lmap {kind instances} $row {item $kind $instances}
+    }]
+
+    # Each bootstrap stands with its g line on the level of the gate bar
+    # of the switch before it, and the line runs straight into the bar.
+    set level ""
+    foreach items $row_items {
+        foreach item $items {
+            if {$level eq "" && [dict get $item kind] eq "nmos"} {
+                set level [lindex [middle [dict get $item pins ctl rect]] 1]
+            }
+        }
+    }
+    set g_level [lindex [middle [nm [dict get $boot pins g box]]] 1]
+    set linked {}
+    set row_index 0
+    foreach items $row_items {
+        for {set i 0} {$i < [llength $items]} {incr i} {
+            set item [lindex $items $i]
+            if {[dict get $item kind] ne "boot"} {
+                continue
+            }
+            dict set item dy [expr {$level - $g_level}]
+            lset items $i $item
+            set g_net [dict get $item nets g]
+            if {$i > 0} {
+                set before [lindex $items [expr {$i - 1}]]
+                if {[dict get $before kind] eq "nmos" && [dict get $before nets ctl] eq $g_net} {
+                    dict set before access [dict remove [dict get $before access] ctl]
+                    lset items [expr {$i - 1}] $before
+                    lappend linked $g_net
+                }
+            }
+        }
+        lset row_items $row_index $items
+        incr row_index
+    }
+
+    # XRO joins the g of one bootstrap to the gate of the switch that it
+    # drives, a column each, one resistor length apart
+    set entry [device $gate_resistor]
+    lassign [dict get $entry nodes] go gos bulk
+    if {[dict get $entry model] ne "rppd" || $bulk ne "VSS" || [dict get $entry b] != 0} {
+        error "ramp_core: $gate_resistor is no straight rppd over VSS"
+    }
+    set rcell [rppd_cell [dict get $entry w] [dict get $entry l]]
+    lassign [dict get $rcell heads] low high
+    set span [expr {[lindex [middle $high] 1] - [lindex [middle $low] 1] + 2 * $head_reach}]
+    set resistor [dict create instance $gate_resistor span $span boot "" start ""]
+    set items [lindex $row_items 0]
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        set item [lindex $items $i]
+        if {[dict get $item kind] eq "boot" && [dict get $item nets g] eq $go} {
+            dict lappend item links {g left}
+            dict set item resistor_start g
+            dict set resistor boot [dict get $item instances]
+        }
+        if {[dict get $item kind] eq "nmos" && [dict get $item nets ctl] eq $gos} {
+            dict set item access [dict remove [dict get $item access] ctl]
+            dict lappend item links {ctl left}
+            dict set item resistor_end ctl
+        }
+        lset items $i $item
+    }
+    lset row_items 0 $items
+
+    # placement
+    set start [expr {2 * $pitch + $margin}]
+    lassign [place_row [lindex $row_items 0] $start up] lower lower_end
+    lassign [place_row [lindex $row_items 1] $start down] upper upper_end
+    set width [expr {max($lower_end, $upper_end) + $start}]
+
+    # capacitor band over the stage whose drain is the shared top plate
+    set top_net [lindex [dict get [device [lindex [cap_groups] 0 0]] nodes] 0]
+    set centre ""
+    foreach item $upper {
+        if {[dict exists $item nets out] && [dict get $item nets out] eq $top_net} {
+            set centre [lindex [middle [betra::shift [dict get $item bbox] [dict get $item dx] 0]] 0]
+        }
+    }
+    if {$centre eq ""} {
+        error "ramp_core: no stage of the upper row drives $top_net"
+    }
+    set band [cap_band $centre]
+
+    betra::new_cell ramp_core $body
+    draw_body $lower $upper $width $linked $rcell $band
+    return [betra::guardring -cell $body -tap psub -name $name]
+}
+
+# ---------------------------------------------------------------------------
+# Body
+# ---------------------------------------------------------------------------
+
+proc ramp_core::row_extent {items} {
+    set low ""
+    set high ""
+    foreach item $items {
+        lassign [betra::shift [dict get $item bbox] 0 [dict get $item dy]] -> y0 -> y1
+        set low [expr {$low eq "" ? $y0 : min($low, $y0)}]
+        set high [expr {$high eq "" ? $y1 : max($high, $y1)}]
+    }
+    return [list $low $high]
+}
+
+proc ramp_core::track_count {tracks} {
+    set count 0
+    dict for {net track} $tracks {
+        set count [expr {max($count, [lindex $track 0] + 1)}]
+    }
+    return $count
+}
+
+proc ramp_core::draw_body {lower upper width linked rcell band} {
+    variable pitch
+    variable wire
+    variable track_clear
+    variable rail_width
+    variable left_ports
+    variable right_ports
+    variable cap_nets
+    variable resistor_clear
+
+    lassign [row_rails $lower $width] vss0 vdd0
+    lassign [row_rails $upper $width] vss1 vdd1
+    set high0 [lindex $vdd0 3]
+    set low1 [lindex $vss1 1]
+    set high1 [lindex $vdd1 3]
+
+    # main channel between the rows
+    set main [lmap access [concat [accesses $lower 0 up] [accesses $upper 0 down]] {
+        if {[dict get $access net] in $cap_nets} continue
+        set access
+    }]
+    set tracks [assign_tracks $main $width $left_ports $right_ports]
+    set base [expr {$high0 + $track_clear}]
+    set top [expr {$base + ([track_count $tracks] - 1) * $pitch}]
+    set shift [snap [expr {$top + $track_clear - $low1}]]
+
+    # rows
+    lassign [draw_row $lower 0 $width] vss0 vdd0
+    lassign [draw_row $upper $shift $width] vss1 vdd1
+    draw_links $lower 0 $linked
+    draw_links $upper $shift $linked
+
+    foreach access [accesses $lower 0 up] {
+        wire_access $access [expr {$base + [lindex [dict get $tracks [dict get $access net]] 0] * $pitch}] 3
+    }
+    set ups {}
+    foreach access [accesses $upper $shift down] {
+        if {[dict get $access net] in $cap_nets} {
+            lappend ups $access
+            continue
+        }
+        wire_access $access [expr {$base + [lindex [dict get $tracks [dict get $access net]] 0] * $pitch}] 5
+    }
+    set ports [dict create]
+    dict for {net track} $tracks {
+        lassign $track index x0 x1
+        dict set ports $net [draw_track $x0 $x1 [expr {$base + $index * $pitch}]]
+    }
+
+    # The drops of the capacitor band keep a pitch from the columns that
+    # rise from the upper row, and each leaves as near to its own as it can.
+    lassign $band units shapes spans first left
+    set taken [lmap access $ups {dict get $access x}]
+    set drops {}
+    set island ""
+    set order [lsort -command [list ramp_core::island_first $spans] [dict keys $spans]]
+    foreach net $order {
+        lassign [dict get $spans $net] lo hi y
+        set own [lmap access $ups {
+            if {[dict get $access net] ne $net} continue
+            dict get $access x
+        }]
+        set preferred [expr {[llength $own] > 0 ? [tcl::mathop::+ {*}$own] / [llength $own] : ($lo + $hi) / 2}]
+        set blocked $taken
+        if {$island ne "" && $lo <= [lindex $island 0] && [lindex $island 0] <= $hi} {
+            # the island lies under this plate; keep the drop a wide-metal
+            # spacing clear of it
+            set reach [expr {[dict get [betra::contact_rule v5] size] / 2 + [betra::wide_space metal5] + $wire / 2}]
+            set clear [list [expr {[lindex $island 0] - $reach}] [expr {[lindex $island 0] + $reach}]]
+        } else {
+            set clear ""
+        }
+        set x [free_drop $lo $hi $preferred $blocked $clear]
+        if {$y eq "island"} {
+            lassign [top_island $first $x] island_shapes y
+            lappend shapes {*}$island_shapes
+            set island [list $x]
+        }
+        lappend drops [dict create net $net x $x y $y]
+        lappend taken $x
+    }
+
+    set upper_tracks [assign_tracks [concat $ups $drops] $width {} {}]
+    set base_up [expr {$high1 + $shift + $track_clear}]
+    set top_up [expr {$base_up + ([track_count $upper_tracks] - 1) * $pitch}]
+    set lowest [tcl::mathfunc::min {*}[lmap drop $drops {dict get $drop y}]]
+    set cy [snap [expr {$top_up + 145 + [betra::wide_space metal5] - $lowest}]]
+
+    foreach access $ups {
+        wire_access $access [expr {$base_up + [lindex [dict get $upper_tracks [dict get $access net]] 0] * $pitch}] 5
+    }
+    dict for {net track} $upper_tracks {
+        lassign $track index x0 x1
+        draw_track $x0 $x1 [expr {$base_up + $index * $pitch}]
+    }
+    foreach drop $drops {
+        dict with drop {}
+        set track_y [expr {$base_up + [lindex [dict get $upper_tracks $net] 0] * $pitch}]
+        betra::paint_nm metal5 [strip $x [expr {$track_y - 145}] [expr {$y + $cy + 10}] $wire]
+        betra::via_nm 4 $x $track_y x y
+    }
+    set index 0
+    foreach unit $units {
+        lassign $unit cell x y
+        betra::place_nm $cell cap$index $x [expr {$y + $cy}]
+        incr index
+    }
+    foreach shape $shapes {
+        lassign $shape layer rect
+        betra::paint_nm $layer [betra::shift $rect 0 $cy]
+    }
+
+    # supply straps between the rows at both ends
+    foreach x [list [expr {$wire / 2}] [expr {$width - $wire / 2}]] inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]] {
+        foreach rails [list [list $vss0 $vss1] [list $vdd0 $vdd1]] column [list $x $inner] {
+            set ys [lmap rail $rails {lindex [middle $rail] 1}]
+            betra::paint_nm metal2 [strip $column [expr {[lindex $ys 0] - 145}] [expr {[lindex $ys 1] + 145}] $wire]
+            foreach y $ys {
+                betra::via_nm 1 $column $y y
+            }
+        }
+    }
+
+    # XRO below the lower row
+    set hints [list [draw_resistor $lower $rcell [expr {[lindex $vss0 1] - $resistor_clear}]]]
+    foreach items [list $lower $upper] raise [list 0 $shift] {
+        foreach item $items {
+            if {[dict get $item kind] ne "res"} {
+                continue
+            }
+            set dy [expr {[dict get $item dy] + $raise}]
+            foreach part [dict get $item parts] {
+                lappend hints [betra::grow [betra::shift [dict get $part poly] [dict get $item dx] $dy] 180]
+            }
+        }
+    }
+    extblock $hints
+
+    # ports
+    foreach net [concat $left_ports $right_ports] {
+        betra::pin_nm $net metal4 [dict get $ports $net]
+    }
+    betra::pin_nm VDD metal1 $vdd0
+    betra::pin_nm VSS metal1 $vss0
+}
+
+proc ramp_core::island_first {spans a b} {
+    set ia [expr {[lindex [dict get $spans $a] 2] eq "island"}]
+    set ib [expr {[lindex [dict get $spans $b] 2] eq "island"}]
+    return [expr {$ib - $ia}]
+}
+
+# free_x, with the span CLEAR {x0 x1} kept free too.
+proc ramp_core::free_drop {lo hi preferred taken clear} {
+    if {$clear eq ""} {
+        return [free_x $lo $hi $preferred $taken]
+    }
+    lassign $clear c0 c1
+    set found {}
+    foreach range [list [list $lo [expr {min($hi, $c0)}]] [list [expr {max($lo, $c1)}] $hi]] {
+        lassign $range a b
+        if {$a <= $b && ![catch {free_x $a $b $preferred $taken} x]} {
+            lappend found $x
+        }
+    }
+    if {[llength $found] == 0} {
+        error "ramp_core: no free column for a drop between [betra::um $lo] and [betra::um $hi] um"
+    }
+    return [lindex [lsort -command [list ramp_core::nearer $preferred] $found] 0]
+}
+
+proc ramp_core::nearer {target a b} {
+    return [expr {abs($a - $target) - abs($b - $target)}]
+}
+
+# EXTBlock over each rppd body and its heads, as mask hints of the edit
+# cell. Magic writes rppd without it, and without it the kit's LVS and
+# Magic's own GDS reader take the body for no resistor at all.
+proc ramp_core::extblock {rects} {
+    set values {}
+    foreach rect $rects {
+        lappend values {*}[betra::rect_um $rect]
+    }
+    property MASKHINTS_EXTBLOCK [join $values " "]
+}
+
+ramp_core::draw
