@@ -8,9 +8,9 @@ CELLS     := inv_a1 inv_l05 inv_min tgate_w1 tgate_w20 tgate_w40 tgate_min nmos_
              pair_abba pair_abab_p inv_guarded caparray_ca30cb20 caparray_a1b4c4 \
              gate_nand3 gate_nand2 gate_nor2 gate_drv gate_dly
 RAMP_CELLS := ramp_phase ramp_boot ramp_core
-GUARDED   := inv_guarded
+GUARDED   := inv_guarded ramp_core
 CAPARRAYS := caparray_ca30cb20 caparray_a1b4c4
-MIMCELLS  := ramp_boot
+MIMCELLS  := ramp_boot ramp_core
 LAYOUT_CHECKS := $(GUARDED:%=guard:%) $(CAPARRAYS:%=dummies:%) $(RAMP_CELLS:%=wells:%) \
                  $(MIMCELLS:%=mim:%)
 LIBRARY   := $(wildcard betra/*.tcl)

@@ -61,13 +61,13 @@ namespace eval ramp_core {
     # clearances in nm
     variable margin      300
     variable least_gap   400
-    variable track_clear 500
+    variable track_clear 400
     variable head_reach  300
     variable rail_width  300
     variable res_pitch   1400
     variable res_drop    600
     variable resistor_clear 600
-    variable rail_gap    250
+    variable rail_gap    220
 }
 
 # ---------------------------------------------------------------------------
