@@ -62,12 +62,13 @@ namespace eval ramp_core {
     variable margin      300
     variable least_gap   400
     variable track_clear 400
-    variable head_reach  300
     variable rail_width  300
+    variable rail_gap    220
+    variable head_reach  300
     variable res_pitch   1400
     variable res_drop    600
-    variable resistor_clear 600
-    variable rail_gap    220
+    variable res_clear   600
+    variable overlap     10
 }
 
 # ---------------------------------------------------------------------------
@@ -126,7 +127,7 @@ proc ramp_core::netlist {path subckt} {
     return $devices
 }
 
-# A length in um with an optional u, as nm, or a plain count.
+# A length in um, written with its u, as nm, or a plain count.
 proc ramp_core::spice_value {text} {
     if {[regexp {^([0-9]*\.?[0-9]+)u$} $text -> number]} {
         return [expr {round($number * 1000.0)}]
@@ -289,7 +290,7 @@ proc ramp_core::rppd_cell {width length} {
     box values 0 0 0 0
     set cell [magic::gencell_makecell ::sg13g2::rppd {*}$parameters]
     set rects [betra::mag_rects [betra::saved_text $cell]]
-    foreach layer {poly polycont ppolyres} {
+    foreach layer {poly polycont metal1} {
         if {![dict exists $rects $layer]} {
             error "ramp_core: generated rppd $cell has no $layer"
         }
@@ -298,8 +299,13 @@ proc ramp_core::rppd_cell {width length} {
     if {[llength $heads] != 2} {
         error "ramp_core: generated rppd $cell has [llength $heads] head contacts, not 2"
     }
-    set entry [dict create cell $cell poly [betra::union {*}[dict get $rects poly]] \
-                   body [betra::union {*}[dict get $rects ppolyres]] heads $heads]
+    set metal [lmap rect [concat [dict get $rects metal1] $heads] {
+        if {![betra::touches $rect [lindex $heads 0]]} continue
+        set rect
+    }]
+    lassign [betra::union {*}$metal] x0 -> x1
+    set entry [dict create cell $cell poly [betra::union {*}[dict get $rects poly]] heads $heads \
+                   head_half [expr {($x1 - $x0) / 2}]]
     dict set made $key $entry
     return $entry
 }
@@ -310,9 +316,9 @@ proc ramp_core::rppd_cell {width length} {
 
 # An item is one placed cell of a row: its cell, its outline and pins in
 # the cell's own nm, the net of each pin, and how each pin is reached.
-# An access is {pin where} with where one of cell (a Metal2 pin reached
-# in place), left or right (a Metal1 pin carried out into the gap beside
-# the cell), or a rail jumper.
+# Each access is {pin where}, where is cell for a pin reached in place,
+# left or right for a Metal1 pin carried out into the gap beside the cell.
+# A source on VSS or VDD is a jumper to the cell's own rail instead.
 
 proc ramp_core::pins_nm {made} {
     set pins [dict create]
@@ -424,6 +430,7 @@ proc ramp_core::res_item {instances} {
     variable res_pitch
     variable res_drop
     variable head_reach
+    variable pad_side
     set pins [dict create]
     set nets [dict create]
     set points [dict create]
@@ -449,25 +456,26 @@ proc ramp_core::res_item {instances} {
         }
         set cell [rppd_cell [dict get $entry w] [dict get $entry l]]
         lassign [dict get $cell heads] low high
-        set reach [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
+        set half_span [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
         lassign $low hx0 hy0 hx1 hy1
         set across [expr {($hx1 - $hx0) / 2}]
         set along [expr {($hy1 - $hy0) / 2}]
         set y [expr {$index * $res_pitch}]
         set net [expr {$first eq $rail ? $second : $first}]
-        foreach side {left right} sign {-1 1} {
-            set x [expr {$sign * $reach}]
-            set pin $instance.$side
+        foreach end {left right} sign {-1 1} {
+            set x [expr {$sign * $half_span}]
+            set pin $instance.$end
             dict set pins $pin [dict create layer metal1 \
                 rect [list [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]]
-            if {($side eq "left") == ($rail eq "VSS")} {
+            if {($end eq "left") == ($rail eq "VSS")} {
                 lappend jumpers $pin [string tolower $rail]
             } else {
                 dict set nets $pin $net
                 lappend access $pin cell
                 set point [expr {$x + $sign * $head_reach}]
                 dict set points $pin [list $point $y]
-                lappend outline [list [expr {$point - 205}] [expr {$y - 145}] [expr {$point + 205}] [expr {$y + 145}]]
+                lappend outline [list [expr {$point - $pad_side}] [expr {$y - $pad_side}] \
+                                      [expr {$point + $pad_side}] [expr {$y + $pad_side}]]
             }
         }
         lassign [dict get $cell poly] px0 py0 px1 py1
@@ -481,7 +489,8 @@ proc ramp_core::res_item {instances} {
     set bbox [betra::union {*}$outline]
     set dy [expr {-[lindex $bbox 3] - $res_drop}]
     return [dict create kind res instances $instances dy $dy links {} nets $nets access $access \
-                jumpers $jumpers parts $parts pins $pins points $points bbox $bbox wells {}]
+                jumpers $jumpers parts $parts pins $pins points $points bbox $bbox wells {} \
+                head_half [dict get $cell head_half]]
 }
 
 # Place CELL turned a quarter, centred on (X, Y), as instance NAME.
@@ -582,7 +591,9 @@ proc ramp_core::place_row {items x0 way} {
         }
         foreach {pin where} [dict get $item access] {
             if {$where ne "cell"} {
-            } elseif {[dict exists $item points $pin]} {
+                continue
+            }
+            if {[dict exists $item points $pin]} {
                 dict set columns $pin [expr {[lindex [dict get $item points $pin] 0] + $dx}]
             } else {
                 set rect [betra::shift [dict get $item pins $pin rect] $dx 0]
@@ -612,7 +623,9 @@ proc ramp_core::place_row {items x0 way} {
 # net, column x, via point y, the level of the pin's metal, the way to the
 # channel, and the line that carries a gap pin out to its column.
 proc ramp_core::accesses {items shift way} {
-    variable head_reach
+    variable pad_reach
+    variable pad_side
+    variable wire
     set found {}
     foreach item $items {
         set dx [dict get $item dx]
@@ -627,7 +640,7 @@ proc ramp_core::accesses {items shift way} {
             set line ""
             if {$where ne "cell"} {
                 set y [lindex [middle $rect] 1]
-                set end [expr {$layer eq "metal1" ? 105 : 100}]
+                set end [expr {$layer eq "metal1" ? $pad_side : $wire / 2}]
                 if {$where eq "left"} {
                     set line [list $layer [list [expr {$x - $end}] $y0 $x0 $y1]]
                 } else {
@@ -636,10 +649,11 @@ proc ramp_core::accesses {items shift way} {
             } elseif {[dict exists $item points $pin]} {
                 set y [expr {[lindex [dict get $item points $pin] 1] + $dy}]
                 set head [lindex [middle $rect] 0]
-                set line [list metal1 [betra::normal [list $head [expr {$y - 230}] \
-                    [expr {$x + ($x > $head ? 105 : -105)}] [expr {$y + 230}]]]]
+                set half [dict get $item head_half]
+                set line [list metal1 [betra::normal [list $head [expr {$y - $half}] \
+                    [expr {$x + ($x > $head ? $pad_side : -$pad_side)}] [expr {$y + $half}]]]]
             } elseif {$y1 - $y0 > $x1 - $x0} {
-                set y [expr {$pin_way eq "up" ? $y1 - 145 : $y0 + 145}]
+                set y [expr {$pin_way eq "up" ? $y1 - $pad_reach : $y0 + $pad_reach}]
             } else {
                 set y [lindex [middle $rect] 1]
             }
@@ -657,15 +671,16 @@ proc ramp_core::level {layer} {
 # spans do not meet share a track. Nets of LEFT and RIGHT reach the edge
 # at 0 or at WIDTH. Returns net -> {index x0 x1}.
 proc ramp_core::assign_tracks {accesses width left right} {
+    variable pad_reach
     set spans [dict create]
     foreach access $accesses {
         set net [dict get $access net]
         set x [dict get $access x]
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $x - 145)}] [expr {max($b, $x + 145)}]]
+            dict set spans $net [list [expr {min($a, $x - $pad_reach)}] [expr {max($b, $x + $pad_reach)}]]
         } else {
-            dict set spans $net [list [expr {$x - 145}] [expr {$x + 145}]]
+            dict set spans $net [list [expr {$x - $pad_reach}] [expr {$x + $pad_reach}]]
         }
     }
     dict for {net span} $spans {
@@ -718,15 +733,16 @@ proc ramp_core::assign_tracks {accesses width left right} {
 # the layers between grown towards WAY to the area rule.
 proc ramp_core::stack {x y low high way} {
     variable wire
+    variable pad_reach
     for {set level $low} {$level < $high} {incr level} {
         betra::via_nm $level $x $y y
     }
     for {set level [expr {$low + 1}]} {$level < $high} {incr level} {
-        set length [snap [expr {ceil([betra::area_rule metal$level] / double($wire)) + 10}]]
+        set length [expr {int(ceil([betra::area_rule metal$level] / double($wire)))}]
         if {$way eq "up"} {
-            set pad [strip $x [expr {$y - 145}] [expr {$y - 145 + $length}] $wire]
+            set pad [strip $x [expr {$y - $pad_reach}] [expr {$y - $pad_reach + $length}] $wire]
         } else {
-            set pad [strip $x [expr {$y + 145 - $length}] [expr {$y + 145}] $wire]
+            set pad [strip $x [expr {$y + $pad_reach - $length}] [expr {$y + $pad_reach}] $wire]
         }
         betra::paint_nm metal$level $pad
     }
@@ -736,13 +752,14 @@ proc ramp_core::stack {x y low high way} {
 # TOP, Metal3 below the main channel and Metal5 above it.
 proc ramp_core::wire_access {access track_y top} {
     variable wire
+    variable pad_reach
     dict with access {}
     if {$line ne ""} {
         betra::paint_nm {*}$line
     }
     stack $x $y $level $top $way
-    betra::paint_nm metal$top [strip $x [expr {min($y, $track_y) - 145}] \
-                                      [expr {max($y, $track_y) + 145}] $wire]
+    betra::paint_nm metal$top [strip $x [expr {min($y, $track_y) - $pad_reach}] \
+                                      [expr {max($y, $track_y) + $pad_reach}] $wire]
     if {$top == 3} {
         betra::via_nm 3 $x $track_y y x
     } else {
@@ -761,8 +778,8 @@ proc ramp_core::draw_track {x0 x1 y} {
 # Capacitors
 # ---------------------------------------------------------------------------
 
-# A cap_cmim unit of the netlist's side, with the halves of its MIM, of
-# its TopMetal1 and of its Metal5 plate, in nm.
+# A cap_cmim unit of the netlist's side, with the halves of its TopMetal1
+# and of its Metal5 plate, in nm.
 proc ramp_core::cap_cell {instance} {
     variable made
     set entry [device $instance]
@@ -770,18 +787,18 @@ proc ramp_core::cap_cell {instance} {
         error "ramp_core: $instance is [betra::um [dict get $entry w]] x [betra::um [dict get $entry l]] um,\
                only square units are drawn"
     }
-    set side [dict get $entry w]
-    if {![dict exists $made cap_$side]} {
-        set unit [betra::cap_unit $side]
+    set length [dict get $entry w]
+    if {![dict exists $made cap_$length]} {
+        set unit [betra::cap_unit $length]
         set rects [betra::mag_rects [betra::saved_text [dict get $unit cell]]]
         set metal [dict get $unit top]
         if {[dict exists $rects metal6]} {
             set metal [betra::union $metal {*}[dict get $rects metal6]]
         }
-        dict set made cap_$side [dict create cell [dict get $unit cell] \
-            mim [lindex [dict get $unit mim] 2] top [lindex $metal 2] plate [lindex [dict get $unit bottom] 2]]
+        dict set made cap_$length [dict create cell [dict get $unit cell] top [lindex $metal 2] \
+                                     plate [lindex [dict get $unit bottom] 2]]
     }
-    return [dict get $made cap_$side]
+    return [dict get $made cap_$length]
 }
 
 # The two units that share a top plate, each with the chain of units that
@@ -846,6 +863,7 @@ proc ramp_core::link_pitch {host guest} {
 # of GUEST at GUEST_XY, which lies along one axis from it: a Metal5 tab of
 # the host, a TopVia1 on its end, and a TopMetal1 strap from the guest.
 proc ramp_core::link_shapes {host host_xy guest guest_xy} {
+    variable overlap
     lassign [link_reach $host] centre end
     set via [betra::contact_rule v5]
     set half [expr {[dict get $via size] / 2}]
@@ -856,21 +874,21 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
     if {$hy == $gy || abs($gx - $hx) > abs($gy - $hy)} {
         set sign [expr {$gx > $hx ? 1 : -1}]
         set vx [expr {$hx + $sign * $centre}]
-        set base [expr {$hx + $sign * ([dict get $host plate] - 10)}]
+        set base [expr {$hx + $sign * ([dict get $host plate] - $overlap)}]
         lappend shapes metal5 [list $base [expr {$gy - $half}] [expr {$hx + $sign * $end}] [expr {$gy + $half}]]
         lappend shapes via5 [list [expr {$vx - $half}] [expr {$gy - $half}] [expr {$vx + $half}] [expr {$gy + $half}]]
         set top [dict get $guest top]
         lappend shapes metal6 [list [expr {$vx - $sign * $pad}] [expr {$gy - $top}] \
-                                    [expr {$gx - $sign * ($top - 10)}] [expr {$gy + $top}]]
+                                    [expr {$gx - $sign * ($top - $overlap)}] [expr {$gy + $top}]]
     } else {
         set sign [expr {$gy > $hy ? 1 : -1}]
         set vy [expr {$hy + $sign * $centre}]
-        set base [expr {$hy + $sign * ([dict get $host plate] - 10)}]
+        set base [expr {$hy + $sign * ([dict get $host plate] - $overlap)}]
         lappend shapes metal5 [list [expr {$gx - $half}] $base [expr {$gx + $half}] [expr {$hy + $sign * $end}]]
         lappend shapes via5 [list [expr {$gx - $half}] [expr {$vy - $half}] [expr {$gx + $half}] [expr {$vy + $half}]]
         set top [dict get $guest top]
         lappend shapes metal6 [list [expr {$gx - $top}] [expr {$vy - $sign * $pad}] \
-                                    [expr {$gx + $top}] [expr {$gy - $sign * ($top - 10)}]]
+                                    [expr {$gx + $top}] [expr {$gy - $sign * ($top - $overlap)}]]
     }
     return [lmap {layer rect} $shapes {list $layer [betra::normal $rect]}]
 }
@@ -882,6 +900,8 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
 # the rows reach the span {x0 x1 y} along which its drop may leave the
 # bottom edge of a plate. The top net may leave under the first unit.
 proc ramp_core::cap_band {cx} {
+    variable wire
+    variable overlap
     set groups [cap_groups]
     set first [cap_cell [lindex $groups 0 0]]
     set second [cap_cell [lindex $groups 1 0]]
@@ -897,7 +917,7 @@ proc ramp_core::cap_band {cx} {
         set plate [dict get $unit plate]
         lappend units [list [dict get $unit cell] $ux 0]
         dict set drops [lindex [dict get [device $name] nodes] 1] \
-            [list [expr {$ux - $plate + 100}] [expr {$ux + $plate - 100}] [expr {-$plate}]]
+            [list [expr {$ux - $plate + $wire / 2}] [expr {$ux + $plate - $wire / 2}] [expr {-$plate}]]
 
         set small [cap_cell [lindex $chain 0]]
         set reach [link_pitch $unit $small]
@@ -927,13 +947,14 @@ proc ramp_core::cap_band {cx} {
         }
         lassign $host_xy x y
         set plate [dict get $host plate]
-        dict set drops $end [list [expr {$x - $plate + 100}] [expr {$x + $plate - 100}] [expr {$y - $plate}]]
+        dict set drops $end [list [expr {$x - $plate + $wire / 2}] [expr {$x + $plate - $wire / 2}] \
+                                  [expr {$y - $plate}]]
     }
 
     # top plates joined across the gap, at the height of the lower one
     set top [expr {min([dict get $first top], [dict get $second top])}]
-    lappend shapes [list metal6 [list [expr {$left + [dict get $first top] - 10}] -$top \
-                                      [expr {$left + $spacing - [dict get $second top] + 10}] $top]]
+    lappend shapes [list metal6 [list [expr {$left + [dict get $first top] - $overlap}] -$top \
+                                      [expr {$left + $spacing - [dict get $second top] + $overlap}] $top]]
 
     # the top net leaves under the first unit, through TopMetal1 to an island
     set half [expr {[betra::rule width metal6] / 2}]
@@ -946,6 +967,7 @@ proc ramp_core::cap_band {cx} {
 # The TopMetal1 strap, TopVia1 and Metal5 island that bring the top plate
 # of UNIT at (UX, 0) down at X. Returns the shapes and the island's bottom.
 proc ramp_core::top_island {unit x} {
+    variable overlap
     set via [betra::contact_rule v5]
     set half [expr {[dict get $via size] / 2}]
     set pad [expr {$half + [lindex [dict get $via m6] 0]}]
@@ -953,7 +975,7 @@ proc ramp_core::top_island {unit x} {
     set y [expr {-[dict get $unit plate] - [betra::wide_space metal5] - $half}]
     set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
     set shapes [list [list metal6 [list [expr {$x - $strap}] [expr {$y - $pad}] \
-                                        [expr {$x + $strap}] [expr {-[dict get $unit top] + 10}]]] \
+                                        [expr {$x + $strap}] [expr {-[dict get $unit top] + $overlap}]]] \
                      [list via5 $cut] [list metal5 $cut]]
     return [list $shapes [expr {$y - $half}]]
 }
@@ -1138,11 +1160,11 @@ proc ramp_core::distance {a b} {
 
 # The g line of each bootstrap straight into the gate bar of the switch
 # before it.
-proc ramp_core::draw_links {items shift linked} {
+proc ramp_core::draw_links {items shift} {
     set previous ""
     foreach item $items {
-        if {[dict get $item kind] eq "boot" && $previous ne "" && [dict get $item nets g] in $linked
-                && [dict exists $previous nets ctl] && [dict get $previous nets ctl] eq [dict get $item nets g]} {
+        if {[dict get $item kind] eq "boot" && $previous ne "" && [dict get $previous kind] eq "nmos"
+                && [dict get $previous nets ctl] eq [dict get $item nets g]} {
             set gate [betra::shift [dict get $previous pins ctl rect] [dict get $previous dx] \
                           [expr {[dict get $previous dy] + $shift}]]
             set g [betra::shift [dict get $item pins g rect] [dict get $item dx] \
@@ -1159,6 +1181,7 @@ proc ramp_core::draw_links {items shift linked} {
 proc ramp_core::draw_resistor {items rcell y} {
     variable resistor
     variable wire
+    variable pad_reach
     set points {}
     foreach item $items {
         foreach {key pin} {resistor_start g resistor_end ctl} {
@@ -1169,9 +1192,9 @@ proc ramp_core::draw_resistor {items rcell y} {
             set rect [betra::shift [dict get $item pins $pin rect] [dict get $item dx] [dict get $item dy]]
             lassign $rect x0 y0 x1 y1
             set line_y [lindex [middle $rect] 1]
-            betra::paint_nm metal1 [list [expr {$x - 145}] $y0 $x0 $y1]
+            betra::paint_nm metal1 [list [expr {$x - $pad_reach}] $y0 $x0 $y1]
             betra::via_nm 1 $x $line_y x y
-            betra::paint_nm metal2 [strip $x [expr {$y - 145}] [expr {$line_y + 145}] $wire]
+            betra::paint_nm metal2 [strip $x [expr {$y - $pad_reach}] [expr {$line_y + $pad_reach}] $wire]
             betra::via_nm 1 $x $y x y
             lappend points $x
         }
@@ -1182,12 +1205,13 @@ proc ramp_core::draw_resistor {items rcell y} {
 
     # heads out to the vias
     lassign [dict get $rcell heads] low high
-    set reach [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
+    set span [expr {([lindex [middle $high] 1] - [lindex [middle $low] 1]) / 2}]
     set contact [expr {([lindex $high 3] - [lindex $high 1]) / 2}]
-    betra::paint_nm metal1 [list [expr {$left - 145}] [expr {$y - 230}] \
-                                 [expr {$centre - $reach + $contact}] [expr {$y + 230}]]
-    betra::paint_nm metal1 [list [expr {$centre + $reach - $contact}] [expr {$y - 230}] \
-                                 [expr {$right + 145}] [expr {$y + 230}]]
+    set half [dict get $rcell head_half]
+    betra::paint_nm metal1 [list [expr {$left - $pad_reach}] [expr {$y - $half}] \
+                                 [expr {$centre - $span + $contact}] [expr {$y + $half}]]
+    betra::paint_nm metal1 [list [expr {$centre + $span - $contact}] [expr {$y - $half}] \
+                                 [expr {$right + $pad_reach}] [expr {$y + $half}]]
     lassign [dict get $rcell poly] x0 y0 x1 y1
     return [betra::grow [list [expr {$centre - $y1}] [expr {$y + $x0}] [expr {$centre - $y0}] [expr {$y + $x1}]] 180]
 }
@@ -1209,6 +1233,8 @@ proc ramp_core::draw {} {
     variable gate_resistor
     variable pitch
     variable wire
+    variable pad_reach
+    variable pad_side
     variable margin
     variable head_reach
 
@@ -1218,6 +1244,10 @@ proc ramp_core::draw {} {
     set boot [source [file join $folder ramp_boot.tcl]]
     set wire [betra::rule width metal3]
     set pitch [expr {$wire + [betra::rule spacing metal3 metal3]}]
+    set via [betra::contact_rule v2]
+    set pad_reach [expr {[dict get $via size] / 2 + [lindex [dict get $via m2] 1]}]
+    set via [betra::contact_rule v1]
+    set pad_side [expr {[dict get $via size] / 2 + [lindex [dict get $via m1] 0]}]
 
     # nets between the capacitors and the rows
     set cap_nodes {}
@@ -1250,7 +1280,6 @@ proc ramp_core::draw {} {
         }
     }
     set g_level [lindex [middle [nm [dict get $boot pins g box]]] 1]
-    set linked {}
     set row_index 0
     foreach items $row_items {
         for {set i 0} {$i < [llength $items]} {incr i} {
@@ -1266,7 +1295,6 @@ proc ramp_core::draw {} {
                 if {[dict get $before kind] eq "nmos" && [dict get $before nets ctl] eq $g_net} {
                     dict set before access [dict remove [dict get $before access] ctl]
                     lset items [expr {$i - 1}] $before
-                    lappend linked $g_net
                 }
             }
         }
@@ -1322,7 +1350,7 @@ proc ramp_core::draw {} {
     set band [cap_band $centre]
 
     betra::new_cell ramp_core $body
-    draw_body $lower $upper $width $linked $rcell $band
+    draw_body $lower $upper $width $rcell $band
     return [betra::guardring -cell $body -tap psub -name $name]
 }
 
@@ -1349,7 +1377,7 @@ proc ramp_core::track_count {tracks} {
     return $count
 }
 
-proc ramp_core::draw_body {lower upper width linked rcell band} {
+proc ramp_core::draw_body {lower upper width rcell band} {
     variable pitch
     variable wire
     variable track_clear
@@ -1357,7 +1385,9 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     variable left_ports
     variable right_ports
     variable cap_nets
-    variable resistor_clear
+    variable res_clear
+    variable pad_reach
+    variable overlap
 
     lassign [row_rails $lower $width] vss0 vdd0
     lassign [row_rails $upper $width] vss1 vdd1
@@ -1378,8 +1408,8 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     # rows
     lassign [draw_row $lower 0 $width] vss0 vdd0
     lassign [draw_row $upper $shift $width] vss1 vdd1
-    draw_links $lower 0 $linked
-    draw_links $upper $shift $linked
+    draw_links $lower 0
+    draw_links $upper $shift
 
     foreach access [accesses $lower 0 up] {
         wire_access $access [expr {$base + [lindex [dict get $tracks [dict get $access net]] 0] * $pitch}] 3
@@ -1416,8 +1446,8 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
         if {$island ne "" && $lo <= [lindex $island 0] && [lindex $island 0] <= $hi} {
             # the island lies under this plate; keep the drop a wide-metal
             # spacing clear of it
-            set reach [expr {[dict get [betra::contact_rule v5] size] / 2 + [betra::wide_space metal5] + $wire / 2}]
-            set clear [list [expr {[lindex $island 0] - $reach}] [expr {[lindex $island 0] + $reach}]]
+            set keep [expr {[dict get [betra::contact_rule v5] size] / 2 + [betra::wide_space metal5] + $wire / 2}]
+            set clear [list [expr {[lindex $island 0] - $keep}] [expr {[lindex $island 0] + $keep}]]
         } else {
             set clear ""
         }
@@ -1435,7 +1465,7 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     set base_up [expr {$high1 + $shift + $track_clear}]
     set top_up [expr {$base_up + ([track_count $upper_tracks] - 1) * $pitch}]
     set lowest [tcl::mathfunc::min {*}[lmap drop $drops {dict get $drop y}]]
-    set cy [snap [expr {$top_up + 145 + [betra::wide_space metal5] - $lowest}]]
+    set cy [snap [expr {$top_up + $pad_reach + [betra::wide_space metal5] - $lowest}]]
 
     foreach access $ups {
         wire_access $access [expr {$base_up + [lindex [dict get $upper_tracks [dict get $access net]] 0] * $pitch}] 5
@@ -1447,7 +1477,7 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     foreach drop $drops {
         dict with drop {}
         set track_y [expr {$base_up + [lindex [dict get $upper_tracks $net] 0] * $pitch}]
-        betra::paint_nm metal5 [strip $x [expr {$track_y - 145}] [expr {$y + $cy + 10}] $wire]
+        betra::paint_nm metal5 [strip $x [expr {$track_y - $pad_reach}] [expr {$y + $cy + $overlap}] $wire]
         betra::via_nm 4 $x $track_y x y
     }
     set index 0
@@ -1465,7 +1495,7 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     foreach x [list [expr {$wire / 2}] [expr {$width - $wire / 2}]] inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]] {
         foreach rails [list [list $vss0 $vss1] [list $vdd0 $vdd1]] column [list $x $inner] {
             set ys [lmap rail $rails {lindex [middle $rail] 1}]
-            betra::paint_nm metal2 [strip $column [expr {[lindex $ys 0] - 145}] [expr {[lindex $ys 1] + 145}] $wire]
+            betra::paint_nm metal2 [strip $column [expr {[lindex $ys 0] - $pad_reach}] [expr {[lindex $ys 1] + $pad_reach}] $wire]
             foreach y $ys {
                 betra::via_nm 1 $column $y y
             }
@@ -1473,7 +1503,7 @@ proc ramp_core::draw_body {lower upper width linked rcell band} {
     }
 
     # XRO below the lower row
-    set hints [list [draw_resistor $lower $rcell [expr {[lindex $vss0 1] - $resistor_clear}]]]
+    set hints [list [draw_resistor $lower $rcell [expr {[lindex $vss0 1] - $res_clear}]]]
     foreach items [list $lower $upper] raise [list 0 $shift] {
         foreach item $items {
             if {[dict get $item kind] ne "res"} {
