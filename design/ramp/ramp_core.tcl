@@ -43,10 +43,10 @@ namespace eval ramp_core {
             res   {XRA1N XRA1P}
             tgate {XAZN XAZP}
             tgate {XAZDN XAZDP}
-            nmos  XPDA
             tgate {XHBN XHBP}
             tgate {XOBM XOBP}
             nmos  XOBN
+            nmos  XPDA
         }
     }
 
@@ -57,6 +57,19 @@ namespace eval ramp_core {
     variable left_ports  {VIN VCM EN enb p1a p1ab p1vb p1vd p2i p2b ser serb
                           xon xonb oon oonb con conb hon honb}
     variable right_ports {vx ca_l a1in VOUT}
+
+    # Nets whose track lies beside no track of a switching net, each with
+    # the nets that may lie beside it. V_X and the left plate of C_A must
+    # not couple, and EN and enb hold still while the stage runs.
+    variable guarded {
+        vx   {VCM EN enb a1in}
+        a1in {VCM EN enb vx}
+        ca_l {VCM EN enb VIN VOUT}
+    }
+
+    # the first tracks of the main channel from the lower row up, which
+    # put a quiet net beside each guarded one
+    variable track_order {VCM vx a1in EN ca_l VIN}
 
     # clearances in nm
     variable margin      300
@@ -667,10 +680,11 @@ proc ramp_core::level {layer} {
     return [string index $layer end]
 }
 
-# Tracks for the nets of ACCESSES, packed from the left so nets whose
-# spans do not meet share a track. Nets of LEFT and RIGHT reach the edge
-# at 0 or at WIDTH. Returns net -> {index x0 x1}.
-proc ramp_core::assign_tracks {accesses width left right} {
+# Tracks for the nets of ACCESSES. The nets of FIRST take the first tracks
+# in turn, and the others are packed from the left so nets whose spans do
+# not meet share a track. Nets of LEFT and RIGHT reach the edge at 0 or at
+# WIDTH. Returns net -> {index x0 x1}.
+proc ramp_core::assign_tracks {accesses width left right {first {}}} {
     variable pad_reach
     set spans [dict create]
     foreach access $accesses {
@@ -701,28 +715,59 @@ proc ramp_core::assign_tracks {accesses width left right} {
     }
 
     set clear [betra::rule spacing metal4 metal4]
-    set order [lsort -integer -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
-    set ends {}
+    set order [lsort -integer -index 1 [lmap {net span} $spans {
+        if {$net in $first} continue
+        list $net [lindex $span 0]
+    }]]
+    set taken [dict create]
     set tracks [dict create]
-    foreach entry $order {
+    foreach entry [concat [lmap net $first {list $net [lindex [dict get $spans $net] 0]}] $order] {
         lassign $entry net x0
         set x1 [lindex [dict get $spans $net] 1]
-        set chosen -1
-        for {set index 0} {$index < [llength $ends]} {incr index} {
-            if {[lindex $ends $index] + $clear <= $x0} {
-                set chosen $index
-                break
+        set index [lsearch $first $net]
+        if {$index < 0} {
+            set index 0
+            while {![track_fits $taken $index $net $x0 $x1 $clear]} {
+                incr index
             }
         }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $x1
-        } else {
-            lset ends $chosen $x1
-        }
-        dict set tracks $net [list $chosen $x0 $x1]
+        dict lappend taken $index [list $net $x0 $x1]
+        dict set tracks $net [list $index $x0 $x1]
     }
     return $tracks
+}
+
+# True where NET can take track INDEX from X0 to X1: the track is free
+# there, and the tracks beside it hold no net that a guarded net may not
+# lie beside.
+proc ramp_core::track_fits {taken index net x0 x1 clear} {
+    foreach neighbour [list $index [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour < 0 || ![dict exists $taken $neighbour]} {
+            continue
+        }
+        foreach entry [dict get $taken $neighbour] {
+            lassign $entry other a b
+            if {$neighbour == $index} {
+                if {$a < $x1 + $clear && $x0 < $b + $clear} {
+                    return 0
+                }
+            } elseif {$a < $x1 && $x0 < $b && ![may_neighbour $net $other]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc ramp_core::may_neighbour {a b} {
+    variable guarded
+    if {[dict exists $guarded $a] && $b ni [dict get $guarded $a]} {
+        return 0
+    }
+    if {[dict exists $guarded $b] && $a ni [dict get $guarded $b]} {
+        return 0
+    }
+    return 1
 }
 
 # ---------------------------------------------------------------------------
@@ -1384,6 +1429,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     variable rail_width
     variable left_ports
     variable right_ports
+    variable track_order
     variable cap_nets
     variable res_clear
     variable pad_reach
@@ -1400,7 +1446,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         if {[dict get $access net] in $cap_nets} continue
         set access
     }]
-    set tracks [assign_tracks $main $width $left_ports $right_ports]
+    set tracks [assign_tracks $main $width $left_ports $right_ports $track_order]
     set base [expr {$high0 + $track_clear}]
     set top [expr {$base + ([track_count $tracks] - 1) * $pitch}]
     set shift [snap [expr {$top + $track_clear - $low1}]]
