@@ -50,7 +50,7 @@ namespace eval ramp_core {
         }
     }
 
-    # the resistor of the VOUT reset's gate and the switches it joins
+    # resistor in the gate line of the VOUT reset
     variable gate_resistor XRO
 
     # ports at the ends of the channel tracks
@@ -82,6 +82,10 @@ namespace eval ramp_core {
     variable res_drop    600
     variable res_clear   600
     variable overlap     10
+
+    # EXTBlock past the poly of an rppd (Rppd.d of the kit's KLayout deck,
+    # which Magic's rules do not hold)
+    variable extblock_reach 180
 }
 
 # ---------------------------------------------------------------------------
@@ -202,6 +206,11 @@ proc ramp_core::snap {value} {
 proc ramp_core::strip {x y0 y1 width} {
     set half [expr {$width / 2}]
     return [betra::normal [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]]
+}
+
+# A rectangle reaching DX and DY from (X, Y).
+proc ramp_core::about {x y dx dy} {
+    return [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
 # A horizontal line of WIDTH centred on Y from X0 to X1.
@@ -444,6 +453,7 @@ proc ramp_core::res_item {instances} {
     variable res_drop
     variable head_reach
     variable pad_side
+    variable extblock_reach
     set pins [dict create]
     set nets [dict create]
     set points [dict create]
@@ -478,8 +488,7 @@ proc ramp_core::res_item {instances} {
         foreach end {left right} sign {-1 1} {
             set x [expr {$sign * $half_span}]
             set pin $instance.$end
-            dict set pins $pin [dict create layer metal1 \
-                rect [list [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]]
+            dict set pins $pin [dict create layer metal1 rect [about $x $y $along $across]]
             if {($end eq "left") == ($rail eq "VSS")} {
                 lappend jumpers $pin [string tolower $rail]
             } else {
@@ -487,14 +496,13 @@ proc ramp_core::res_item {instances} {
                 lappend access $pin cell
                 set point [expr {$x + $sign * $head_reach}]
                 dict set points $pin [list $point $y]
-                lappend outline [list [expr {$point - $pad_side}] [expr {$y - $pad_side}] \
-                                      [expr {$point + $pad_side}] [expr {$y + $pad_side}]]
+                lappend outline [about $point $y $pad_side $pad_side]
             }
         }
         lassign [dict get $cell poly] px0 py0 px1 py1
         set poly [list $py0 [expr {$y + $px0}] $py1 [expr {$y + $px1}]]
         lappend parts [dict create instance $instance cell [dict get $cell cell] y $y poly $poly]
-        lappend outline [betra::grow $poly 180]
+        lappend outline [betra::grow $poly $extblock_reach]
         incr index
     }
 
@@ -829,8 +837,8 @@ proc ramp_core::cap_cell {instance} {
     variable made
     set entry [device $instance]
     if {[dict get $entry w] != [dict get $entry l]} {
-        error "ramp_core: $instance is [betra::um [dict get $entry w]] x [betra::um [dict get $entry l]] um,\
-               only square units are drawn"
+        error "ramp_core: $instance is [betra::um [dict get $entry w]] x [betra::um [dict get $entry l]]\
+               um, only square units are drawn"
     }
     set length [dict get $entry w]
     if {![dict exists $made cap_$length]} {
@@ -920,8 +928,9 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
         set sign [expr {$gx > $hx ? 1 : -1}]
         set vx [expr {$hx + $sign * $centre}]
         set base [expr {$hx + $sign * ([dict get $host plate] - $overlap)}]
-        lappend shapes metal5 [list $base [expr {$gy - $half}] [expr {$hx + $sign * $end}] [expr {$gy + $half}]]
-        lappend shapes via5 [list [expr {$vx - $half}] [expr {$gy - $half}] [expr {$vx + $half}] [expr {$gy + $half}]]
+        lappend shapes metal5 [list $base [expr {$gy - $half}] [expr {$hx + $sign * $end}] \
+                                    [expr {$gy + $half}]]
+        lappend shapes via5 [about $vx $gy $half $half]
         set top [dict get $guest top]
         lappend shapes metal6 [list [expr {$vx - $sign * $pad}] [expr {$gy - $top}] \
                                     [expr {$gx - $sign * ($top - $overlap)}] [expr {$gy + $top}]]
@@ -929,8 +938,9 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
         set sign [expr {$gy > $hy ? 1 : -1}]
         set vy [expr {$hy + $sign * $centre}]
         set base [expr {$hy + $sign * ([dict get $host plate] - $overlap)}]
-        lappend shapes metal5 [list [expr {$gx - $half}] $base [expr {$gx + $half}] [expr {$hy + $sign * $end}]]
-        lappend shapes via5 [list [expr {$gx - $half}] [expr {$vy - $half}] [expr {$gx + $half}] [expr {$vy + $half}]]
+        lappend shapes metal5 [list [expr {$gx - $half}] $base [expr {$gx + $half}] \
+                                    [expr {$hy + $sign * $end}]]
+        lappend shapes via5 [about $gx $vy $half $half]
         set top [dict get $guest top]
         lappend shapes metal6 [list [expr {$gx - $top}] [expr {$vy - $sign * $pad}] \
                                     [expr {$gx + $top}] [expr {$gy - $sign * ($top - $overlap)}]]
@@ -941,9 +951,10 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
 # The capacitor band about (CX, 0): the two units that share a top plate
 # side by side, and the chain under each folded into two lines beside it,
 # out along the upper line and back along the lower. Returns the units to
-# place as {cell x y}, the shapes as {layer rect}, and for each net that
-# the rows reach the span {x0 x1 y} along which its drop may leave the
-# bottom edge of a plate. The top net may leave under the first unit.
+# place as {cell x y}, the shapes as {layer rect}, for each net that the
+# rows reach the span {x0 x1 y} along which its drop may leave the bottom
+# edge of a plate, the first unit, its x, and the x extent of the band.
+# The top net may leave under the first unit.
 proc ramp_core::cap_band {cx} {
     variable wire
     variable overlap
@@ -1006,7 +1017,11 @@ proc ramp_core::cap_band {cx} {
     set top_net [lindex [dict get [device [lindex $groups 0 0]] nodes] 0]
     dict set drops $top_net [list [expr {$left - [dict get $first top] + $half}] \
                                   [expr {$left + [dict get $first top] - $half}] island]
-    return [list $units $shapes $drops $first $left]
+    set units_x [lmap unit $units {lindex $unit 1}]
+    set plate [expr {max([dict get $first plate], [dict get $small plate])}]
+    return [list $units $shapes $drops $first $left \
+                 [list [expr {[tcl::mathfunc::min {*}$units_x] - $plate}] \
+                       [expr {[tcl::mathfunc::max {*}$units_x] + $plate}]]]
 }
 
 # The TopMetal1 strap, TopVia1 and Metal5 island that bring the top plate
@@ -1227,6 +1242,7 @@ proc ramp_core::draw_resistor {items rcell y} {
     variable resistor
     variable wire
     variable pad_reach
+    variable extblock_reach
     set points {}
     foreach item $items {
         foreach {key pin} {resistor_start g resistor_end ctl} {
@@ -1258,7 +1274,8 @@ proc ramp_core::draw_resistor {items rcell y} {
     betra::paint_nm metal1 [list [expr {$centre + $span - $contact}] [expr {$y - $half}] \
                                  [expr {$right + $pad_reach}] [expr {$y + $half}]]
     lassign [dict get $rcell poly] x0 y0 x1 y1
-    return [betra::grow [list [expr {$centre - $y1}] [expr {$y + $x0}] [expr {$centre - $y0}] [expr {$y + $x1}]] 180]
+    set body [list [expr {$centre - $y1}] [expr {$y + $x0}] [expr {$centre - $y0}] [expr {$y + $x1}]]
+    return [betra::grow $body $extblock_reach]
 }
 
 # ---------------------------------------------------------------------------
@@ -1314,8 +1331,9 @@ proc ramp_core::draw {} {
         lmap {kind instances} $row {item $kind $instances}
     }]
 
-    # Each bootstrap stands with its g line on the level of the gate bar
-    # of the switch before it, and the line runs straight into the bar.
+    # Each bootstrap stands with its g line on the level of the gate bars
+    # of the switches, and the line runs straight into the gate bar of the
+    # switch before it.
     set level ""
     foreach items $row_items {
         foreach item $items {
@@ -1381,7 +1399,7 @@ proc ramp_core::draw {} {
     lassign [place_row [lindex $row_items 1] $start down] upper upper_end
     set width [expr {max($lower_end, $upper_end) + $start}]
 
-    # capacitor band over the stage whose drain is the shared top plate
+    # capacitor band over the stage that drives the shared top plate
     set top_net [lindex [dict get [device [lindex [cap_groups] 0 0]] nodes] 0]
     set centre ""
     foreach item $upper {
@@ -1393,6 +1411,11 @@ proc ramp_core::draw {} {
         error "ramp_core: no stage of the upper row drives $top_net"
     }
     set band [cap_band $centre]
+    lassign [lindex $band 5] band_left band_right
+    if {$band_left < 0 || $band_right > $width} {
+        error "ramp_core: the capacitor band reaches past the rows, from [betra::um $band_left]\
+               to [betra::um $band_right] um of [betra::um $width] um"
+    }
 
     betra::new_cell ramp_core $body
     draw_body $lower $upper $width $rcell $band
@@ -1414,6 +1437,12 @@ proc ramp_core::row_extent {items} {
     return [list $low $high]
 }
 
+# The y of the track of NET, the first track lying at BASE.
+proc ramp_core::track_y {tracks net base} {
+    variable pitch
+    return [expr {$base + [lindex [dict get $tracks $net] 0] * $pitch}]
+}
+
 proc ramp_core::track_count {tracks} {
     set count 0
     dict for {net track} $tracks {
@@ -1426,7 +1455,6 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     variable pitch
     variable wire
     variable track_clear
-    variable rail_width
     variable left_ports
     variable right_ports
     variable track_order
@@ -1434,6 +1462,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     variable res_clear
     variable pad_reach
     variable overlap
+    variable extblock_reach
 
     lassign [row_rails $lower $width] vss0 vdd0
     lassign [row_rails $upper $width] vss1 vdd1
@@ -1458,7 +1487,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     draw_links $upper $shift
 
     foreach access [accesses $lower 0 up] {
-        wire_access $access [expr {$base + [lindex [dict get $tracks [dict get $access net]] 0] * $pitch}] 3
+        wire_access $access [track_y $tracks [dict get $access net] $base] 3
     }
     set ups {}
     foreach access [accesses $upper $shift down] {
@@ -1466,7 +1495,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
             lappend ups $access
             continue
         }
-        wire_access $access [expr {$base + [lindex [dict get $tracks [dict get $access net]] 0] * $pitch}] 5
+        wire_access $access [track_y $tracks [dict get $access net] $base] 5
     }
     set ports [dict create]
     dict for {net track} $tracks {
@@ -1480,28 +1509,26 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     set taken [lmap access $ups {dict get $access x}]
     set drops {}
     set island ""
-    set order [lsort -command [list ramp_core::island_first $spans] [dict keys $spans]]
-    foreach net $order {
+    set keep [expr {[dict get [betra::contact_rule v5] size] / 2 + [betra::wide_space metal5] + $wire / 2}]
+    foreach net [lsort -command [list ramp_core::island_first $spans] [dict keys $spans]] {
         lassign [dict get $spans $net] lo hi y
         set own [lmap access $ups {
             if {[dict get $access net] ne $net} continue
             dict get $access x
         }]
-        set preferred [expr {[llength $own] > 0 ? [tcl::mathop::+ {*}$own] / [llength $own] : ($lo + $hi) / 2}]
-        set blocked $taken
-        if {$island ne "" && $lo <= [lindex $island 0] && [lindex $island 0] <= $hi} {
-            # the island lies under this plate; keep the drop a wide-metal
-            # spacing clear of it
-            set keep [expr {[dict get [betra::contact_rule v5] size] / 2 + [betra::wide_space metal5] + $wire / 2}]
-            set clear [list [expr {[lindex $island 0] - $keep}] [expr {[lindex $island 0] + $keep}]]
-        } else {
-            set clear ""
+        set preferred [expr {($lo + $hi) / 2}]
+        if {[llength $own] > 0} {
+            set preferred [expr {[tcl::mathop::+ {*}$own] / [llength $own]}]
         }
-        set x [free_drop $lo $hi $preferred $blocked $clear]
+        set clear ""
+        if {$island ne "" && $lo <= $island && $island <= $hi} {
+            set clear [list [expr {$island - $keep}] [expr {$island + $keep}]]
+        }
+        set x [free_drop $lo $hi $preferred $taken $clear]
         if {$y eq "island"} {
             lassign [top_island $first $x] island_shapes y
             lappend shapes {*}$island_shapes
-            set island [list $x]
+            set island $x
         }
         lappend drops [dict create net $net x $x y $y]
         lappend taken $x
@@ -1511,10 +1538,10 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     set base_up [expr {$high1 + $shift + $track_clear}]
     set top_up [expr {$base_up + ([track_count $upper_tracks] - 1) * $pitch}]
     set lowest [tcl::mathfunc::min {*}[lmap drop $drops {dict get $drop y}]]
-    set cy [snap [expr {$top_up + $pad_reach + [betra::wide_space metal5] - $lowest}]]
+    set band_y [snap [expr {$top_up + $pad_reach + [betra::wide_space metal5] - $lowest}]]
 
     foreach access $ups {
-        wire_access $access [expr {$base_up + [lindex [dict get $upper_tracks [dict get $access net]] 0] * $pitch}] 5
+        wire_access $access [track_y $upper_tracks [dict get $access net] $base_up] 5
     }
     dict for {net track} $upper_tracks {
         lassign $track index x0 x1
@@ -1522,29 +1549,31 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     }
     foreach drop $drops {
         dict with drop {}
-        set track_y [expr {$base_up + [lindex [dict get $upper_tracks $net] 0] * $pitch}]
-        betra::paint_nm metal5 [strip $x [expr {$track_y - $pad_reach}] [expr {$y + $cy + $overlap}] $wire]
-        betra::via_nm 4 $x $track_y x y
+        set y_track [track_y $upper_tracks $net $base_up]
+        set y_drop [expr {$y + $band_y + $overlap}]
+        betra::paint_nm metal5 [strip $x [expr {$y_track - $pad_reach}] $y_drop $wire]
+        betra::via_nm 4 $x $y_track x y
     }
     set index 0
     foreach unit $units {
         lassign $unit cell x y
-        betra::place_nm $cell cap$index $x [expr {$y + $cy}]
+        betra::place_nm $cell cap$index $x [expr {$y + $band_y}]
         incr index
     }
     foreach shape $shapes {
         lassign $shape layer rect
-        betra::paint_nm $layer [betra::shift $rect 0 $cy]
+        betra::paint_nm $layer [betra::shift $rect 0 $band_y]
     }
 
     # supply straps between the rows at both ends
-    foreach x [list [expr {$wire / 2}] [expr {$width - $wire / 2}]] inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]] {
-        foreach rails [list [list $vss0 $vss1] [list $vdd0 $vdd1]] column [list $x $inner] {
-            set ys [lmap rail $rails {lindex [middle $rail] 1}]
-            betra::paint_nm metal2 [strip $column [expr {[lindex $ys 0] - $pad_reach}] [expr {[lindex $ys 1] + $pad_reach}] $wire]
-            foreach y $ys {
-                betra::via_nm 1 $column $y y
-            }
+    set outer [list [expr {$wire / 2}] [expr {$width - $wire / 2}]]
+    set inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]]
+    foreach vss_x $outer vdd_x $inner {
+        foreach rails [list [list $vss0 $vss1] [list $vdd0 $vdd1]] x [list $vss_x $vdd_x] {
+            lassign [lmap rail $rails {lindex [middle $rail] 1}] y0 y1
+            betra::paint_nm metal2 [strip $x [expr {$y0 - $pad_reach}] [expr {$y1 + $pad_reach}] $wire]
+            betra::via_nm 1 $x $y0 y
+            betra::via_nm 1 $x $y1 y
         }
     }
 
@@ -1557,7 +1586,8 @@ proc ramp_core::draw_body {lower upper width rcell band} {
             }
             set dy [expr {[dict get $item dy] + $raise}]
             foreach part [dict get $item parts] {
-                lappend hints [betra::grow [betra::shift [dict get $part poly] [dict get $item dx] $dy] 180]
+                lappend hints [betra::grow [betra::shift [dict get $part poly] [dict get $item dx] $dy] \
+                                   $extblock_reach]
             }
         }
     }

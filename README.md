@@ -11,9 +11,10 @@ is proved by `ramp`, a duty-cycled ring-amplifier switched-capacitor gain stage 
 All six primitives are built, with the guard-ring, dummy-ring, MIM.i and well-spacing checks
 of tools/check_layout.tcl. The showcase array caparray_ca30cb20 draws C_A and C_B of ramp.
 ramp exists as a transistor-level schematic, design/ramp/ramp.spice, which signoff holds to
-every row of the specification as ROW/schematic. Of its layout, the phase logic (ramp_phase)
-and the bootstrap (ramp_boot) are drawn by the scripts of design/ramp and signed off as cells
-of ramp. The analog core and the whole block follow, and every row of ramp stands open in
+every row of the specification as ROW/schematic. Of its layout, the phase logic (ramp_phase),
+the bootstrap (ramp_boot) and the analog core (ramp_core, which places three ramp_boot inside
+a guard ring) are drawn by the scripts of design/ramp and signed off as cells of ramp. The
+capacitor array and the whole block follow, and every row of ramp stands open in
 signoff/pending until the extracted block meets it.
 
 ## 1. Tools
@@ -44,7 +45,7 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 |---|---|
 | `make` | Build all cells, then `signoff run` on both configurations and the sweep |
 | `make sweep` | Build the 77 cells of signoff/sweep.toml, then `signoff run --only drc,lvs,pex` |
-| `make check-layout` | tools/check_layout.tcl on the built cells: the guard ring of inv_guarded, the dummy rings of the capacitor arrays, the n-well spacing of ramp_phase and ramp_boot and MIM.i on ramp_boot |
+| `make check-layout` | tools/check_layout.tcl on the built cells: the guard rings of inv_guarded and ramp_core, the dummy rings of the capacitor arrays, the n-well spacing of ramp_phase, ramp_boot and ramp_core and MIM.i on ramp_boot and ramp_core |
 | `make test` | tcltest suites in Magic and tclsh, the planted guard-ring and dummy-ring copies, GDS cross-checks in KLayout Python |
 | `make drc CONFIG=betra` | `signoff run signoff/betra.toml --only drc` (CONFIG defaults to ramp) |
 | `make lvs CONFIG=betra` | The same for LVS |
@@ -90,7 +91,7 @@ The folders hold the following.
 |---|---|
 | betra/ | The library, and build.tcl, the batch build of one cell |
 | cells/ | One Magic Tcl script and one hand-written SPICE schematic per showcase cell |
-| design/ramp/ | The hand-written ramp schematic and the layout scripts of ramp_phase and ramp_boot |
+| design/ramp/ | The hand-written ramp schematic and the layout scripts of ramp_phase, ramp_boot and ramp_core |
 | benches/ | ngspice decks of the showcase cells and of ramp, and study/ for studies |
 | signoff/ | betra.toml, ramp.toml, sweep.toml, the locked limits files and pending |
 | tests/ | tcltest suites, xcheck/ (KLayout Python), cases/, faults/ (planted patches) |

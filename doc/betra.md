@@ -354,7 +354,8 @@ at a corner, lets the flood reach a gate. tests/check_layout.test holds these ca
 rectangles. The ring's contacts are then given to the side of the ring that they lie
 nearest, and each side must carry at least one. The check prints one line per check and exits
 with status 1 on a failure. A missing layout, a cell not in it, a file that is no GDS or a
-tech without the tap layers is a failure. `make check-layout` runs it on inv_guarded.
+tech without the tap layers is a failure. `make check-layout` runs it on inv_guarded and on
+ramp_core, the analog core of ramp.
 
 `make test` builds inv_guarded twice more from copies of the library patched by
 tests/faults/guard_cut_showcase.patch, which leaves the right side of the ring out, and
