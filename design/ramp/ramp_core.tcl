@@ -545,7 +545,8 @@ proc ramp_core::way_of {item pin way} {
 
 # The pins of ITEM that leave into the gap on SIDE, from the cell
 # outwards. A pin nearer its channel takes a column nearer the cell, so
-# the line of each pin passes the other columns on their far side.
+# the line of each pin passes the other columns on their far side. A pin
+# that drops to XRO takes the column next to the cell.
 proc ramp_core::gap_pins {item side way} {
     set found {}
     foreach {pin where} [dict get $item access] {
