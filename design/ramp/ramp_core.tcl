@@ -41,11 +41,11 @@ namespace eval ramp_core {
             stage {XA2BN XA2BP}
             pmos  XA2BS
             res   {XRA1N XRA1P}
-            tgate {XAZN XAZP}
-            tgate {XAZDN XAZDP}
             tgate {XHBN XHBP}
             tgate {XOBM XOBP}
             nmos  XOBN
+            tgate {XAZN XAZP}
+            tgate {XAZDN XAZDP}
             nmos  XPDA
         }
     }
@@ -67,9 +67,11 @@ namespace eval ramp_core {
         ca_l {VCM EN enb VIN VOUT}
     }
 
-    # the first tracks of the main channel from the lower row up, which
-    # put a quiet net beside each guarded one
-    variable track_order {VCM vx a1in EN ca_l VIN}
+    # The first tracks of each channel from below, a list of nets each.
+    # A quiet net lies beside each guarded one, and the inputs of A2T and
+    # A2B lie alike beside the output of A1, away from the offset chains.
+    variable main_order  {VCM vx a1in EN ca_l VIN}
+    variable upper_order {{a2t a2b} va {ost osb}}
 
     # clearances in nm
     variable margin      300
@@ -689,10 +691,10 @@ proc ramp_core::level {layer} {
     return [string index $layer end]
 }
 
-# Tracks for the nets of ACCESSES. The nets of FIRST take the first tracks
-# in turn, and the others are packed from the left so nets whose spans do
-# not meet share a track. Nets of LEFT and RIGHT reach the edge at 0 or at
-# WIDTH. Returns net -> {index x0 x1}.
+# Tracks for the nets of ACCESSES. The nets of each entry of FIRST take
+# the first tracks in turn, and the others are packed from the left so
+# nets whose spans do not meet share a track. Nets of LEFT and RIGHT reach
+# the edge at 0 or at WIDTH. Returns net -> {index x0 x1}.
 proc ramp_core::assign_tracks {accesses width left right {first {}}} {
     variable pad_reach
     set spans [dict create]
@@ -724,21 +726,30 @@ proc ramp_core::assign_tracks {accesses width left right {first {}}} {
     }
 
     set clear [betra::rule spacing metal4 metal4]
-    set order [lsort -integer -index 1 [lmap {net span} $spans {
-        if {$net in $first} continue
-        list $net [lindex $span 0]
-    }]]
     set taken [dict create]
     set tracks [dict create]
-    foreach entry [concat [lmap net $first {list $net [lindex [dict get $spans $net] 0]}] $order] {
+    set index 0
+    foreach nets $first {
+        foreach net $nets {
+            lassign [dict get $spans $net] x0 x1
+            if {![track_fits $taken $index $net $x0 $x1 $clear]} {
+                error "ramp_core: [join $nets {, }] do not fit on one track"
+            }
+            dict lappend taken $index [list $net $x0 $x1]
+            dict set tracks $net [list $index $x0 $x1]
+        }
+        incr index
+    }
+    set order [lsort -integer -index 1 [lmap {net span} $spans {
+        if {[dict exists $tracks $net]} continue
+        list $net [lindex $span 0]
+    }]]
+    foreach entry $order {
         lassign $entry net x0
         set x1 [lindex [dict get $spans $net] 1]
-        set index [lsearch $first $net]
-        if {$index < 0} {
-            set index 0
-            while {![track_fits $taken $index $net $x0 $x1 $clear]} {
-                incr index
-            }
+        set index 0
+        while {![track_fits $taken $index $net $x0 $x1 $clear]} {
+            incr index
         }
         dict lappend taken $index [list $net $x0 $x1]
         dict set tracks $net [list $index $x0 $x1]
@@ -1458,7 +1469,8 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     variable track_clear
     variable left_ports
     variable right_ports
-    variable track_order
+    variable main_order
+    variable upper_order
     variable cap_nets
     variable res_clear
     variable pad_reach
@@ -1476,7 +1488,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         if {[dict get $access net] in $cap_nets} continue
         set access
     }]
-    set tracks [assign_tracks $main $width $left_ports $right_ports $track_order]
+    set tracks [assign_tracks $main $width $left_ports $right_ports $main_order]
     set base [expr {$high0 + $track_clear}]
     set top [expr {$base + ([track_count $tracks] - 1) * $pitch}]
     set shift [snap [expr {$top + $track_clear - $low1}]]
@@ -1535,7 +1547,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         lappend taken $x
     }
 
-    set upper_tracks [assign_tracks [concat $ups $drops] $width {} {}]
+    set upper_tracks [assign_tracks [concat $ups $drops] $width {} {} $upper_order]
     set base_up [expr {$high1 + $shift + $track_clear}]
     set top_up [expr {$base_up + ([track_count $upper_tracks] - 1) * $pitch}]
     set lowest [tcl::mathfunc::min {*}[lmap drop $drops {dict get $drop y}]]
