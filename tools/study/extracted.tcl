@@ -206,10 +206,12 @@ proc ramp_study::extracted_study {cells} {
                 [expr {[lindex $totals [expr {$side eq "other"}]] + [tcl::mathop::+ {*}$times]}]
         }
         lassign $medians first second
-        puts [format "  %-9s %9.1f %9.1f %7.2f" $condition $first $second [expr {$second / $first}]]
+        puts [format "  %-9s %9.1f %9.1f %7.2f" $condition $first $second \
+                  [expr {double($second) / $first}]]
     }
-    puts [format "  all twenty runs: %.0f s against %.0f s, factor %.2f" {*}[lreverse $totals] \
-        [expr {double([lindex $totals 1]) / [lindex $totals 0]}]]
+    lassign $totals first second
+    puts [format "  all twenty runs: %.0f s on the schematic, %.0f s extracted, factor %.2f" \
+              $first $second [expr {double($second) / $first}]]
 
     puts ""
     set saved $netlist
