@@ -4,9 +4,17 @@
 
 # Two rows of devices face a channel of Metal4 tracks, one track per net.
 # Pins of the lower row rise to it in Metal3 and pins of the upper row drop
-# to it in Metal5, so the wires of the two rows never meet. C2, C3 and the
-# offset chains lie above the upper row over a channel of their own, and
-# XRO runs along the bottom edge from XBO to XSO.
+# to it in Metal5, so the wires of the two rows never meet. The upper row
+# holds the amplifier: the clamps in one column, the output stage, A2T, the
+# series devices in one column, A2B, A1 and its resistors, then the holds
+# and the auto-zero switches. Its inner nodes never reach the channel. The
+# gates of MCP and MCN, the sources of A1, A2T and A2B, and V_A are wired
+# across the gaps and over the rails of the row in Metal1 and Metal2, and
+# A1's input runs over the VSS rail to the end of the main channel, where
+# a shield of VSS keeps it and V_X from the switching nets. C2, C3 and the
+# offset chains lie above the upper row over a channel of their own, each
+# chain ending over its switches at the far end of the band, and XRO runs
+# along the bottom edge from XBO to XSO.
 
 namespace eval ramp_core {
     variable folder [file dirname [file normalize [info script]]]
@@ -23,9 +31,6 @@ namespace eval ramp_core {
             tgate {XSIN XSIP}
             nmos  XSO
             tgate {XPON XPOP}
-            stage {XMCN XMCP}
-            pmos  XKP
-            nmos  XKN
         }
         {
             tgate {XPXN XPXP}
@@ -35,23 +40,45 @@ namespace eval ramp_core {
             tgate {XOTM XOTP}
             nmos  XOTN
             tgate {XHTN XHTP}
-            nmos  XA2TS
+            column {XKN XKP}
+            stage {XMCN XMCP}
             stage {XA2TN XA2TP}
-            stage {XA1N XA1P}
+            column {XA2TS XA2BS}
             stage {XA2BN XA2BP}
-            pmos  XA2BS
+            stage {XA1N XA1P}
             res   {XRA1N XRA1P}
             tgate {XHBN XHBP}
-            tgate {XOBM XOBP}
-            nmos  XOBN
             tgate {XAZN XAZP}
             tgate {XAZDN XAZDP}
             nmos  XPDA
+            tgate {XOBM XOBP}
+            nmos  XOBN
         }
     }
 
     # resistor in the gate line of the VOUT reset
     variable gate_resistor XRO
+
+    # gates of MCP and MCN, and the output of A1, wired in the upper row
+    variable local_nets {vbp vbn va}
+
+    # Stages whose input leaves through a stack on its own gate bar, so the
+    # gap on their left stays free for the gate line of MCP
+    variable gates_in_place {XA2TN}
+
+    # Pins taken out on the other side of their item. The source of A2B's
+    # series device leaves on the left, towards the series devices, and the
+    # input of A1 on the right, clear of its own output trunk.
+    variable sides {XA2BN {ps left} XA1N {in right}}
+
+    # Sources of A1 and of A2T and A2B, each joined to its resistor or
+    # series device across the gap beside the stage
+    variable pair_nets {a1ns a1ps a2ts a2bs}
+
+    # Input of A1, run over the VSS rail of the upper row from A1 to its
+    # switches, and on a channel track only from there to its port. No
+    # drop of a switching net crosses it.
+    variable rail_nets {a1in}
 
     # ports at the ends of the channel tracks
     variable left_ports  {VIN VCM EN enb p1a p1ab p1vb p1vd p2i p2b ser serb
@@ -60,18 +87,19 @@ namespace eval ramp_core {
 
     # Nets whose track lies beside no track of a switching net, each with
     # the nets that may lie beside it. V_X and the left plate of C_A must
-    # not couple, and EN and enb hold still while the stage runs.
+    # not couple, and EN and enb move at power-down and wake.
     variable guarded {
-        vx   {VCM EN enb a1in}
-        a1in {VCM EN enb vx}
-        ca_l {VCM EN enb VIN VOUT}
+        vx   {VCM VSS a1in}
+        a1in {VCM VSS vx}
+        ca_l {VCM VSS VIN}
     }
 
-    # The first tracks of each channel from below, a list of nets each.
-    # A quiet net lies beside each guarded one, and the inputs of A2T and
-    # A2B lie alike beside the output of A1, away from the offset chains.
-    variable main_order  {VCM vx a1in EN ca_l VIN}
-    variable upper_order {{a2t a2b} va {ost osb}}
+    # Tracks of the main channel from below and from above, and of the
+    # upper channel from below, a list of nets each. VSS is a shield along
+    # the whole channel.
+    variable main_order  {ca_l VIN VCM}
+    variable main_top    {a1in vx VSS}
+    variable upper_order {{a2t a2b} {ost osb}}
 
     # clearances in nm
     variable margin      300
@@ -301,6 +329,44 @@ proc ramp_core::stage_cell {name nmos pmos} {
     return [dict get $made $name]
 }
 
+# An NMOS switch below the midline and a PMOS switch above it at one x,
+# with gates and drains apart, as betra draws the rows of a gate. Each
+# spec holds w, l, ng and source, rail or bar. Pins: na, nctl, pa, pctl,
+# nb and pb where a source is on a bar, vss and vdd.
+proc ramp_core::column_cell {name nmos pmos} {
+    variable made
+    if {[dict exists $made $name]} {
+        return [dict get $made $name]
+    }
+    set devices {}
+    foreach spec [list $nmos $pmos] type {sg13_lv_nmos sg13_lv_pmos} {
+        dict with spec {}
+        set finger [betra::check_device ramp_core $type w $w $ng $l]
+        lappend devices [betra::row_device $type $finger $l $ng]
+    }
+    lassign $devices ndevice pdevice
+    lassign [betra::row_origins $ndevice $pdevice] yn yp
+    set span [betra::device_span $devices [list 0 0]]
+
+    betra::new_cell ramp_core $name
+    set rows {}
+    foreach device $devices spec [list $nmos $pmos] instance {mn mp} origin [list $yn $yp] {
+        lappend rows [betra::draw_row $device $instance [list 0 $origin] $span [dict get $spec source] "" 1]
+    }
+    lassign $rows nrow prow
+    betra::row_well $prow
+    foreach row $rows prefix {n p} rail {vss vdd} {
+        betra::pin_nm ${prefix}a metal2 [dict get $row drain_bar]
+        betra::pin_nm ${prefix}ctl metal1 [dict get $row gate_bar]
+        if {[dict get $row source_bar] ne ""} {
+            betra::pin_nm ${prefix}b metal1 [dict get $row source_bar]
+        }
+        betra::pin_nm $rail metal1 [dict get $row rail]
+    }
+    dict set made $name [betra::result $name]
+    return [dict get $made $name]
+}
+
 # One kit rppd with its via stacks, guard ring and bar contacts off.
 # Returns the cell with its poly and the two head contacts, in nm.
 proc ramp_core::rppd_cell {width length} {
@@ -328,8 +394,9 @@ proc ramp_core::rppd_cell {width length} {
         set rect
     }]
     lassign [betra::union {*}$metal] x0 -> x1
-    set entry [dict create cell $cell poly [betra::union {*}[dict get $rects poly]] heads $heads \
-                   head_half [expr {($x1 - $x0) / 2}]]
+    set poly [betra::union {*}[dict get $rects poly]]
+    extblock $cell $poly
+    set entry [dict create cell $cell poly $poly heads $heads head_half [expr {($x1 - $x0) / 2}]]
     dict set made $key $entry
     return $entry
 }
@@ -381,6 +448,28 @@ proc ramp_core::item {kind instances} {
             } else {
                 dict lappend item access b right
             }
+        }
+        column {
+            lassign $instances nname pname
+            set nets [dict create]
+            set access {}
+            set specs {}
+            foreach name [list $nname $pname] kind {nmos pmos} prefix {n p} rail {VSS VDD} {
+                set m [mos $name $kind]
+                set source [expr {[dict get $m source] eq $rail ? "rail" : "bar"}]
+                lappend specs [dict create w [dict get $m w] l [dict get $m l] ng [dict get $m ng] \
+                                   source $source]
+                dict set nets ${prefix}a [dict get $m drain]
+                dict set nets ${prefix}ctl [dict get $m gate]
+                lappend access ${prefix}a cell ${prefix}ctl left
+                if {$source eq "bar"} {
+                    dict set nets ${prefix}b [dict get $m source]
+                    lappend access ${prefix}b right
+                }
+            }
+            set made [column_cell column_[string tolower [string range $nname 1 end]] {*}$specs]
+            dict set item nets $nets
+            dict set item access $access
         }
         stage {
             lassign $instances nname pname
@@ -443,13 +532,33 @@ proc ramp_core::item {kind instances} {
     if {$kind ne "boot"} {
         dict set item wells [wells [dict get $made name]]
     }
+
+    # local nets leave the channels, and some pins leave elsewhere
+    variable local_nets
+    variable gates_in_place
+    variable sides
+    set first [lindex $instances 0]
+    set access {}
+    foreach {pin where} [dict get $item access] {
+        if {[dict get $item nets $pin] in $local_nets} {
+            continue
+        }
+        if {$pin eq "in" && $first in $gates_in_place} {
+            set where cell
+        }
+        if {[dict exists $sides $first $pin]} {
+            set where [dict get $sides $first $pin]
+        }
+        lappend access $pin $where
+    }
+    dict set item access $access
     return $item
 }
 
 # Kit rppd resistors lying one above the other, drawn straight into the
-# body. The lower one reaches VSS from its left head and the upper one VDD
-# from its right head, and the other head of each leaves outwards to a
-# via beyond its end.
+# body. Each reaches its rail from its right head, and the other head of
+# each leaves leftwards to a via beyond its end, towards the stage whose
+# sources they hold.
 proc ramp_core::res_item {instances} {
     variable res_pitch
     variable res_drop
@@ -491,7 +600,7 @@ proc ramp_core::res_item {instances} {
             set x [expr {$sign * $half_span}]
             set pin $instance.$end
             dict set pins $pin [dict create layer metal1 rect [about $x $y $along $across]]
-            if {($end eq "left") == ($rail eq "VSS")} {
+            if {$end eq "right"} {
                 lappend jumpers $pin [string tolower $rail]
             } else {
                 dict set nets $pin $net
@@ -548,12 +657,17 @@ proc ramp_core::way_of {item pin way} {
 # The pins of ITEM that leave into the gap on SIDE, from the cell
 # outwards. A pin nearer its channel takes a column nearer the cell, so
 # the line of each pin passes the other columns on their far side. A pin
-# that drops to XRO takes the column next to the cell.
+# that drops to XRO or to a line over the rail takes the column next to
+# the cell.
 proc ramp_core::gap_pins {item side way} {
+    variable rail_nets
     set found {}
     foreach {pin where} [dict get $item access] {
         if {$where eq $side} {
             set y [lindex [middle [dict get $item pins $pin rect]] 1]
+            if {[dict get $item nets $pin] in $rail_nets} {
+                set y -1e12
+            }
             lappend found [list $pin [expr {[way_of $item $pin $way] eq "up" ? -$y : $y}]]
         }
     }
@@ -692,10 +806,11 @@ proc ramp_core::level {layer} {
 }
 
 # Tracks for the nets of ACCESSES. The nets of each entry of FIRST take
-# the first tracks in turn, and the others are packed from the left so
-# nets whose spans do not meet share a track. Nets of LEFT and RIGHT reach
-# the edge at 0 or at WIDTH. Returns net -> {index x0 x1}.
-proc ramp_core::assign_tracks {accesses width left right {first {}}} {
+# the first tracks in turn and those of LAST the last tracks, the first of
+# LAST outermost. The others are packed from the left so nets whose spans
+# do not meet share a track. Nets of LEFT and RIGHT reach the edge at 0 or
+# at WIDTH. Returns net -> {index x0 x1}.
+proc ramp_core::assign_tracks {accesses width left right {first {}} {last {}}} {
     variable pad_reach
     set spans [dict create]
     foreach access $accesses {
@@ -744,6 +859,11 @@ proc ramp_core::assign_tracks {accesses width left right {first {}}} {
         if {[dict exists $tracks $net]} continue
         list $net [lindex $span 0]
     }]]
+    set reserved [concat {*}$last]
+    set order [lmap entry $order {
+        if {[lindex $entry 0] in $reserved} continue
+        set entry
+    }]
     foreach entry $order {
         lassign $entry net x0
         set x1 [lindex [dict get $spans $net] 1]
@@ -753,6 +873,15 @@ proc ramp_core::assign_tracks {accesses width left right {first {}}} {
         }
         dict lappend taken $index [list $net $x0 $x1]
         dict set tracks $net [list $index $x0 $x1]
+    }
+
+    set index [expr {[dict size $taken] == 0 ? 0 : [tcl::mathfunc::max {*}[dict keys $taken]] + 1}]
+    foreach nets [lreverse $last] {
+        foreach net $nets {
+            lassign [dict get $spans $net] x0 x1
+            dict set tracks $net [list $index $x0 $x1]
+        }
+        incr index
     }
     return $tracks
 }
@@ -830,6 +959,76 @@ proc ramp_core::wire_access {access track_y top} {
     } else {
         betra::via_nm 4 $x $track_y x y
     }
+}
+
+# The pins of each net of the upper row that runs over its VSS rail, each
+# brought to Metal2 at its column and dropped to a line over the rail. The
+# line falls to the net's track at the x of ENDS, from which the track runs
+# to the port.
+proc ramp_core::draw_rail_nets {accesses vss tracks base ends} {
+    variable wire
+    variable pad_reach
+    lassign [middle $vss] -> lane
+    set xs [dict create]
+    foreach access $accesses {
+        dict with access {}
+        if {$line ne ""} {
+            betra::paint_nm {*}$line
+        }
+        if {$level == 1} {
+            betra::via_nm 1 $x $y x y
+        }
+        betra::paint_nm metal2 [strip $x [expr {$lane - $wire / 2}] [expr {$y + $pad_reach}] $wire]
+        dict lappend xs $net $x
+    }
+    dict for {net list} $xs {
+        set x0 [tcl::mathfunc::min {*}$list]
+        set x1 [tcl::mathfunc::max {*}$list]
+        betra::paint_nm metal2 [line [expr {$x0 - $wire / 2}] [expr {$x1 + $wire / 2}] $lane $wire]
+        set x [dict get $ends $net]
+        set y [track_y $tracks $net $base]
+        betra::paint_nm metal2 [strip $x [expr {$y - $pad_reach}] $lane $wire]
+        track_stack $x $y
+    }
+}
+
+# The two accesses of NET in the upper row, each brought to Metal2 where
+# it meets its column or via point, and joined in Metal2: up or down from
+# the left one to the height of the right one, then across.
+proc ramp_core::draw_pair {net args} {
+    variable wire
+    if {[llength $args] != 2} {
+        error "ramp_core: $net has [llength $args] pins in the upper row, not the two of a pair"
+    }
+    set points {}
+    foreach access [lsort -command {ramp_core::by_key x} $args] {
+        dict with access {}
+        if {$line ne ""} {
+            betra::paint_nm {*}$line
+        }
+        if {$level == 1} {
+            betra::via_nm 1 $x $y x y
+        } elseif {$level != 2} {
+            error "ramp_core: a pin of $net lies on Metal$level"
+        }
+        lappend points $x $y
+    }
+    lassign $points x0 y0 x1 y1
+    betra::paint_nm metal2 [strip $x0 [expr {min($y0, $y1) - $wire / 2}] [expr {max($y0, $y1) + $wire / 2}] $wire]
+    betra::paint_nm metal2 [line [expr {$x0 - $wire / 2}] [expr {$x1 + $wire / 2}] $y1 $wire]
+}
+
+proc ramp_core::by_key {key a b} {
+    return [expr {[dict get $a $key] - [dict get $b $key]}]
+}
+
+# Vias from a vertical Metal2 line at X up to the track at Y.
+proc ramp_core::track_stack {x y} {
+    variable wire
+    set length [expr {int(ceil([betra::area_rule metal3] / double($wire)))}]
+    betra::via_nm 2 $x $y y
+    betra::via_nm 3 $x $y y x
+    betra::paint_nm metal3 [strip $x [expr {$y - $length / 2}] [expr {$y + $length / 2}] $wire]
 }
 
 proc ramp_core::draw_track {x0 x1 y} {
@@ -961,8 +1160,9 @@ proc ramp_core::link_shapes {host host_xy guest guest_xy} {
 }
 
 # The capacitor band about (CX, 0): the two units that share a top plate
-# side by side, and the chain under each folded into two lines beside it,
-# out along the upper line and back along the lower. Returns the units to
+# side by side, and the chain under each folded over two lines beside it,
+# down and up in turn as it goes out, so it ends at the far end of the band
+# clear of the top plate. Returns the units to
 # place as {cell x y}, the shapes as {layer rect}, for each net that the
 # rows reach the span {x0 x1 y} along which its drop may leave the bottom
 # edge of a plate, the first unit, its x, and the x extent of the band.
@@ -990,15 +1190,12 @@ proc ramp_core::cap_band {cx} {
         set small [cap_cell [lindex $chain 0]]
         set reach [link_pitch $unit $small]
         set step [link_pitch $small $small]
-        set count [llength $chain]
-        set upper [expr {($count + 1) / 2}]
         set places {}
-        for {set i 0} {$i < $count} {incr i} {
-            if {$i < $upper} {
-                lappend places [list [expr {$ux + $side * ($reach + $i * $step)}] [expr {$step / 2}]]
-            } else {
-                lappend places [list [lindex $places [expr {2 * $upper - 1 - $i}] 0] [expr {-$step / 2}]]
-            }
+        for {set i 0} {$i < [llength $chain]} {incr i} {
+            set column [expr {$i / 2}]
+            set low [expr {($i + $column) % 2}]
+            lappend places [list [expr {$ux + $side * ($reach + $column * $step)}] \
+                                 [expr {$low ? -$step / 2 : $step / 2}]]
         }
 
         set host $unit
@@ -1247,14 +1444,176 @@ proc ramp_core::draw_links {items shift} {
     }
 }
 
+# ---------------------------------------------------------------------------
+# Local nets
+# ---------------------------------------------------------------------------
+
+proc ramp_core::placed {item pin shift} {
+    return [betra::shift [dict get $item pins $pin rect] [dict get $item dx] \
+                [expr {[dict get $item dy] + $shift}]]
+}
+
+proc ramp_core::placed_bbox {item shift} {
+    return [betra::shift [dict get $item bbox] [dict get $item dx] [expr {[dict get $item dy] + $shift}]]
+}
+
+# The item of ITEMS of KIND whose PIN is on NET.
+proc ramp_core::item_on {items kinds pin net} {
+    foreach item $items {
+        if {[dict get $item kind] in $kinds && [dict exists $item nets $pin]
+                && [dict get $item nets $pin] eq $net} {
+            return $item
+        }
+    }
+    error "ramp_core: no [join $kinds /] of the upper row has its $pin on $net"
+}
+
+# The pin of ITEMS on NET among PINS, as {item pin}.
+proc ramp_core::pin_on {items pins net} {
+    foreach item $items {
+        dict for {pin other} [dict get $item nets] {
+            if {$pin in $pins && $other eq $net} {
+                return [list $item $pin]
+            }
+        }
+    }
+    error "ramp_core: no pin [join $pins /] of the upper row is on $net"
+}
+
+# The gates of MCP and MCN, each joined to its driver and its clamp in
+# Metal1 and Metal2, and the output of A1 joined to its loads. Both gate
+# bars of the output stage run out on both sides to vias. The clamps stand
+# in one column on the left, and each gate climbs or drops from the left
+# via to the drain bar of its clamp. On the right the gate of the stage
+# beside the output stage meets its trunk across the gap at the midline,
+# and the other gate runs over the rail on its side of the row, into the
+# trunk of the stage beyond, so it crosses that stage in Metal2 outside
+# its devices. V_A runs over the VDD rail from its first to its last
+# switch. Returns the line of V_A as net -> {x0 x1 x}, where x is that of
+# A1's trunk, under which the top plate drops to the line.
+proc ramp_core::draw_local {items shift vss vdd} {
+    variable local_nets
+    lassign $local_nets vbp vbn va
+    set output [item_on $items stage gp $vbp]
+    if {[dict get $output nets gn] ne $vbn} {
+        error "ramp_core: the gates of [join [dict get $output instances] { and }] are not $vbp and $vbn"
+    }
+    set x [dict get $output dx]
+    set drivers {}
+    foreach net [list $vbp $vbn] {
+        lappend drivers [list $net [item_on $items stage out $net]]
+    }
+    set drivers [lsort -command {ramp_core::by_driver} $drivers]
+    lassign $drivers near far
+    lassign $near near_net near_driver
+    lassign $far far_net far_driver
+    if {[dict get $near_driver dx] <= $x} {
+        error "ramp_core: the drivers of $vbp and $vbn stand left of the output stage"
+    }
+
+    set via [betra::contact_rule v1]
+    set half [expr {[dict get $via size] / 2}]
+    lassign [dict get $via m1] -> far1
+    lassign [dict get $via m2] -> far2
+    set space1 [betra::rule spacing metal1 metal1]
+    set wire2 [betra::rule width metal2]
+    set space2 [betra::rule spacing metal2 metal2]
+
+    set bars [dict create $vbp [placed $output gp $shift] $vbn [placed $output gn $shift]]
+    set trunk [placed $output out $shift]
+    set box [placed_bbox $output $shift]
+
+    # gate bars out to vias on both sides
+    set right [snap [lindex $box 2]]
+    set left [snap [expr {[lindex $trunk 0] - $far2 - $space2 - $half - $far2}]]
+    set ys [dict create]
+    dict for {net bar} $bars {
+        lassign $bar x0 y0 x1 y1
+        dict set ys $net [lindex [middle $bar] 1]
+        betra::paint_nm metal1 [list [expr {$left - $half - $far1}] $y0 $x0 $y1]
+        betra::paint_nm metal1 [list $x1 $y0 [expr {$right + $half + $far1}] $y1]
+        betra::via_nm 1 $left [dict get $ys $net] x
+        betra::via_nm 1 $right [dict get $ys $net] x
+    }
+    set gate [placed $near_driver in $shift]
+    if {[lindex $gate 0] - ($right + $half + $far1) < $space1} {
+        error "ramp_core: the gate vias of the output stage lie too close to the gate of\
+               [lindex [dict get $near_driver instances] 0]"
+    }
+
+    # each clamp from the via beside it
+    foreach net [list $vbp $vbn] {
+        lassign [pin_on $items {a na pa} $net] clamp pin
+        if {[dict get $clamp dx] >= $x} {
+            error "ramp_core: the clamp of $net stands right of the output stage"
+        }
+        set drain [placed $clamp $pin $shift]
+        set y [dict get $ys $net]
+        lassign [middle $drain] -> yd
+        betra::paint_nm metal2 [strip $left [expr {min($y, $yd) - $half}] [expr {max($y, $yd) + $half}] $wire2]
+        betra::paint_nm metal2 [list [lindex $drain 2] [expr {$yd - $wire2 / 2}] \
+                                     [expr {$left + $wire2 / 2}] [expr {$yd + $wire2 / 2}]]
+    }
+
+    # the near gate across the gap
+    set y [dict get $ys $near_net]
+    set bar [placed $near_driver out $shift]
+    betra::paint_nm metal2 [list [expr {$right - $half - $far2}] [expr {$y - $half}] \
+                                 [lindex $bar 0] [expr {$y + $half}]]
+
+    # the far gate over a rail
+    set y [dict get $ys $far_net]
+    set bar [placed $far_driver out $shift]
+    set xd [lindex [middle $bar] 0]
+    if {$far_net eq $vbp} {
+        lassign [middle $vdd] -> rail
+        set end [lindex $bar 3]
+    } else {
+        lassign [middle $vss] -> rail
+        set end [lindex $bar 1]
+    }
+    betra::paint_nm metal2 [strip $right $rail [expr {$y + ($rail > $y ? -$half : $half)}] $wire2]
+    betra::paint_nm metal2 [strip $xd $rail $end $wire2]
+    betra::paint_nm metal2 [line [expr {$right - $wire2 / 2}] [expr {$xd + $wire2 / 2}] $rail $wire2]
+
+    # V_A over the VDD rail, each of its trunks raised to it
+    lassign [middle $vdd] -> high
+    set xs {}
+    foreach item $items {
+        dict for {pin net} [dict get $item nets] {
+            if {$net ne $va} {
+                continue
+            }
+            if {[dict get $item pins $pin layer] ne "metal2"} {
+                error "ramp_core: [dict get $item instances] has $va on [dict get $item pins $pin layer],\
+                       not on a Metal2 trunk"
+            }
+            set rect [placed $item $pin $shift]
+            set xv [lindex [middle $rect] 0]
+            betra::paint_nm metal2 [strip $xv [lindex $rect 3] [expr {$high + $wire2 / 2}] $wire2]
+            lappend xs $xv
+        }
+    }
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    if {$far_net eq $vbp && $x0 < $xd + $wire2 + $space2} {
+        error "ramp_core: the lines of $vbp and $va over the VDD rail meet"
+    }
+    betra::paint_nm metal2 [line [expr {$x0 - $wire2 / 2}] [expr {$x1 + $wire2 / 2}] $high $wire2]
+    set driver [lindex [middle [placed [item_on $items stage out $va] out $shift]] 0]
+    return [dict create $va [list $x0 $x1 $driver]]
+}
+
+proc ramp_core::by_driver {a b} {
+    return [expr {[dict get [lindex $a 1] dx] - [dict get [lindex $b 1] dx]}]
+}
+
 # XRO under the lower row, its heads straight below the g column of XBO
-# and the gate column of XSO, each joined by a Metal2 line. Returns the
-# EXTBlock rectangle of its body.
+# and the gate column of XSO, each joined by a Metal2 line.
 proc ramp_core::draw_resistor {items rcell y} {
     variable resistor
     variable wire
     variable pad_reach
-    variable extblock_reach
     set points {}
     foreach item $items {
         foreach {key pin} {resistor_start g resistor_end ctl} {
@@ -1285,9 +1644,6 @@ proc ramp_core::draw_resistor {items rcell y} {
                                  [expr {$centre - $span + $contact}] [expr {$y + $half}]]
     betra::paint_nm metal1 [list [expr {$centre + $span - $contact}] [expr {$y - $half}] \
                                  [expr {$right + $pad_reach}] [expr {$y + $half}]]
-    lassign [dict get $rcell poly] x0 y0 x1 y1
-    set body [list [expr {$centre - $y1}] [expr {$y + $x0}] [expr {$centre - $y0}] [expr {$y + $x1}]]
-    return [betra::grow $body $extblock_reach]
 }
 
 # ---------------------------------------------------------------------------
@@ -1424,6 +1780,7 @@ proc ramp_core::draw {} {
     }
     set band [cap_band $centre]
     lassign [lindex $band 5] band_left band_right
+    set width [expr {max($width, [snap [expr {$band_right + $start}]])}]
     if {$band_left < 0 || $band_right > $width} {
         error "ramp_core: the capacitor band reaches past the rows, from [betra::um $band_left]\
                to [betra::um $band_right] um of [betra::um $width] um"
@@ -1470,12 +1827,14 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     variable left_ports
     variable right_ports
     variable main_order
+    variable main_top
+    variable rail_nets
+    variable pair_nets
     variable upper_order
     variable cap_nets
     variable res_clear
     variable pad_reach
     variable overlap
-    variable extblock_reach
 
     lassign [row_rails $lower $width] vss0 vdd0
     lassign [row_rails $upper $width] vss1 vdd1
@@ -1483,12 +1842,28 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     set low1 [lindex $vss1 1]
     set high1 [lindex $vdd1 3]
 
-    # main channel between the rows
+    # main channel between the rows, its shields joined to the VSS straps
     set main [lmap access [concat [accesses $lower 0 up] [accesses $upper 0 down]] {
-        if {[dict get $access net] in $cap_nets} continue
+        if {[dict get $access net] in [concat $cap_nets $rail_nets $pair_nets]} continue
         set access
     }]
-    set tracks [assign_tracks $main $width $left_ports $right_ports $main_order]
+    set ends [dict create]
+    foreach access [accesses $upper 0 down] {
+        dict with access {}
+        if {$net in $rail_nets && (![dict exists $ends $net] || $x > [dict get $ends $net])} {
+            dict set ends $net $x
+        }
+    }
+    dict for {net x} $ends {
+        lappend main [dict create net $net x $x]
+    }
+    set outer [list [expr {$wire / 2}] [expr {$width - $wire / 2}]]
+    set inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]]
+    foreach x $outer {
+        lappend main [dict create net VSS x $x]
+    }
+    set tracks [assign_tracks $main $width [concat $left_ports VSS] [concat $right_ports VSS] \
+                    $main_order $main_top]
     set base [expr {$high0 + $track_clear}]
     set top [expr {$base + ([track_count $tracks] - 1) * $pitch}]
     set shift [snap [expr {$top + $track_clear - $low1}]]
@@ -1498,22 +1873,40 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     lassign [draw_row $upper $shift $width] vss1 vdd1
     draw_links $lower 0
     draw_links $upper $shift
+    set lanes [draw_local $upper $shift $vss1 $vdd1]
 
     foreach access [accesses $lower 0 up] {
         wire_access $access [track_y $tracks [dict get $access net] $base] 3
     }
     set ups {}
+    set rail_accesses {}
+    set pairs [dict create]
     foreach access [accesses $upper $shift down] {
         if {[dict get $access net] in $cap_nets} {
             lappend ups $access
             continue
         }
+        if {[dict get $access net] in $rail_nets} {
+            lappend rail_accesses $access
+            continue
+        }
+        if {[dict get $access net] in $pair_nets} {
+            dict lappend pairs [dict get $access net] $access
+            continue
+        }
         wire_access $access [track_y $tracks [dict get $access net] $base] 5
+    }
+    draw_rail_nets $rail_accesses $vss1 $tracks $base $ends
+    dict for {net pair} $pairs {
+        draw_pair $net {*}$pair
     }
     set ports [dict create]
     dict for {net track} $tracks {
         lassign $track index x0 x1
         dict set ports $net [draw_track $x0 $x1 [expr {$base + $index * $pitch}]]
+    }
+    foreach x $outer {
+        track_stack $x [track_y $tracks VSS $base]
     }
 
     # The drops of the capacitor band keep a pitch from the columns that
@@ -1533,6 +1926,9 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         if {[llength $own] > 0} {
             set preferred [expr {[tcl::mathop::+ {*}$own] / [llength $own]}]
         }
+        if {[dict exists $lanes $net]} {
+            set preferred [lindex [dict get $lanes $net] 2]
+        }
         set clear ""
         if {$island ne "" && $lo <= $island && $island <= $hi} {
             set clear [list [expr {$island - $keep}] [expr {$island + $keep}]]
@@ -1547,7 +1943,11 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         lappend taken $x
     }
 
-    set upper_tracks [assign_tracks [concat $ups $drops] $width {} {} $upper_order]
+    set channel_drops [lmap drop $drops {
+        if {[dict exists $lanes [dict get $drop net]]} continue
+        set drop
+    }]
+    set upper_tracks [assign_tracks [concat $ups $channel_drops] $width {} {} $upper_order]
     set base_up [expr {$high1 + $shift + $track_clear}]
     set top_up [expr {$base_up + ([track_count $upper_tracks] - 1) * $pitch}]
     set lowest [tcl::mathfunc::min {*}[lmap drop $drops {dict get $drop y}]]
@@ -1560,10 +1960,20 @@ proc ramp_core::draw_body {lower upper width rcell band} {
         lassign $track index x0 x1
         draw_track $x0 $x1 [expr {$base_up + $index * $pitch}]
     }
+    # V_A drops past the upper channel to its line over the VDD rail
+    lassign [middle $vdd1] -> lane_y
     foreach drop $drops {
         dict with drop {}
-        set y_track [track_y $upper_tracks $net $base_up]
         set y_drop [expr {$y + $band_y + $overlap}]
+        if {[dict exists $lanes $net]} {
+            lassign [dict get $lanes $net] x0 x1
+            betra::paint_nm metal2 [line [expr {min($x, $x0) - $wire / 2}] [expr {max($x, $x1) + $wire / 2}] \
+                                        $lane_y $wire]
+            betra::paint_nm metal5 [strip $x [expr {$lane_y - $pad_reach}] $y_drop $wire]
+            stack $x $lane_y 2 5 down
+            continue
+        }
+        set y_track [track_y $upper_tracks $net $base_up]
         betra::paint_nm metal5 [strip $x [expr {$y_track - $pad_reach}] $y_drop $wire]
         betra::via_nm 4 $x $y_track x y
     }
@@ -1579,8 +1989,6 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     }
 
     # supply straps between the rows at both ends
-    set outer [list [expr {$wire / 2}] [expr {$width - $wire / 2}]]
-    set inner [list [expr {$wire / 2 + $pitch}] [expr {$width - $wire / 2 - $pitch}]]
     foreach vss_x $outer vdd_x $inner {
         foreach rails [list [list $vss0 $vss1] [list $vdd0 $vdd1]] x [list $vss_x $vdd_x] {
             lassign [lmap rail $rails {lindex [middle $rail] 1}] y0 y1
@@ -1591,20 +1999,7 @@ proc ramp_core::draw_body {lower upper width rcell band} {
     }
 
     # XRO below the lower row
-    set hints [list [draw_resistor $lower $rcell [expr {[lindex $vss0 1] - $res_clear}]]]
-    foreach items [list $lower $upper] raise [list 0 $shift] {
-        foreach item $items {
-            if {[dict get $item kind] ne "res"} {
-                continue
-            }
-            set dy [expr {[dict get $item dy] + $raise}]
-            foreach part [dict get $item parts] {
-                lappend hints [betra::grow [betra::shift [dict get $part poly] [dict get $item dx] $dy] \
-                                   $extblock_reach]
-            }
-        }
-    }
-    extblock $hints
+    draw_resistor $lower $rcell [expr {[lindex $vss0 1] - $res_clear}]
 
     # ports
     foreach net [concat $left_ports $right_ports] {
@@ -1643,15 +2038,14 @@ proc ramp_core::nearer {target a b} {
     return [expr {abs($a - $target) - abs($b - $target)}]
 }
 
-# EXTBlock over each rppd body and its heads, as mask hints of the edit
+# EXTBlock over the body and heads of an rppd, as a mask hint of its own
 # cell. Magic writes rppd without it, and without it the kit's LVS and
-# Magic's own GDS reader take the body for no resistor at all.
-proc ramp_core::extblock {rects} {
-    set values {}
-    foreach rect $rects {
-        lappend values {*}[betra::rect_um $rect]
-    }
-    property MASKHINTS_EXTBLOCK [join $values " "]
+# Magic's own GDS reader take the body for no resistor at all. Each cell
+# holds one rectangle: Magic 8.3 writes only the first rectangle of a hint
+# in a cell that it cuts into several pieces for output.
+proc ramp_core::extblock {cell poly} {
+    variable extblock_reach
+    cellname property $cell MASKHINTS_EXTBLOCK [join [betra::rect_um [betra::grow $poly $extblock_reach]]]
 }
 
 ramp_core::draw
