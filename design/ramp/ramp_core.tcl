@@ -76,8 +76,8 @@ namespace eval ramp_core {
     variable pair_nets {a1ns a1ps a2ts a2bs}
 
     # Input of A1, run over the VSS rail of the upper row from A1 to its
-    # switches, and on a channel track only from there to its port. No
-    # drop of a switching net crosses it.
+    # switches, and on a channel track only from there to its port, so it
+    # lies beside no track of a switching net
     variable rail_nets {a1in}
 
     # ports at the ends of the channel tracks
