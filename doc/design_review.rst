@@ -422,9 +422,9 @@ of its repairs raised, are given in the table below.
      - Charging the switch gate from the boosted plate pulls the floating
        bottom plate to about -0.2 V, so MH1 and MH2 hold up to VDD + 0.28 V.
      - medium
-     - Bootstrap drives and NAND3 gates of the phases widened, so the
-       gates' own edges no longer add stays. Six other repairs were tried
-       and made it worse. Stays of MH1 and MH2 remain at ss and -40 °C.
+     - Bootstrap drives and NAND3 gates of the phases widened. Four other
+       repairs, in eight variants, moved the stay to other devices. Stays
+       of 0.106 ns remain at ss and -40 °C, 0.162 ns with the extracted core.
      - ``tclsh tools/ramp_study.tcl stress`` (Betra studies, sections 2.12
        and 2.15), with the row ``tests:study-stress-ss-cold``.
 
@@ -527,3 +527,50 @@ and the spec faults are given in the table below.
        pre-split netlists were compared run by run with their own benches.
      - ``tclsh tools/ramp_study.tcl compare`` (Betra studies, section 2.15).
 
+
+
+10. Findings of the second layout part
+======================================
+
+The findings raised while the analog core was drawn, extracted and run are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1, A2's outputs on long channel tracks
+     - With MCP and MCN at the end of the lower row, vbp and vbn carried
+       18 fF and 14 fF, and the extracted core rang at ss and -40 °C.
+     - high
+     - The output stage and clamps sit beside A2T and A2B, and phase nets
+       keep under 0.30 fF from every high-impedance node of the loop.
+     - ``tclsh tools/ramp_study.tcl extracted`` (Betra studies, section
+       2.15).
+   * - K2, C_A band narrowed by the core's wiring
+     - With the core extracted the stable band at ss and -40 °C is 600 Ω to
+       900 Ω, the switch 518 Ω, and the ripple there reaches 15.2 mV.
+     - high
+     - None yet. The margin is for the sizing step, which the 3.4 fF and
+       4.3 fF still on vbp and vbn leave too narrow for a series resistor.
+     - ``ramp:spec:ripple_ss_cold`` and ``sizing:tool``.
+   * - K3, extracted runs slower than the CI budget allows
+     - One amp run takes 1.79 times as long with the core extracted, where
+       60 minutes of CI on 2 cores hold only up to about 1.36.
+     - medium
+     - None yet. The next part must make the extracted runs faster before
+       the locked table runs on the extracted block.
+     - The CI wall time of the next part (Betra studies, sections 2.11 and
+       2.15).
+   * - K4, mismatch samples drawn afresh by any added device
+     - The eight added offset units shift ngspice's draws, so the 40-sample
+       worst of row 1 moved from 4.48 mV to 6.27 mV with no design cause.
+     - low
+     - None. C_A and C_B as single m = 30 instances draw the σ of one unit,
+       which the drawn array will not repeat.
+     - ``ramp:spec:out_err_mc``.

@@ -54,9 +54,9 @@ the size sweep. `make test` runs the project's own tests and ends with the line
 | `make lock` | Copy the locked limits from ../shared/lock for a developer (CI never calls it) |
 | `make spec CONFIG=ramp CORNER=all` | The ramp benches on the schematic, at every corner and at the crossing rows |
 | `tclsh tools/ramp_study.tcl STUDY` | Sizing studies of the ramp schematic, one file each in tools/study, described in doc/studies.md |
-| `tclsh tools/ramp_study.tcl stress` | Oxide voltages and n-well bias of every bootstrapped device, at each condition |
+| `tclsh tools/ramp_study.tcl stress ?NETLIST?` | Oxide voltages and n-well bias of every bootstrapped device, at each condition, on the schematic or on a netlist whose core is extracted |
 | `tclsh tools/ramp_study.tcl compare NETLIST` | amp, wake and off on the schematic and on another netlist, run by run |
-| `tclsh tools/ramp_study.tcl extracted` | The same with ramp_phase and ramp_boot taken from build/extracted, the margins of rows 1 and 3, and the band of the C_A branch at ss and -40 C |
+| `tclsh tools/ramp_study.tcl extracted ?CELL ...?` | The same with ramp_phase and ramp_core (or the cells named) taken from build/extracted: the margins of rows 1 and 3, the core's wiring on the C_A branch, the amp run times against the schematic, and the band of the C_A branch at ss and -40 C |
 | `tclsh tools/ramp_study.tcl phase ?NETLIST?` | Delays of the copies of P1 and of P2 inside, their order margins and a hand check |
 
 ## 3. Using the library

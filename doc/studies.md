@@ -611,20 +611,6 @@ extracted run takes at most 1.11 times as long as a schematic run, and inside th
 limit at 1.36 times, so the ramp layout part must measure the extracted runs before it relies
 on the budget.
 
-The studies are kept in tools/study, one file per command, beside common.tcl with the shared
-runs, netlist helpers and reductions and alternatives.tcl with the tables of sizing
-alternatives. tools/ramp_study.tcl keeps the namespace, the sourcing of these files and the
-command line. Their lengths by `wc -l` are: ramp_study.tcl 185, common.tcl 353, corners.tcl 33,
-band.tcl 115, mc.tcl 40, trips.tcl 108, offset.tcl 100, check.tcl 63, warmup.tcl 47,
-powerdown.tcl 47, hold.tcl 49, wakesizes.tcl 32, fast.tcl 31, variants.tcl 22, times.tcl 48,
-compare.tcl 37, stress.tcl 260, phase.tcl 77, extracted.tcl 173 and alternatives.tcl 69. The
-split changed no printed figure. `tclsh tools/ramp_study.tcl phase`, `trips 4`, `corners`,
-`check 0.25` and `mc ss_cold 1` were run with JOBS=2 before and after it, and `diff` of the
-outputs differs only in the run time that phase prints. The procs of both versions, loaded into
-two interpreters, have the same names, arguments, defaults and bodies. `tclsh tests/run.tcl`
-gave 547 passed, 1 failed both times, the failure being the listed miss
-tests:study-stress-ss-cold.
-
 ### 2.12 Phase logic and bootstrap repairs
 
 The phase logic was first moved into the subcircuit ramp_phase with no other change. `tclsh
@@ -912,6 +898,333 @@ and 1.71 to the upper one, against 1.53 and 1.96 on the schematic, so the rule's
 both edges. The switch's overdrive at this crossing is about 0.5 V, so 80 mV less of it
 raises the resistance by about 16 %, close to the 14 % measured. The whole command, with the
 trace and the sweep, took about 25 minutes with six runs at a time on eight cores.
+
+### 2.15 Analog core
+
+The analog core, the subcircuit ramp_core of design/ramp/ramp.spice, holds every device of
+ramp outside ramp_phase: the VIN switch, the three bootstraps beside the switches that they
+drive, the resets and holds, A1 with its auto-zero switch, C2 and C3 with their holds, the
+offset capacitors and their switches, A2T and A2B, the clamps, MCN and MCP. ramp instances it
+once as XCORE, beside ramp_phase and the capacitors C_A, C_B and C1, which stay in ramp for the
+array of the next layout part. The core's ports are the block's VIN, VCM, VOUT, VDD and VSS,
+the three nets of the array (vx, ca_l and a1in), EN and the seventeen outputs of ramp_phase.
+
+The benches set their nodesets and probes on the core's nets through xcore, as in
+v(xdut.xcore.ostm1), while vx and ca_l stay nets of ramp. ngspice ignores a nodeset on a net
+that does not exist, with a warning only, so the split was checked run by run. `tclsh
+tools/ramp_study.tcl compare` was run twice at the same time, four runs each on eight cores,
+once from a clone of commit c9805db (the study before its split into files, with the old
+benches) on the schematic before the split, and once with the study split and the new
+benches on the split schematic, each against the other netlist. The two printed the same
+figures for amp, wake and off at the four conditions and five inputs, and the largest
+difference of any figure was 0.0001 mV, in the ripple at ss and -40 °C. The table below gives
+the wall time of the runs in s, each netlist with its own benches.
+
+| Bench | Runs | Before the split, median and sum | After the split, median and sum |
+|---|---|---|---|
+| amp | 20 | 23.3, 447 | 20.8, 425 |
+| wake | 20 | 41.7, 852 | 45.9, 916 |
+| off | 4 | 16.3, 65 | 17.7, 69 |
+
+The sums differ by 5 % to 8 % either way, which is the spread of two loaded runs. The same two
+runs also gave each netlist the other's benches, whose nodesets miss ostm and osbm, and those
+runs were not slower.
+
+The offset units could not be drawn at 1.14 µm (Design review, section 9, B1). Each offset
+capacitor is now six 2 µm units in series, XOST1 to XOST6 from A2T's input to ost and XOSB1 to
+XOSB6 from A2B's input to osb, 1.053 fF against the 1.066 fF of the two 1.14 µm units, from the
+kit's constants. The five inner nodes of each chain have no DC path but the benches' shunt, so
+the operating point puts them at 0 V, and the benches set that as their nodeset. `tclsh
+tools/ramp_study.tcl offset 5.55` now builds its constructions from the design's chain of 2 µm
+units and printed the table below, the worst error and ripple in mV of five inputs.
+
+| Construction | C_os (fF) | V_OS (mV) | tt | ss | ff | ss, -40 °C | Rows 1 and 2 |
+|---|---|---|---|---|---|---|---|
+| six units, reversed | 1.053 | -12.38 | 1.22, 0.008 | 0.29, 0.251 | 2.90, 0.005 | 1.27, 0.804 | met |
+| none | 0 | 0 | 1.45, 0.218 | 1.00, 0.389 | 3.08, 0.187 | 0.67, 0.095 | met |
+| eight units | 0.790 | 9.33 | 0.58, 0.169 | 1.56, 0.169 | 2.69, 0.208 | 1.94, 0.227 | met |
+| six units, the design | 1.053 | 12.38 | 1.26, 0.180 | 2.15, 0.178 | 3.39, 0.214 | 2.21, 0.011 | met |
+| four units | 1.580 | 18.38 | 2.67, 0.201 | 3.35, 0.201 | 4.83, 0.159 | 3.61, 0.005 | met |
+| three units | 2.107 | 24.26 | 4.09, 0.150 | 4.49, 0.234 | 6.32, 0.167 | 5.10, 0.006 | met |
+| two units | 3.160 | 35.67 | 6.90, 0.162 | 6.92, 0.379 | 9.09, 0.183 | 8.07, 0.038 | met |
+| one unit | 6.320 | 67.34 | 13.47, 0.280 | 10.13, 0.013 | 16.47, 0.234 | 13.75, 0.067 | missed |
+
+V_OS moves from 12.53 mV to 12.38 mV. With 3σ = 16.65 mV the window runs from -4.27 mV to
+29.03 mV, inside the -12.38 mV to 35.67 mV over which the rows are met, so it stays open. The
+table was printed with the wider drives below already in place.
+
+Finding D3 was taken next, on the schematic and on a copy with the extracted ramp_phase and
+ramp_boot of section 2.14 (Design review, section 9, B4). On the extracted copy two things
+held an oxide over VDD + 10 mV for longer than 0.1 ns at ss and at ss and -40 °C. At turn-on
+the bottom plate b still floats while the boosted plate charges the switch gate, and falls to
+about -0.17 V, so MH1, MH2 and MTG see h below ground. The drives onb and on themselves also
+overshoot the rails by 37 mV to 66 mV for as long as their own input edges take, because the
+NAND3 gates of the phases and the drives were slowed by the wiring that extraction added
+(p2ib 15.8 fF, con 5.0 fF), and each driver's gate-drain capacitance couples its input edge
+onto its output. The table below gives the attempts, each a copy of the extracted netlist run
+by the stress study at ss and at ss and -40 °C, at -0.25 V, 0.02 V and 0.25 V, in amp, wake
+and powerup. The copies were scratch netlists that are not kept. The longest stay is in ns,
+and row 1 is the worst error of amp at ss and -40 °C in mV.
+
+| Change | Longest stay, ss | Longest stay, ss and -40 °C | Over VDD + 10 mV | Row 1 |
+|---|---|---|---|---|
+| none (five inputs) | 0.137 | 0.176 | MB1 and MG1 at 1.146 V, MH1 and MH2 | 3.00 |
+| NMOS from b to VCM gated by on | 0.141 | 0.188 | MT1 and MTG, t rising before g | 3.80 |
+| MB1 released late, on a NAND2 of on and on delayed by two inverters | 0.183 | 0.204 | MH1, the delay gates, and the NAND's inner node at 1.3 V for 226 ns | 4.03 |
+| the same with long-channel delay inverters | 0.481 | 0.435 | MH1 and the delay gates | 3.87 |
+| MH2 a PMOS gated by onb | 0.831 | 5.213 | XSO, MT1 and MG2, g charging slowly | 2.51 |
+| drives of the bootstraps and p1vb, and the NAND3 gates, twice as wide | 0.112 | 0.127 | MH1 and MH2 at 1.25 V | 3.01 |
+| the same, with a skewed inverter on MB1's gate | 0.138 | 0.137 | the new inverter | 2.96 |
+| the same, its NMOS at L = 1 um | 0.175 | 0.151 | the new inverter | 2.88 |
+| the wide drives, with an NMOS from VDD to g gated by on (1 um and 2 um) | 0.143 | 0.146 | the new NMOS at 1.45 V, g boosted while on falls | 2.75 |
+
+With MB1 held on, b still fell to -0.05 V, because the 1 um device cannot sink the current
+with which MTG charges the gate. Every device added to hold b or g carried its own stay. The
+wide drives, ramp_drv_wide (NMOS 2 µm in two fingers, PMOS 4 µm in four) for con, conb, xon,
+xonb, oon, oonb and p1vb, and the NAND3 gates at 1.2 µm, were kept: they remove the stays of
+the drives' own edges and leave only the bottom plate's. ramp_phase was drawn again with them
+(69.73 µm long, against 62.59 µm) and signed off again. `tclsh tools/ramp_study.tcl phase`
+keeps the order at every condition, with the least margin 0.206 ns, between p1v and p2i at ff.
+
+`tclsh tools/ramp_study.tcl stress` on the schematic with the wide drives printed the table
+below, the longest stay over VDD + 10 mV of any device in ns, beside the schematic of commit
+c9805db (Betra studies, section 2.12).
+
+| Condition | Before | After | Device after |
+|---|---|---|---|
+| tt, 1.2 V, 27 °C | at most 0.098 | 0.061 | XBX.XMH1 |
+| ss, 1.08 V, 85 °C | at most 0.098 | 0.098 | XBX.XMH1 |
+| ff, 1.32 V, -40 °C | at most 0.098 | 0.039 | XBX.XMH1 |
+| ss, 1.08 V, -40 °C | 0.105 | 0.106 | XBO.XMH1 at 1.339 V |
+
+The stays at ss and -40 °C remain, 0.104 ns to 0.106 ns for MH1 and MH2 of the three
+bootstraps, so the case study-stress-ss-cold still fails and its row stays in
+signoff/pending with these figures.
+
+With every cell but the array extracted, the netlist that `tclsh tools/ramp_study.tcl
+extracted` writes, `tclsh tools/ramp_study.tcl stress` finds the bootstraps of the flat core by
+their nets (stress::flat_devices matches each device of the schematic's bootstraps and boosted
+switches to the extracted line with the same kind and nodes, whose nested nets extraction names
+x1_n) and printed the table below, beside the extracted ramp_phase and ramp_boot of section
+2.14.
+
+| Condition | Before, extracted cells | After, extracted ramp_phase and ramp_core | Device after |
+|---|---|---|---|
+| tt, 1.2 V, 27 °C | 0.084 | 0.099 | XBCA.XMG1 and XMB1 at 1.273 V |
+| ss, 1.08 V, 85 °C | 0.137 | 0.162 | XBCA.XMG1 and XMB1 at 1.168 V |
+| ff, 1.32 V, -40 °C | 0.056 | 0.067 | XBCA.XMG1 and XMB1 at 1.393 V |
+| ss, 1.08 V, -40 °C | 0.176 | 0.162 | XBCA.XMG1 and XMB1 at 1.202 V |
+
+The onb drives reach their bootstraps on tracks of the core's channel, whose load slows the
+edges of the drives' inputs again, so the stays of MG1 and MB1 return, and MH1 and MH2 hold
+up to 0.146 ns at ss and -40 °C. The second readings agreed to 0.1 mV at every condition. D3
+stays open on the row tests:study-stress-ss-cold. Every repair tried here either moved the
+stay to a new device or left it, and a repair that holds the bottom plate needs a device
+stronger than MB1 kept on until the gate is charged, with its drive generated beside it, which
+changes ramp_boot and is left to a later part.
+
+`signoff run signoff/ramp.toml --only spec` on the schematic with the core split, the offset
+chains and the wide drives (commit c08ac1a) printed the rows below against the schematic of
+section 2.3 as signoff/pending held it before.
+
+| Row | Before | Now | Where now |
+|---|---|---|---|
+| out_err (mV) | 3.20 | 3.39 | ff, vin -0.1 V |
+| out_err_mc (mV) | 4.48 | 6.27 | tt, vin -0.25 V, sample 4 |
+| ripple (mV) | 0.212 | 0.214 | ff, vin 0.02 V |
+| ripple_mc (mV) | 0.209 | 0.215 | tt, vin 0.02 V, sample 29 |
+| wake (mV) | 2.74 | 2.65 | ff, vin -0.1 V |
+| iavg (uA) | 177.5 | 179.2 | ff, vin 0.25 V |
+| ioff (uA) | 0.0241 | 0.0255 | ss |
+| ioff_ff_hot (uA) | 0.188 | 0.226 | ff, 85 °C |
+| wake_ss_cold (mV) | 2.61 | 2.48 | ss, -40 °C, vin -0.1 V |
+| out_err_ss_cold (mV) | 2.29 | 2.21 | ss, -40 °C, vin -0.1 V |
+| ripple_ss_cold (mV) | 0.0558 | 0.0114 | ss, -40 °C, vin 0.1 V |
+
+Every row is met. The off-current at ff and 85 °C rose by 0.038 uA with the leakage of the wider
+drives. The worst of the 40 mismatch samples rose, but the samples are not the same
+ones. ngspice draws the mismatch of every kit device in netlist order, cap_cmim included, and
+the eight added offset units shift the draws of every device after them. Run on both netlists with the
+capacitors' mismatch turned off, so that the transistors draw alike, sample 4 at -0.25 V gives
+0.098 mV on the new netlist and 0.246 mV on the old. With it on, the same sample gives 6.27 mV
+and 0.90 mV. The median of the per-sample worst is 2.37 mV now. The largest term of these
+samples is C_A against C_B at ±0.25 V. The schematic writes C_A as one instance with m = 30, so
+the kit's model draws one variation for it at the σ of a single 50 fF unit, about sqrt(30) too
+large, which the drawn array of the next part will not repeat.
+
+`tclsh tools/ramp_study.tcl band` now measures the C_A branch inside the core, with
+benches/study/ca_branch.sp, which instantiates ramp_core with every switch but the C_A branch
+open and drives the left plate at 0.61 V. It finds the switch to replace by its nets, every MOS
+line whose channel joins ca_l and VCM and whose gate a bootstrap of the schematic drives, so it
+serves a flat extracted core, whose instance names differ (Design review, section 9, B3). On
+the schematic it printed 320.3 ohm, 477.8 ohm, 240.1 ohm and 460.3 ohm at tt, ss, ff and ss and
+-40 °C, the figures that benches/study/ca_switch.sp gave for the bootstrap and the switch alone
+in section 2.4, to the digit, so the two benches agree. The band at each condition is given
+below.
+
+| Condition | Switch (ohm) | Band (ohm) | Factor to lower edge | Factor to upper edge |
+|---|---|---|---|---|
+| tt | 320.3 | 100 or less to 1350 | 3.20 or more | 4.21 |
+| ss, 1.08 V, 85 °C | 477.8 | 150 to 1350 | 3.19 | 2.83 |
+| ff, 1.32 V, -40 °C | 240.1 | 100 or less to 900 | 2.40 or more | 3.75 |
+| ss, 1.08 V, -40 °C | 460.3 | 300 to 900 | 1.53 | 1.96 |
+
+The lower edge at ss moved from under 100 ohm to 150 ohm, where the ripple at 100 ohm rose from
+1.84 mV to 2.07 mV. The switch stays inside the band with the factor of 1.5 at every condition.
+
+design/ramp/ramp_core.tcl draws the core from Betra calls, every size and name read from the
+ramp_core lines of ramp.spice, and rings the body ramp_core_body with betra::guardring into the
+cell ramp_core (Design review, section 9, B2). Two rows of devices face a channel of Metal4
+tracks, one track per net. Pins of the lower row rise to it in Metal3, and pins of the upper
+row drop to it in Metal5, so the wires of the two rows never meet on one layer. The phase
+outputs, VIN and VCM end their tracks on the left edge, vx, ca_l, a1in and VOUT on the right
+edge, toward the capacitor array of the next part. The lower row holds XBO, XSCA beside XBCA,
+the hold of ca_l, the 40 µm VIN tgate in twenty fingers, XSO and the hold of VOUT, and XRO, the
+50 µm rppd of the VOUT reset's gate, runs along the bottom edge from XBO to XSO, so go and gos
+stay short. The upper row holds the V_X hold, XSXD and XSX beside XBX, the offset switches of
+A2T and its hold, then the clamps, MCP and MCN, A2T, the column of A2's series devices, A2B and
+A1 with its degeneration resistors, then the hold of A2B, the auto-zero switch and its dummy,
+XPDA and the offset switches of A2B. C2 and C3 and the two offset chains lie in a band above
+the upper row, each chain folded in two lines of three units and ending over its own switches.
+In each link of a chain, TopMetal1 comes down through TopVia1 onto a Metal5 tab of the unit
+before, so top and bottom plates keep the netlist's order. Each bootstrap's gate line runs in
+Metal1 into the gate bar of its switch.
+
+The first drawing placed MCP and MCN at the end of the lower row, and the nets vbp and vbn ran
+the channel's length on tracks beside p2i, p2b and enb, with 18.0 fF and 14.4 fF of wiring,
+against about 12 fF and 5 fF of gates and drains. With that core extracted the loop rang at ss
+and -40 °C (114 mV of ripple), and the wake error reached 16 mV at tt, because EN, enb, osb
+and hon coupled 2 fF to 7 fF onto a1in, va and vbp. Taking out the capacitors of vbp and vbn
+alone in a copy of that netlist removed the ringing. The output stage and the clamps were
+moved into the upper row beside A2T and A2B, so vbp runs straight across one gap in Metal2
+and vbn under A2T along the VSS rail, V_A runs over the VDD rail, a1in over the VSS rail, and
+the nodes of A1's and A2's sources join their resistors and series devices across single gaps.
+Every coupling from a phase net onto va, a1in, a2t, a2b, vbp and vbn is now at most 0.30 fF,
+and EN onto ca_l fell from 9.6 fF to 0.32 fF. The rppd bodies need EXTBlock (layer 111/0) in
+the GDS for the kit's LVS. Each rppd cell carries it as Magic's MASKHINTS_EXTBLOCK property, one
+rectangle 0.18 µm beyond the body (the kit's Rppd.d), because with the hint in the parent cell
+Magic 8.3 wrote only the first rectangle once the core grew past about 73 µm. tests/ramp_cells.test
+holds that the three rppd extract from the built GDS with their lengths, and that none do from
+a copy patched without the hints.
+
+`signoff run signoff/ramp.toml` gives the figures below for ramp_core, clean in DRC, in LVS
+(83 devices and 26 ports matched, no property error) and in extraction, and for ramp_phase
+drawn again with the wide drives (64 devices and 22 ports matched).
+
+| Cell | Outline (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| ramp_core | 80.64 x 41.40 | 3338.1 | 472.1 |
+| ramp_phase | 69.73 x 8.19 | 570.7 | 126.2 |
+
+`make check-layout` runs the guard-ring, well-spacing and MIM.i checks on ramp_core. It found the
+p+ ring of 80.58 x 41.34 um closed around all 112 gates, with 237, 237, 119 and 119 contacts on
+the bottom, top, left and right sides, nine separate n-wells at least 1.800 um apart, and none of
+the 95 Via4 within 0.81 um of a MIM. The planted fault guard_cut, tests/faults/guard_cut_core.patch,
+erases the right side of the ring after betra::guardring has drawn it. It is a [[fault]] of
+signoff/ramp.toml, whose copy must make `make check-layout` fail with "guard ring open", and
+tests/ramp_cells.test builds the same copy and requires the same.
+
+`tclsh tools/ramp_study.tcl extracted` now takes ramp_phase and ramp_core from build/extracted,
+so every cell of ramp but the capacitor array is extracted, and runs amp, wake and off on that
+netlist and on the schematic. The table below gives the worst of five inputs in mV at each
+condition, with the loss of margin to the 10 mV of rows 1 and 3, and the worst ripple of row 2.
+
+| Condition | Row 1, schematic | Row 1, extracted | Loss | Row 3, schematic | Row 3, extracted | Loss | Row 2, extracted |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 °C | 1.258 | 3.129 | 1.871 | 1.506 | 2.450 | 0.944 | 0.199 |
+| ss, 1.08 V, 85 °C | 2.151 | 3.103 | 0.952 | 2.543 | 2.655 | 0.112 | 0.830 |
+| ff, 1.32 V, -40 °C | 3.386 | 5.503 | 2.117 | 2.649 | 4.585 | 1.937 | 0.184 |
+| ss, 1.08 V, -40 °C | 2.212 | 3.639 | 1.427 | 2.485 | 3.809 | 1.324 | 15.159 |
+
+Rows 1 and 3 keep 4.5 mV of margin or more at every condition. Row 2 fails at ss and -40 °C,
+15.2 mV at -0.25 V and 9.4 mV at +0.25 V, because the stage there no longer settles inside
+the 25 ns phase. On the core drawn first it had rung (114 mV), and in the final core VOUT
+creeps in the last 5 ns instead, as V_A keeps moving with A1's slow pole and MCP turns on
+weakly. The row of row 2 at that crossing, ripple_ss_cold, is met on the schematic and stands
+open in signoff/pending with this figure until the block is extracted whole. The current of
+row 4 rose by 17 uA to 19 uA at ff, to 196.3 uA, the charging of the core's 472 fF and the
+phase logic's wiring. The off-current changed by at most 0.0044 uA.
+
+Row 1 lost more than 1 mV at tt, ff and the crossing, and the study traced the largest loss,
+2.117 mV at ff, net by net. Taking out the capacitors of p1x recovers 1.04 mV, of p2i 0.65 mV
+and of hon 0.57 mV, and taking out those of p1ab makes the error 2.78 mV worse, because p1ab and
+p1a couple onto a1in through the auto-zero switch and its dummy in equal parts, and the one
+without the other leaves the dummy's charge unbalanced. p1x starts the delay chain of the copies
+of P1 (section 2.13), so its load delays every later copy, as with the extracted ramp_phase
+alone.
+
+The capacitance that the core's wiring puts on the C_A branch is given below, beside the
+probe's measurement that up to 100 fF on V_X and on the C_A plate moved no row (MIM array probe,
+section 5).
+
+| Net | Wiring (fF) |
+|---|---|
+| V_X (vx) | 27.91 |
+| C_A left plate (ca_l) | 34.52 |
+| C_A switch gate (gca) | 3.04 |
+| C_A bootstrap's boosted plate (xbca_t) | 5.39 |
+
+The sweep of the C_A branch at ss and -40 °C on the extracted netlist printed the table below,
+the worst ripple in mV with the worst error in mV in parentheses.
+
+| Ohm | 100 | 150 | 200 | 300 | 450 | 600 | 900 | 1350 | 2000 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 °C | 203.2 (94.8) | 169.4 (91.6) | 138.4 (68.9) | 62.7 (29.7) | 16.35 (4.28) | 0.221 (3.67) | 0.030 (2.44) | 175.4 (79.7) | 231.9 (69.2) |
+
+The stable band is 600 ohm to 900 ohm, against 300 ohm to 900 ohm on the schematic, and the
+switch measures 518.3 ohm inside the extracted core, against 460.3 ohm, so it lies below the
+band and the study fails. The boosted gate and plate carry 3.0 fF and 5.4 fF, and the switch's
+resistance rose by 13 %, as section 2.14 predicted. The lower edge moved up with the wiring on
+vbp and vbn, 3.4 fF and 4.3 fF against about 12 fF and 5 fF of devices. Taken out of a copy of
+the netlist, their capacitors alone bring the ripple at ss and -40 °C under 0.06 mV. The band
+is now only 1.5 wide, so no branch resistance can keep the factor of 1.5 to both edges, and the
+margin has to come from the sizing of architecture section 3.3 (A2's strength against the
+output devices' gates, the branch and V_OS), which is open with sizing:tool. A kit resistor of
+about 230 ohm in series with the switch would centre the branch at 750 ohm, 1.2 from both edges.
+It was not added, because the capacitor array of the next part moves the band again.
+
+One amp run on the extracted netlist took 1.56 to 1.79 times as long as on the schematic, the
+median of five inputs at each condition with eight runs at a time on eight cores, and the
+twenty runs took 443 s against 248 s, a factor of 1.79. Section 2.11 found that CI on 2 cores
+stays inside 60 minutes only while that factor is under about 1.36 with the ramp run of that
+time, so the extracted block of the next part cannot run the locked table in CI as the
+schematic does today. That part must make the extracted runs faster (the bench's step and
+tolerance, Ramp feasibility probe, section 14) or find the time elsewhere before it relies on
+the budget.
+
+The study files are kept in tools/study, one file per command, beside common.tcl with the
+shared runs, netlist helpers and reductions and alternatives.tcl with the tables of sizing
+alternatives. tools/ramp_study.tcl keeps the namespace, the sourcing of these files and the
+command line. The split changed no printed figure: `tclsh tools/ramp_study.tcl phase`, `trips
+4`, `corners`, `check 0.25` and `mc ss_cold 1` were run with two jobs before and after it, and
+`diff` of their outputs differs only in the run time that phase prints. The procs of both
+versions, loaded into two interpreters, have the same names, arguments, defaults and bodies,
+and `tclsh tests/run.tcl` gave 547 passed, 1 failed both times, the failure being the listed
+miss tests:study-stress-ss-cold. The compare run above was made once with each version. The
+table below gives the files with their lengths by `wc -l` after the changes of this section.
+
+| File | Lines |
+|---|---|
+| tools/ramp_study.tcl | 185 |
+| tools/study/common.tcl | 359 |
+| tools/study/corners.tcl | 33 |
+| tools/study/band.tcl | 180 |
+| tools/study/mc.tcl | 40 |
+| tools/study/trips.tcl | 108 |
+| tools/study/offset.tcl | 107 |
+| tools/study/check.tcl | 63 |
+| tools/study/warmup.tcl | 47 |
+| tools/study/powerdown.tcl | 47 |
+| tools/study/hold.tcl | 49 |
+| tools/study/wakesizes.tcl | 32 |
+| tools/study/fast.tcl | 31 |
+| tools/study/variants.tcl | 22 |
+| tools/study/times.tcl | 48 |
+| tools/study/compare.tcl | 37 |
+| tools/study/stress.tcl | 276 |
+| tools/study/phase.tcl | 77 |
+| tools/study/extracted.tcl | 225 |
+| tools/study/alternatives.tcl | 69 |
 
 ## 3. Switch resistance
 
