@@ -277,6 +277,18 @@ proc ramp_core::switch_cell {kind width length fingers} {
     return [dict get $made $name]
 }
 
+# The NMOS and the PMOS device of a stage or column from their specs, each
+# holding w, l and ng
+proc ramp_core::device_pair {nmos pmos} {
+    set devices {}
+    foreach spec [list $nmos $pmos] type {sg13_lv_nmos sg13_lv_pmos} {
+        dict with spec {}
+        set finger [betra::check_device ramp_core $type w $w $ng $l]
+        lappend devices [betra::row_device $type $finger $l $ng]
+    }
+    return $devices
+}
+
 # An NMOS and a PMOS row facing a midline with their drains joined, as
 # betra::inverter draws them, where a source may sit on a bar of its own
 # and the gates may stay apart. Pins: in or gn and gp, out, ns and ps
@@ -286,12 +298,7 @@ proc ramp_core::stage_cell {name nmos pmos} {
     if {[dict exists $made $name]} {
         return [dict get $made $name]
     }
-    set devices {}
-    foreach spec [list $nmos $pmos] type {sg13_lv_nmos sg13_lv_pmos} {
-        dict with spec {}
-        set finger [betra::check_device ramp_core $type w $w $ng $l]
-        lappend devices [betra::row_device $type $finger $l $ng]
-    }
+    set devices [device_pair $nmos $pmos]
     lassign $devices ndevice pdevice
     lassign [betra::row_origins $ndevice $pdevice] yn yp
     set dx [betra::drain_offset $ndevice $pdevice]
@@ -338,12 +345,7 @@ proc ramp_core::column_cell {name nmos pmos} {
     if {[dict exists $made $name]} {
         return [dict get $made $name]
     }
-    set devices {}
-    foreach spec [list $nmos $pmos] type {sg13_lv_nmos sg13_lv_pmos} {
-        dict with spec {}
-        set finger [betra::check_device ramp_core $type w $w $ng $l]
-        lappend devices [betra::row_device $type $finger $l $ng]
-    }
+    set devices [device_pair $nmos $pmos]
     lassign $devices ndevice pdevice
     lassign [betra::row_origins $ndevice $pdevice] yn yp
     set span [betra::device_span $devices [list 0 0]]

@@ -24,22 +24,28 @@ proc ramp_study::branch_ron {} {
     return $ron
 }
 
-# Nets that a bootstrap of the schematic's core drives
-proc ramp_study::boosted_nets {} {
+# The bootstraps of the schematic's core as {instance output} pairs,
+# the output being the net that each drives
+proc ramp_study::bootstraps {} {
     variable root
     set schematic [spicerun::read_file [file join $root design ramp ramp.spice]]
     set output [lsearch -exact [lindex [stress::subckt $schematic ramp_boot] 0] g]
-    set nets {}
+    set pairs {}
     foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
         lassign [stress::connection $words] nodes model
         if {$model eq "ramp_boot"} {
-            lappend nets [lindex $nodes $output]
+            lappend pairs [list [lindex $words 0] [lindex $nodes $output]]
         }
     }
-    if {$output < 0 || [llength $nets] == 0} {
+    if {$output < 0 || [llength $pairs] == 0} {
         error "the schematic's core holds no bootstrap"
     }
-    return $nets
+    return $pairs
+}
+
+# Nets that a bootstrap of the schematic's core drives
+proc ramp_study::boosted_nets {} {
+    return [lmap pair [bootstraps] {lindex $pair 1}]
 }
 
 # The boosted gate of the C_A plate switch and the boosted plate of its
@@ -47,7 +53,6 @@ proc ramp_study::boosted_nets {} {
 proc ramp_study::branch_nodes {} {
     variable root
     set schematic [spicerun::read_file [file join $root design ramp ramp.spice]]
-    set output [lsearch -exact [lindex [stress::subckt $schematic ramp_boot] 0] g]
     set gates {}
     foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
         lassign [stress::connection $words] nodes model
@@ -56,10 +61,10 @@ proc ramp_study::branch_nodes {} {
             lappend gates [lindex $nodes 1]
         }
     }
-    foreach words [lindex [stress::subckt $schematic ramp_core] 1] {
-        lassign [stress::connection $words] nodes model
-        if {$model eq "ramp_boot" && [lindex $nodes $output] in $gates} {
-            return [list [lindex $nodes $output] [string tolower [lindex $words 0]]_t]
+    foreach pair [bootstraps] {
+        lassign $pair instance output
+        if {$output in $gates} {
+            return [list $output [string tolower $instance]_t]
         }
     }
     error "no bootstrap of the schematic's core drives a switch from ca_l to VCM"

@@ -1208,7 +1208,7 @@ table below gives the files with their lengths by `wc -l` after the changes of t
 | tools/ramp_study.tcl | 185 |
 | tools/study/common.tcl | 359 |
 | tools/study/corners.tcl | 33 |
-| tools/study/band.tcl | 180 |
+| tools/study/band.tcl | 185 |
 | tools/study/mc.tcl | 40 |
 | tools/study/trips.tcl | 108 |
 | tools/study/offset.tcl | 107 |
