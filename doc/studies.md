@@ -1192,6 +1192,14 @@ schematic does today. That part must make the extracted runs faster (the bench's
 tolerance, Ramp feasibility probe, section 14) or find the time elsewhere before it relies on
 the budget.
 
+`.ci/run` on a clean clone of commit dfa1be0 took 382 s of wall time on eight cores, of which
+267 s was `signoff run signoff/ramp.toml`, now with ramp_core's DRC, LVS, extraction and the
+fault guard_cut (18 s), and 76 s was `make test`. On a clean clone of commit d9bd055, which
+differs from it in two refactors that leave the built GDS equal, `taskset -c 0,1 bash .ci/run`
+took 1063 s, of which 919 s was the ramp run and 68 s `make test`. Both ended with every step
+passed and the ramp run OPEN, each failure on signoff/pending. Every bench of the ramp run still
+simulates the schematic, because ramp has no layout yet.
+
 The study files are kept in tools/study, one file per command, beside common.tcl with the
 shared runs, netlist helpers and reductions and alternatives.tcl with the tables of sizing
 alternatives. tools/ramp_study.tcl keeps the namespace, the sourcing of these files and the
