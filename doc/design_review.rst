@@ -560,11 +560,12 @@ given in the table below.
        4.3 fF still on vbp and vbn leave too narrow for a series resistor.
      - ``ramp:spec:ripple_ss_cold`` and ``sizing:tool``.
    * - K3, extracted runs slower than the CI budget allows
-     - One amp run takes 1.79 times as long with the core extracted, where
-       60 minutes of CI on 2 cores hold only up to about 1.36.
+     - One amp run takes 1.79 times as long with the core extracted. 60
+       minutes of CI on 2 cores hold up to about 1.36 on the host of section
+       2.11 and about 2.3 on this one.
      - medium
-     - None yet. The next part must make the extracted runs faster before
-       the locked table runs on the extracted block.
+     - None yet. The next part times CI on 2 cores with the extracted
+       block and makes its runs faster where it does not fit.
      - The CI wall time of the next part (Betra studies, sections 2.11 and
        2.15).
    * - K4, mismatch samples drawn afresh by any added device

@@ -1186,11 +1186,13 @@ It was not added, because the capacitor array of the next part moves the band ag
 One amp run on the extracted netlist took 1.56 to 1.79 times as long as on the schematic, the
 median of five inputs at each condition with eight runs at a time on eight cores, and the
 twenty runs took 443 s against 248 s, a factor of 1.79. Section 2.11 found that CI on 2 cores
-stays inside 60 minutes only while that factor is under about 1.36 with the ramp run of that
-time, so the extracted block of the next part cannot run the locked table in CI as the
-schematic does today. That part must make the extracted runs faster (the bench's step and
-tolerance, Ramp feasibility probe, section 14) or find the time elsewhere before it relies on
-the budget.
+stays inside 60 minutes only while that factor is under about 1.36, from a ramp run of 1883 s
+on 2 cores. The ramp run below took 919 s on 2 cores of this machine for the same runs, and
+with the 144 s of the other CI steps and the faults, noise and layout steps at that section's
+estimate the same sum allows a factor of about 2.3. The factor of 1.79 fits the second figure
+and not the first, so the next part, which runs the locked table on the extracted block, must
+time CI under `taskset -c 0,1` before it relies on the budget, and make the extracted runs
+faster (the bench's step and tolerance, Ramp feasibility probe, section 14) if it does not fit.
 
 `.ci/run` on a clean clone of commit dfa1be0 took 382 s of wall time on eight cores, of which
 267 s was `signoff run signoff/ramp.toml`, now with ramp_core's DRC, LVS, extraction and the
