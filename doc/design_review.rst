@@ -575,3 +575,9 @@ given in the table below.
      - None. C_A and C_B as single m = 30 instances draw the σ of one unit,
        which the drawn array will not repeat.
      - ``ramp:spec:out_err_mc``.
+   * - K5, conditions of use unstated
+     - VIN changed before P2 inside rises fails row 1. VCM from bare 50 Ω,
+       the drawn array or ss mismatch fails row 2.
+     - high
+     - Conditions of use in Betra studies, section 2.1.
+     - ``ramp:spec:ripple`` and ``ramp:spec:ripple_mc``.

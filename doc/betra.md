@@ -296,7 +296,8 @@ largest distance of an output from its expected level as a fraction of VDD, and 
 allows 0.1. tests/gate_bench.test runs the deck on the schematics of the showcase gates and
 requires a NOR2 put in place of the NAND2, and a driver that does not invert, to give more
 than 0.9. The delays are
-taken at the 50 % points with 5 fF on each output, and gate nothing.
+taken at the 50 % points from ideal inputs with 50 ps edges and with 5 fF on each output,
+and gate nothing.
 
 The peak gains of inv_a1 and inv_l05 at tt, 17 and 36, agree with the figures of the plan's
 error budget for L = 0.13 um and 0.5 um (Betra architecture, section 3.4). Besides the gates'
