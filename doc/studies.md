@@ -81,8 +81,9 @@ of the capacitor array where it is large and from the minimum unit where it is s
 half-size dummy on V_X, driven by the complement of the V_X reset's phase, takes up the charge
 that the reset releases when it opens.
 
-Every row at 20 MS/s is measured with P1 high for 24 ns and P2 for 25 ns of each 50 ns
-period at the 50 % points, 0.5 ns apart, with 100 ps edges, and P1 and P2 must not overlap.
+Every row at 20 MS/s is measured with the clocking of benches/amp.sp, wake.sp and off.sp, in
+which P1 is high for 24 ns and P2 for 25 ns of each 50 ns period at the 50 % points, 0.5 ns
+apart, with 100 ps edges, and P1 and P2 must not overlap.
 VIN must keep its value until P2 inside has risen, which with the drawn phase logic is 1.7 ns
 (ff) to 4.1 ns (ss) after P1 falls, the p1v delay plus the p2i delay of the extracted cells
 in section 2.13, and a change of VIN before then fails row 1. The rows are measured with VCM
